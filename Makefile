@@ -1,0 +1,37 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
+
+.PHONY: all netlists rtl lockon test clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 on a broken schematic, so the netlist itself is checked
+build/%.spice: xschem/%.sch
+	@mkdir -p build $(HOME)/.xschem
+	cd xschem && PDK=ihp-sg13g2 xschem -n -s -q -x -r --rcfile $(XSCHEMRC) -o $(CURDIR)/build \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' $*.sch > $(CURDIR)/build/$*.xschem.log 2>&1
+	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { echo "netlist of $* is incomplete"; rm -f $@; exit 1; }
+
+rtl: build/align.vvp
+
+build/align.vvp: rtl/align.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+lockon: all
+	signoff sim signoff/foglid.toml lockon --corner tt
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: all
+	tclsh tests/run.tcl
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "pending:"; cat signoff/pending
+
+clean:
+	rm -rf build

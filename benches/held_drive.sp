@@ -1,0 +1,51 @@
+* foglid sign chain, drive held near phase with the tone
+.include spice/foglid.spice
+
+.param freq=20k
+.param amplitude=1m
+.param tone_deg=0
+
+vdd vdd 0 {vdd}
+vdd_logic vdd_logic 0 {vdd}
+
+vtone_p src_p 0 dc 0.35 sin(0.35 {amplitude} {freq} 0 0 {tone_deg})
+vtone_n src_n 0 dc 0.35 sin(0.35 {-amplitude} {freq} 0 0 {tone_deg})
+rsrc_p src_p inp 10k
+rsrc_n src_n inn 10k
+
+vref ref_src 0 dc {0.6 * vdd} sin({0.6 * vdd} 0.12 {freq})
+rref ref_src ref 1k
+
+* logic state I+, code 16, band 10, through kit buffers
+xbuf_b1 band1 vdd_logic vdd_logic 0 sg13g2_buf_1
+xbuf_b0 band0 0 vdd_logic 0 sg13g2_buf_1
+xbuf_c4 code4 vdd_logic vdd_logic 0 sg13g2_buf_1
+xbuf_c3 code3 0 vdd_logic 0 sg13g2_buf_1
+xbuf_c2 code2 0 vdd_logic 0 sg13g2_buf_1
+xbuf_c1 code1 0 vdd_logic 0 sg13g2_buf_1
+xbuf_c0 code0 0 vdd_logic 0 sg13g2_buf_1
+xbuf_h half 0 vdd_logic 0 sg13g2_buf_1
+xbuf_s sel 0 vdd_logic 0 sg13g2_buf_1
+xbuf_p pol 0 vdd_logic 0 sg13g2_buf_1
+xbuf_cmp cmp_buf cmp vdd_logic 0 sg13g2_buf_1
+
+xdut vdd 0 inp inn ref vout vmid cmp band1 band0 code4 code3 code2 code1 code0 half sel pol foglid
+
+.control
+set num_threads=1
+tran 0.5u 5m 0 0.5u
+let tone = v(src_p) - v(src_n)
+let drv = v(xdut.drv_p)
+let supply = v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata phase.dat tone drv supply
+meas tran output_v avg par('v(vout) - v(vmid)') from=4.5m to=5m
+meas tran cmp_v avg v(cmp_buf) from=4.5m to=5m
+meas tran supply_level avg v(vdd) from=4.5m to=5m
+let output_mv = output_v * 1e3
+let cmp_high = cmp_v / supply_level
+echo "output_mv = $&output_mv"
+echo "cmp_high = $&cmp_high"
+.endc
+.end

@@ -1,0 +1,97 @@
+* foglid lock-on, whole circuit with the alignment logic acting
+.include spice/foglid.spice
+
+.param freq=20k
+.param amplitude=1m
+.param tone_deg=0
+.param ref_amplitude=0.12
+.param drop_time=26.5m
+
+* supplies: analog alone in vdd, logic and its buffers in vdd_logic
+vdd vdd 0 {vdd}
+vdd_logic vdd_logic 0 {vdd}
+
+* tone, 2 mV differential, through 10 kOhm on each input; drops to 100 uV once read
+vtone_p tone_p 0 dc 0.35 sin(0.35 {amplitude} {freq} 0 0 {tone_deg})
+vtone_n tone_n 0 dc 0.35 sin(0.35 {-amplitude} {freq} 0 0 {tone_deg})
+vdrop drop 0 pwl(0 1 {drop_time} 1 {drop_time + 1u} 0.05)
+btone_p src_p 0 v = 0.35 + (v(tone_p) - 0.35) * v(drop)
+btone_n src_n 0 v = 0.35 + (v(tone_n) - 0.35) * v(drop)
+rsrc_p src_p inp 10k
+rsrc_n src_n inn 10k
+
+* reference at 0.6 VDD through 1 kOhm
+vref ref_src 0 dc {0.6 * vdd} sin({0.6 * vdd} {ref_amplitude} {freq})
+rref ref_src ref 1k
+
+* clock, reset and band through kit buffers
+vclk clk_src 0 pulse(0 {vdd} 2.5m 20n 20n 1.25m 2.5m)
+vrst rst_src 0 pwl(0 {vdd} 10u {vdd} 10.02u 0 0.5m 0 0.50002m {vdd})
+vband1 band1_src 0 {vdd}
+vband0 band0_src 0 0
+xbuf_clk clk clk_src vdd_logic 0 sg13g2_buf_1
+xbuf_rst rst_n rst_src vdd_logic 0 sg13g2_buf_1
+xbuf_b1 band1 band1_src vdd_logic 0 sg13g2_buf_1
+xbuf_b0 band0 band0_src vdd_logic 0 sg13g2_buf_1
+xbuf_cmp cmp_buf cmp vdd_logic 0 sg13g2_buf_1
+
+* alignment logic, RTL in Icarus
+aadc [clk rst_n cmp_buf] [clk_d rst_d cmp_d] to_logic
+.model to_logic adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=1n fall_delay=1n
+alogic [clk_d rst_d cmp_d] [c4 c3 c2 c1 c0 h s p l] align
+.model align d_cosim simulation="ivlng" sim_args=["$ROOT/build/align.vvp"] delay=1n
+adac [c4 c3 c2 c1 c0 h s p l] [code4_l code3_l code2_l code1_l code0_l half_l sel_l pol_l locked_l] from_logic
+.model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+xbuf_c4 code4 code4_l vdd_logic 0 sg13g2_buf_1
+xbuf_c3 code3 code3_l vdd_logic 0 sg13g2_buf_1
+xbuf_c2 code2 code2_l vdd_logic 0 sg13g2_buf_1
+xbuf_c1 code1 code1_l vdd_logic 0 sg13g2_buf_1
+xbuf_c0 code0 code0_l vdd_logic 0 sg13g2_buf_1
+xbuf_h half half_l vdd_logic 0 sg13g2_buf_1
+xbuf_s sel sel_l vdd_logic 0 sg13g2_buf_1
+xbuf_p pol pol_l vdd_logic 0 sg13g2_buf_1
+xbuf_l locked locked_l vdd_logic 0 sg13g2_buf_1
+cload_locked locked 0 20f
+
+xdut vdd 0 inp inn ref vout vmid cmp band1 band0 code4 code3 code2 code1 code0 half sel pol foglid
+
+.control
+set num_threads=1
+tran 0.5u 30m 0 0.5u
+if length(time) < 1000
+  echo "lockon: transient stopped early"
+  quit 1
+end
+
+* start phase, reset state (code 1, I+), and the locked phase are read by the post script
+let tone = v(src_p) - v(src_n)
+let drv = v(xdut.drv_p)
+let supply = v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata phase.dat tone drv supply
+
+meas tran lock_time when v(locked)=0.6 rise=1
+meas tran output_v avg par('v(vout) - v(vmid)') from=26.0m to=26.5m
+meas tran tone_v avg par('v(vout) - v(vmid)') from=29.5m to=30m
+meas tran supply_current avg i(vdd) from=26.0m to=26.5m
+meas tran supply_level avg v(vdd) from=26.0m to=26.5m
+meas tran code_read find par('(v(code4) > 0.6) * 16 + (v(code3) > 0.6) * 8 + (v(code2) > 0.6) * 4 + (v(code1) > 0.6) * 2 + (v(code0) > 0.6)') at=26.5m
+meas tran cmp_read find v(cmp) at=26.5m
+if lock_time < 0 | output_v < -10 | supply_current > 0
+  echo "lockon: a measurement failed"
+  quit 1
+end
+
+let lock_ms = lock_time * 1e3
+let output_mv = output_v * 1e3
+let tone_mv = tone_v * 1e3
+let power_uw = -supply_current * supply_level * 1e6
+let code = code_read
+echo "lock_ms = $&lock_ms"
+echo "output_mv = $&output_mv"
+echo "tone_mv = $&tone_mv"
+echo "power_uw = $&power_uw"
+echo "code = $&code"
+.endc
+.end

@@ -1,0 +1,58 @@
+lpf_loop: filter op-amp phase margin in its closed loop
+.include spice/lpf.spice
+
+vdd vdd 0 {vdd}
+ibias vdd ibias dc 2u
+
+* ampmod outputs, 0.47 V common mode through R_L
+vsp sp 0 0.47
+vsn sn 0 0.47
+rsp sp outp 100k
+rsn sn outn 100k
+
+* vmid divider
+rm1 vdd vmid 400k
+rm2 vmid 0 400k
+
+X1 vdd 0 outp outn vmid vout fb ibias lpf_core
+
+* loop opened between the op-amp output and the feedback network
+vinj fb vout dc 0 ac 1
+iinj 0 fb dc 0 ac 0
+
+* comparator prefilter stand-in
+rload vout cmpin 2meg
+cload cmpin 0 40p
+rref vmid cmpref 2meg
+cref cmpref 0 40p
+
+.control
+set num_threads=1
+op
+print v(vout) v(x1.sum_p) v(vmid)
+ac dec 40 1 100meg
+let tv = -v(vout)/v(fb)
+alter vinj acmag = 0
+alter iinj acmag = 1
+ac dec 40 1 100meg
+let ia = i(vinj)
+let ti = ia/(1-ia)
+let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+let ugf_hz = -1
+let phase_deg = 0
+meas ac ugf_hz when loop_db=0
+meas ac phase_deg find loop_deg when loop_db=0
+meas ac low_db find loop_db at=100
+if ugf_hz > 0
+  let pm = 180 + phase_deg
+  echo "ugf_hz = $&ugf_hz"
+  echo "pm_deg = $&pm"
+  echo "loop_gain_db = $&low_db"
+else
+  echo "loop gain never crosses 0 dB"
+  quit 1
+end
+.endc
+.end

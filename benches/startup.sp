@@ -1,0 +1,108 @@
+* foglid start-up after a 10 us supply ramp, bias and limiter
+.include spice/foglid.spice
+
+.param freq=20k
+.param ramp=10u
+
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+
+* tone off, inputs at their common mode through 10 kOhm
+vcm cm 0 0.35
+rsrc_p cm inp 10k
+rsrc_n cm inn 10k
+
+* reference follows the supply, through 1 kOhm
+bref ref_src 0 v = (0.6 + 0.1 * sin(6.283185307 * {freq} * time)) * v(vdd)
+rref ref_src ref 1k
+
+* logic held in its reset state (code 1, I+), band 10, through kit buffers
+vlogic_hi hi 0 pwl(0 0 {ramp} {vdd})
+xbuf_b1 band1 hi vdd 0 sg13g2_buf_1
+xbuf_b0 band0 0 vdd 0 sg13g2_buf_1
+xbuf_c4 code4 0 vdd 0 sg13g2_buf_1
+xbuf_c3 code3 0 vdd 0 sg13g2_buf_1
+xbuf_c2 code2 0 vdd 0 sg13g2_buf_1
+xbuf_c1 code1 0 vdd 0 sg13g2_buf_1
+xbuf_c0 code0 hi vdd 0 sg13g2_buf_1
+xbuf_h half 0 vdd 0 sg13g2_buf_1
+xbuf_s sel 0 vdd 0 sg13g2_buf_1
+xbuf_p pol 0 vdd 0 sg13g2_buf_1
+xbuf_cmp cmp_buf cmp vdd 0 sg13g2_buf_1
+
+xdut vdd 0 inp inn ref vout vmid cmp band1 band0 code4 code3 code2 code1 code0 half sel pol foglid
+
+.control
+set num_threads=1
+tran 0.2u 800u 0 0.2u
+
+* supply current settled: the last time it is 5% away from its final value
+meas tran final_current avg i(vdd) from=750u to=800u
+let low_band = final_current * 1.05
+let high_band = final_current * 0.95
+meas tran last_low when i(vdd)=low_band cross=last
+meas tran last_high when i(vdd)=high_band cross=last
+if final_current > -1u
+  echo "startup: no supply current"
+  quit 1
+end
+let settle = last_low
+if last_high > last_low
+  let settle = last_high
+end
+let bias_us = (settle - 10u) * 1e6
+
+* limiter: the first falling drive edge from which five periods keep the tone period
+meas tran supply_level avg v(vdd) from=750u to=800u
+let mid = supply_level / 2
+let period = 1 / 20k
+meas tran fall1 when v(xdut.drv_p)=mid fall=1
+meas tran fall2 when v(xdut.drv_p)=mid fall=2
+meas tran fall3 when v(xdut.drv_p)=mid fall=3
+meas tran fall4 when v(xdut.drv_p)=mid fall=4
+meas tran fall5 when v(xdut.drv_p)=mid fall=5
+meas tran fall6 when v(xdut.drv_p)=mid fall=6
+meas tran fall7 when v(xdut.drv_p)=mid fall=7
+meas tran fall8 when v(xdut.drv_p)=mid fall=8
+meas tran fall9 when v(xdut.drv_p)=mid fall=9
+meas tran fall10 when v(xdut.drv_p)=mid fall=10
+meas tran fall11 when v(xdut.drv_p)=mid fall=11
+meas tran fall12 when v(xdut.drv_p)=mid fall=12
+let falls = vector(12)
+let falls[0] = fall1
+let falls[1] = fall2
+let falls[2] = fall3
+let falls[3] = fall4
+let falls[4] = fall5
+let falls[5] = fall6
+let falls[6] = fall7
+let falls[7] = fall8
+let falls[8] = fall9
+let falls[9] = fall10
+let falls[10] = fall11
+let falls[11] = fall12
+let t_first = -1
+let index = 0
+while index < 7
+  let steady = 1
+  let k = index
+  while k < index + 5
+    if abs(falls[k + 1] - falls[k] - period) > 0.02 * period
+      let steady = 0
+    end
+    let k = k + 1
+  end
+  if steady = 1
+    let t_first = falls[index]
+    let index = 7
+  end
+  let index = index + 1
+end
+if t_first < 0
+  echo "startup: the drive never settles"
+  quit 1
+end
+let limiter_us = (t_first - 10u) * 1e6
+echo "bias_us = $&bias_us"
+echo "limiter_us = $&limiter_us"
+.endc
+.end

@@ -1,0 +1,161 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+requirements and the plan, and a second set of cases came from a later
+reading. Each row gives the failing case, its severity, the fix taken into
+the plan, and the test or run that covers it. Where that run needs corners,
+mismatch or the model, which are not built yet, the row says so and the
+item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - P1 of the FVF in triode at an input common mode of 0.25 V (follower
+       gain 0.3, gain 30 dB). No fixed common mode keeps P1 and P2
+       saturated at all corners.
+     - serious
+     - Level shift of about 0.3 V between P1's drain and the P2/P3 gates,
+       input common mode 0.35 V.
+     - Bench ``ampmod_op`` prints the smaller V_SD of P1 and P2 at 0.28,
+       0.35 and 0.43 V common mode, rows ``fvf_headroom*`` of the
+       project's configuration at every corner. ``ampmod_ac`` at every
+       corner.
+   * - R2
+     - A coupling capacitor on ``ref`` adds a code-dependent lead, reach
+       at fast 83 deg.
+     - serious
+     - ``ref`` is DC coupled at 0.6 VDD.
+     - ``tps_reach`` driven from the ``ref`` pin through the bench's
+       1 kOhm source, at every corner.
+   * - R3
+     - A capacitor across the feedback R' only leaves the non-inverting
+       leg unfiltered, moving the 238 deg case by about 9 deg.
+     - serious
+     - A matched C across both R'.
+     - ``lpf_ripple`` prints the vout ripple with a quadrature input (row
+       ``lpf_ripple`` under 2 mV). Lock-on at two clock-to-tone phases is
+       not run yet and is listed as pending.
+   * - R4
+     - One odd inversion in the sign chain locks on I+ 179 deg off with
+       vout - vmid = -254.6 mV.
+     - serious
+     - One sign table (architecture, Signs), kit buffers in place of
+       inverters.
+     - ``held_drive``: the whole circuit with the drive held in phase
+       prints ``output_mv`` and ``cmp``; tests of ``tools/phase.tcl`` with
+       drives at 0 and 180 deg. The logic bench with start phases of 45,
+       135, 225 and 315 deg needs the model and is pending.
+   * - R5
+     - R_L mismatch is never chopped: 6.5 mV sigma at vout for R_L of
+       77 um2.
+     - serious
+     - Each R_L at least 3,200 um2, common-centroid.
+     - Needs the mismatch samples, pending. The area is in the schematic.
+   * - R6
+     - rppd strip capacitance on the bank node cuts the reach at fast to
+       93.1 deg.
+     - serious
+     - C_u about 400 fF, half the R, band resistors switched at the bank
+       end, R sized with every fixed capacitance.
+     - ``tps_reach`` at fast on each band, printing the code-0 phase.
+   * - R7
+     - Filter settling at slow after the first, largest trial leaves
+       2.25 deg.
+     - serious
+     - The first trial gets two clock periods.
+     - The model's start-phase sweep at slow is not built yet (pending).
+       The logic holds the first trial for two periods.
+   * - R8
+     - 15 lock-on runs overrun the CI time on 2 cores.
+     - serious
+     - A budget of 2.5 min per run on one thread, runs side by side, CI
+       time recorded.
+     - Run time of ``lockon`` at typical and the CI wall time are in the
+       README.
+   * - R9
+     - Chopped FVF offset leaves a 20 kHz triangle at the comparator,
+       2.7 deg at fast.
+     - serious
+     - Matched RC prefilter of about 2 kHz on both comparator inputs.
+     - ``cmp_ripple`` prints the ripple after the prefilter. The run with
+       the four mismatch seeds at fast is pending.
+   * - R10
+     - ``output_mv`` read 2.5 ms after the final switch is 4% short at
+       slow.
+     - minor
+     - The lock is read 4 ms after the final switch.
+     - ``lockon`` reads at 26.5 ms, 4 ms after the final edge at 22.5 ms.
+   * - R11
+     - The filter op-amp's input common mode falls below the NMOS pair's
+       range at slow.
+     - minor
+     - V_ocm of 0.45 to 0.5 V.
+     - ``lpf_loop`` and ``lpf_ripple`` at slow.
+   * - R12
+     - rhigh's temperature coefficient left out at slow, smallest limiter
+       input 32 mV.
+     - minor
+     - Numbers include it.
+     - ``limiter_delay`` at 32 and 140 mV.
+   * - R13
+     - rhigh head resistance moves the gain by -0.3 and +0.2 dB.
+     - minor
+     - R_x, R_L and the bias resistor from one unit.
+     - ``ampmod_ac`` at every corner.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - A reset released 0.1 ms before a clock edge lets q1 sample the
+       filter output of the old lock, giving a false lock 43 deg late.
+     - serious
+     - The release of ``rst_n`` is synchronised by one register, and the
+       first edge after release only waits, so the reset state always
+       settles for at least one full clock period before q1.
+     - The short-reset relock case belongs to the logic bench around the
+       model, which is not built yet (pending).
+   * - S2
+     - Opening one FVF half, or both differentially, misses the
+       common-mode loop, which has about 11 times the loop gain.
+     - serious
+     - Both halves are opened together and driven in phase and in
+       antiphase, and the lower margin is printed.
+     - ``fvf_loop`` (``pm_dm_deg``, ``pm_cm_deg``, ``pm_deg``).
+   * - S3
+     - A 15.1 kHz tone on the 20 kHz band reaches only about 80 deg above
+       code 1 at fast, locking 9 deg off.
+     - serious
+     - Each band serves from its own frequency up to the next band's:
+       01 for 10 to below 20 kHz, 10 for 20 to below 30 kHz, 11 for
+       30 kHz.
+     - The band edges are to be added to the model's start-phase sweep
+       (pending).
+   * - S4
+     - Aligning on a 100 uV tone can lock about 40 deg off while
+       ``locked`` is asserted.
+     - serious
+     - Alignment needs a tone of at least 2 mV. ``locked`` is valid only
+       then, and a 100 uV tone is read after such an alignment.
+     - Stated in the README's port table. ``lockon`` reads ``tone_mv``
+       at 100 uV after aligning at 2 mV.

@@ -1,0 +1,142 @@
+#!/usr/bin/env tclsh
+# the project's own tests: known signals through the measurement scripts
+# Cases listed in known_misses are reported but do not fail the run.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set work [file join $root build tests]
+file mkdir $work
+set pi [expr {acos(-1.0)}]
+
+set known_misses {}
+set passed 0
+set failed 0
+set missed 0
+
+proc check {name ok detail} {
+    global passed failed missed known_misses
+    if {$ok} {
+        incr passed
+        puts "pass  $name"
+    } elseif {$name in $known_misses} {
+        incr missed
+        puts "miss  $name (listed): $detail"
+    } else {
+        incr failed
+        puts "FAIL  $name: $detail"
+    }
+}
+
+# run a script, return {exit-code output}
+proc run_script {script args} {
+    global root
+    set status [catch {exec tclsh [file join $root tools $script] {*}$args 2>@1} output options]
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] end]
+        if {![string is integer -strict $code]} { set code 1 }
+        return [list $code $output]
+    }
+    return [list 0 $output]
+}
+
+proc figure {output name} {
+    if {[regexp -line "^$name = (\\S+)\$" $output -> value]} { return $value }
+    return ""
+}
+
+# a tone sin(2 pi f t) and a square drive, low for duty of the period,
+# with its low interval centred lag_deg after the tone's positive peak
+proc write_case {path frequency lag_deg duty periods {vdd 1.2} {samples 400} {later_lag_deg ""} {change_time 0}} {
+    global pi
+    set handle [open $path w]
+    puts $handle "time tone drv vdd"
+    set period [expr {1.0 / $frequency}]
+    set steps [expr {$periods * $samples}]
+    for {set k 0} {$k <= $steps} {incr k} {
+        set time [expr {$k * $period / $samples}]
+        set tone [expr {0.002 * sin(2 * $pi * $frequency * $time)}]
+        # phase of the low interval's centre
+        set lag $lag_deg
+        if {$later_lag_deg ne "" && $time >= $change_time} { set lag $later_lag_deg }
+        set angle [expr {fmod(($time / $period) * 360.0 - 90.0 - $lag + 720000.0, 360.0)}]
+        if {$angle > 180.0} { set angle [expr {$angle - 360.0}] }
+        set drive [expr {abs($angle) < 180.0 * $duty ? 0.0 : $vdd}]
+        puts $handle [format "%.9e %.6e %.4f %.3f" $time $tone $drive $vdd]
+    }
+    close $handle
+}
+
+proc phase_case {name frequency lag duty expected {tolerance 0.5} {periods 12}} {
+    global work
+    set path [file join $work $name.dat]
+    write_case $path $frequency $lag $duty $periods
+    lassign [run_script phase.tcl $path] code output
+    set value [figure $output phase_error_deg]
+    if {$code != 0 || $value eq ""} {
+        check $name 0 "exit $code: $output"
+        return
+    }
+    set error [expr {abs($value - $expected)}]
+    if {abs($expected) == 180.0} { set error [expr {abs(abs($value) - 180.0)}] }
+    check $name [expr {$error <= $tolerance}] "got $value, expected $expected"
+}
+
+# phase measurement, known answers
+phase_case phase_in_phase 20000 0.0 0.5 0.0
+phase_case phase_lag_10 20000 10.0 0.5 10.0
+phase_case phase_lead_30 20000 -30.0 0.5 -30.0
+phase_case phase_opposite 20000 180.0 0.5 180.0
+phase_case phase_lag_100 20000 100.0 0.5 100.0
+phase_case phase_10k_lag_45 10000 45.0 0.5 45.0
+phase_case phase_30k_lead_60 30000 -60.0 0.5 -60.0
+phase_case phase_short_low_lag_20 20000 20.0 0.4 20.0
+phase_case phase_long_low_lead_20 20000 -20.0 0.6 -20.0
+
+# a drive that is high, not low, on the positive half reads 180 deg off
+set path [file join $work phase_swapped.dat]
+write_case $path 20000 180.0 0.5 12
+lassign [run_script phase.tcl $path] code output
+set value [figure $output phase_error_deg]
+check phase_swapped_sense [expr {$code == 0 && $value ne "" && abs(abs($value) - 180.0) < 0.5}] "got '$value'"
+
+# the tone frequency is read from the data
+set path [file join $work phase_frequency.dat]
+write_case $path 20000 0.0 0.5 12
+lassign [run_script phase.tcl $path] code output
+set value [figure $output tone_hz]
+check phase_tone_frequency [expr {$code == 0 && $value ne "" && abs($value - 20000.0) < 20.0}] "got '$value'"
+
+# two windows of one file, an early and a late phase, in both orders
+foreach {name early late} {phase_windows_rising -120.0 5.0 phase_windows_falling 40.0 -15.0} {
+    set path [file join $work $name.dat]
+    write_case $path 20000 $early 0.5 24 1.2 400 $late 0.0006
+    lassign [run_script phase.tcl $path start_deg 0 0.0006 phase_error_deg 0.0006 0.0012] code output
+    set first [figure $output start_deg]
+    set second [figure $output phase_error_deg]
+    check $name [expr {$code == 0 && $first ne "" && $second ne "" && abs($first - $early) < 0.5 && abs($second - $late) < 0.5}] "got '$first' and '$second', expected $early and $late"
+}
+
+# inputs that must fail
+proc must_fail {name args} {
+    lassign [run_script phase.tcl {*}$args] code output
+    check $name [expr {$code != 0 && [figure $output phase_error_deg] eq ""}] "exit $code: $output"
+}
+must_fail phase_missing_file [file join $work no_such_file.dat]
+must_fail phase_no_arguments
+must_fail phase_garbled_number [file join $root tests cases phase_garbled.dat]
+must_fail phase_missing_column [file join $root tests cases phase_no_drive.dat]
+must_fail phase_short_row [file join $root tests cases phase_short_row.dat]
+set path [file join $work phase_too_short.dat]
+write_case $path 20000 0.0 0.5 5
+must_fail phase_too_few_periods $path
+set path [file join $work phase_frequency.dat]
+must_fail phase_reversed_window $path start_deg 0.0006 0.0
+must_fail phase_window_too_short $path start_deg 0.0 0.0002
+must_fail phase_window_incomplete $path start_deg 0.0
+set path [file join $work phase_empty.dat]
+close [open $path w]
+must_fail phase_empty_file $path
+
+puts ""
+puts "$passed passed, $failed failed"
+if {$missed} { puts "$missed listed misses" }
+exit [expr {$failed > 0}]
