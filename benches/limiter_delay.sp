@@ -21,8 +21,8 @@ cn drv_n 0 70f
 .control
 set num_threads=1
 let period = 1/20k
-let t_end = 24*period
-let t_window = 20*period
+let t_end = 16*period
+let t_window = 12*period
 let target = vector(2)
 let target[0] = 0.032
 let target[1] = 0.140
@@ -34,7 +34,7 @@ while i < 2
   let gain = -1
   alterparam amp = $&drive
   reset
-  tran 20n $&t_end $&t_window 10n
+  tran 50n $&t_end $&t_window 50n
   meas tran in_max max v(lim_in) from=$&t_window to=$&t_end
   meas tran in_min min v(lim_in) from=$&t_window to=$&t_end
   let gain = (in_max - in_min)/2/drive
@@ -48,14 +48,15 @@ while i < 2
   let t_mean = -1
   let t_cross = -1
   let t_fall = -1
-  tran 20n $&t_end $&t_window 10n
+  tran 50n $&t_end $&t_window 50n
   meas tran in_max max v(lim_in) from=$&t_window to=$&t_end
   meas tran in_min min v(lim_in) from=$&t_window to=$&t_end
   meas tran in_mean avg v(lim_in) from=$&t_window to=$&t_end
   let t_from = t_window + 0.5*period
   meas tran t_cross when v(lim_in)=$&in_mean rise=1 from=$&t_from
   let t_search = t_cross - 0.25*period
-  let half = vdd/2
+  meas tran supply avg v(vdd) from=$&t_window to=$&t_end
+  let half = supply/2
   meas tran t_fall when v(drv_p)=$&half fall=1 from=$&t_search
   if t_cross < 0 or t_fall < 0
     echo "error: crossing not found"

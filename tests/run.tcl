@@ -136,6 +136,23 @@ set path [file join $work phase_empty.dat]
 close [open $path w]
 must_fail phase_empty_file $path
 
+# alignment logic against a phase plant with a filter delay
+set bench [file join $work align_tb.vvp]
+if {[catch {exec iverilog -g2012 -o $bench [file join $root rtl align.sv] [file join $root tests align_tb.sv] 2>@1} output]} {
+    check align_tb_build 0 $output
+} elseif {[catch {exec vvp -n $bench 2>@1} output]} {
+    check align_tb_run 0 $output
+} else {
+    set seen 0
+    foreach line [split $output "\n"] {
+        if {[regexp {^(pass|FAIL)  ([^:]+)} $line -> verdict name]} {
+            incr seen
+            check "align $name" [expr {$verdict eq "pass"}] $line
+        }
+    }
+    check align_tb_cases [expr {$seen == 6 && [string match "*6 cases, * failed*" $output]}] "saw $seen cases"
+}
+
 puts ""
 puts "$passed passed, $failed failed"
 if {$missed} { puts "$missed listed misses" }
