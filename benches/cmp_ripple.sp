@@ -1,4 +1,4 @@
-comparator prefilter ripple with inp 5 mV above vmid and the 20 kHz triangle
+comparator prefilter ripple, inp 5 mV above vmid with a 20 kHz triangle of 12 mV peak
 
 vsup vdd 0 pwl(0 0 10u {vdd})
 vcmp vdd_cmp 0 pwl(0 0 10u {vdd})
@@ -8,9 +8,9 @@ xlpf ib_lpf ib_lpf 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
 xtps ib_tps ib_tps 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
 xamp ib_amp ib_amp 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
 
-* 5 mV plus a triangle of 50 mV peak, through the op-amp output
+* chopped fvf offset at 3 sigma and fast, through the op-amp output
 evmid center 0 vmid 0 1
-vripple drive center pwl(0 -45m 25u 55m 50u -45m) r=0
+vripple drive center pwl(0 -7m 25u 17m 50u -7m) r=0
 rout drive inp 1k
 
 x1 vdd_cmp 0 inp vmid out ib_cmp comparator

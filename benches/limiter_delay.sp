@@ -3,7 +3,6 @@
 .param f0 = 20k
 .param amp = 0.05
 
-.option abstol=1e-13
 
 vsup vdd 0 {vdd}
 vgnd vss 0 0

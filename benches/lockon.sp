@@ -5,7 +5,7 @@
 .param amplitude=1m
 .param tone_deg=0
 .param ref_amplitude=0.12
-.param drop_time=26.5m
+.param drop_time=24.5m
 
 * supplies: analog alone in vdd, logic and its buffers in vdd_logic
 vdd vdd 0 {vdd}
@@ -24,15 +24,15 @@ rsrc_n src_n inn 10k
 vref ref_src 0 dc {0.6 * vdd} sin({0.6 * vdd} {ref_amplitude} {freq})
 rref ref_src ref 1k
 
-* clock, reset and band through kit buffers
-vclk clk_src 0 pulse(0 {vdd} 2.5m 20n 20n 1.25m 2.5m)
-vrst rst_src 0 pwl(0 {vdd} 10u {vdd} 10.02u 0 0.5m 0 0.50002m {vdd})
+* clock and reset through kit buffers, static band pins through 1 kOhm
+vclk clk_src 0 pulse(0 {vdd} 0.5m 20n 20n 1.25m 2.5m)
+vrst rst_src 0 pwl(0 {vdd} 10u {vdd} 10.02u 0 0.2m 0 0.20002m {vdd})
 vband1 band1_src 0 {vdd}
 vband0 band0_src 0 0
+rband1 band1_src band1 1k
+rband0 band0_src band0 1k
 xbuf_clk clk clk_src vdd_logic 0 sg13g2_buf_1
 xbuf_rst rst_n rst_src vdd_logic 0 sg13g2_buf_1
-xbuf_b1 band1 band1_src vdd_logic 0 sg13g2_buf_1
-xbuf_b0 band0 band0_src vdd_logic 0 sg13g2_buf_1
 xbuf_cmp cmp_buf cmp vdd_logic 0 sg13g2_buf_1
 
 * alignment logic, RTL in Icarus
@@ -40,7 +40,7 @@ aadc [clk rst_n cmp_buf] [clk_d rst_d cmp_d] to_logic
 .model to_logic adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=1n fall_delay=1n
 alogic [clk_d rst_d cmp_d] [c4 c3 c2 c1 c0 h s p l] align
 .model align d_cosim simulation="ivlng" sim_args=["$ROOT/build/align.vvp"] delay=1n
-adac [c4 c3 c2 c1 c0 h s p l] [code4_l code3_l code2_l code1_l code0_l half_l sel_l pol_l locked_l] from_logic
+adac [c4 c3 c2 c1 c0 h s p l] [code4_l code3_l code2_l code1_l code0_l half_l sel_l pol_l locked] from_logic
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 xbuf_c4 code4 code4_l vdd_logic 0 sg13g2_buf_1
 xbuf_c3 code3 code3_l vdd_logic 0 sg13g2_buf_1
@@ -50,14 +50,17 @@ xbuf_c0 code0 code0_l vdd_logic 0 sg13g2_buf_1
 xbuf_h half half_l vdd_logic 0 sg13g2_buf_1
 xbuf_s sel sel_l vdd_logic 0 sg13g2_buf_1
 xbuf_p pol pol_l vdd_logic 0 sg13g2_buf_1
-xbuf_l locked locked_l vdd_logic 0 sg13g2_buf_1
-cload_locked locked 0 20f
 
 xdut vdd 0 inp inn ref vout vmid cmp band1 band0 code4 code3 code2 code1 code0 half sel pol foglid
 
 .control
 set num_threads=1
-tran 0.5u 30m 0 0.5u
+* The mixed-signal run keeps trtol at 7 (ngspice drops it to 1 with XSPICE
+* devices) and relaxes reltol, vntol and abstol, five times faster. The
+* Newton tolerance at the filter output stays near 0.6 mV (0.15 deg).
+set xtrtol=7
+option reltol=1e-3 vntol=1e-5 abstol=1e-10
+tran 0.5u 27.5m 0 0.5u
 if length(time) < 1000
   echo "lockon: transient stopped early"
   quit 1
@@ -72,12 +75,12 @@ set wr_vecnames
 wrdata phase.dat tone drv supply
 
 meas tran lock_time when v(locked)=0.6 rise=1
-meas tran output_v avg par('v(vout) - v(vmid)') from=26.0m to=26.5m
-meas tran tone_v avg par('v(vout) - v(vmid)') from=29.5m to=30m
-meas tran supply_current avg i(vdd) from=26.0m to=26.5m
-meas tran supply_level avg v(vdd) from=26.0m to=26.5m
-meas tran code_read find par('(v(code4) > 0.6) * 16 + (v(code3) > 0.6) * 8 + (v(code2) > 0.6) * 4 + (v(code1) > 0.6) * 2 + (v(code0) > 0.6)') at=26.5m
-meas tran cmp_read find v(cmp) at=26.5m
+meas tran output_v avg par('v(vout) - v(vmid)') from=24.0m to=24.5m
+meas tran tone_v avg par('v(vout) - v(vmid)') from=27.0m to=27.5m
+meas tran supply_current avg i(vdd) from=24.0m to=24.5m
+meas tran supply_level avg v(vdd) from=24.0m to=24.5m
+meas tran code_read find par('(v(code4) > 0.6) * 16 + (v(code3) > 0.6) * 8 + (v(code2) > 0.6) * 4 + (v(code1) > 0.6) * 2 + (v(code0) > 0.6)') at=24.5m
+meas tran cmp_read find v(cmp) at=24.5m
 if lock_time < 0 | output_v < -10 | supply_current > 0
   echo "lockon: a measurement failed"
   quit 1

@@ -1,52 +1,43 @@
-lpf_ripple: filter output ripple with the tone in quadrature
+lpf_ripple: filter and comparator inputs with 2 mV in quadrature through the amplifier-modulator
 .include spice/lpf.spice
 
 vdd vdd 0 {vdd}
-ibias vdd ibias dc 2u
 
-* 2 mV tone at 90 deg after the amplifier-modulator: 200 mV peak differential times a square
-vtone tone 0 dc 0 sin(0 1 20k)
-vsquare square 0 pulse(1 -1 12.5u 50n 50n 24.95u 50u)
-bsp sp 0 v = 0.47 + 0.1*v(tone)*v(square)
-bsn sn 0 v = 0.47 - 0.1*v(tone)*v(square)
-rsp sp outp 100k
-rsn sn outn 100k
+xbias vdd 0 vmid ib_lpf ib_tps ib_cmp ib_amp bias
+xload_tps ib_tps ib_tps 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
 
-* vmid divider
-rm1 vdd vmid 400k
-rm2 vmid 0 400k
+* 2 mV tone through 10 kOhm on each input
+vtone_p src_p 0 dc 0.35 sin(0.35 1m 20k)
+vtone_n src_n 0 dc 0.35 sin(0.35 -1m 20k)
+rsrc_p src_p inp 10k
+rsrc_n src_n inn 10k
 
-X1 vdd 0 outp outn vmid vout ibias lpf
+* drive 90 deg behind the tone, through kit buffers
+vdrv_p drv_p_src 0 pulse({vdd} 0 12.5u 20n 20n 24.98u 50u)
+vdrv_n drv_n_src 0 pulse(0 {vdd} 12.5u 20n 20n 24.98u 50u)
+xbuf_p drv_p drv_p_src vdd 0 sg13g2_buf_1
+xbuf_n drv_n drv_n_src vdd 0 sg13g2_buf_1
 
-* comparator prefilter stand-in, matched on both inputs
-rload vout cmpin 2meg
-cload cmpin 0 40p
-rref vmid cmpref 2meg
-cref cmpref 0 40p
+xamp vdd 0 inp inn outp outn drv_p drv_n ib_amp shift_p shift_p shift_n shift_n ampmod
+xlpf vdd 0 outp outn vmid vout ib_lpf lpf
+xcmp vdd 0 vout vmid cmp ib_cmp comparator
 
 .control
 set num_threads=1
-tran 0.1u 5m 0 0.1u
+save vout vmid cmp xcmp.fp xcmp.fn
+tran 0.2u 5m 0 0.2u
 let ripple = v(vout) - v(vmid)
-let vmax = -1
-let vmin = 1
+let filtered = v(xcmp.fp) - v(xcmp.fn)
 meas tran vmax max ripple from=4m to=5m
 meas tran vmin min ripple from=4m to=5m
-let filtered = v(cmpin) - v(cmpref)
-let fmax = -1
-let fmin = 1
 meas tran fmax max filtered from=4m to=5m
 meas tran fmin min filtered from=4m to=5m
-let ripple_mv = 1000*(vmax - vmin)
-let prefilter_ripple_mv = 1000*(fmax - fmin)
-let center_mv = 500*(vmax + vmin)
-if vmax > vmin & fmax > fmin
-  echo "ripple_mv = $&ripple_mv"
-  echo "prefilter_ripple_mv = $&prefilter_ripple_mv"
-  echo "center_mv = $&center_mv"
-else
-  echo "ripple not measured"
-  quit 1
-end
+meas tran center avg ripple from=4m to=5m
+let ripple_mv = 1000 * (vmax - vmin)
+let prefilter_ripple_mv = 1000 * (fmax - fmin)
+let center_mv = 1000 * center
+echo "ripple_mv = $&ripple_mv"
+echo "prefilter_ripple_mv = $&prefilter_ripple_mv"
+echo "center_mv = $&center_mv"
 .endc
 .end

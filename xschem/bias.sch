@@ -207,3 +207,6 @@ C {lab_pin.sym} 200 1030 0 0 {name=l132 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 420 1000 0 0 {name=CW8 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 420 970 0 0 {name=l133 lab=vmid}
 C {lab_pin.sym} 420 1030 0 0 {name=l134 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 -1500 0 0 {name=CWN1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 0 -1530 0 0 {name=lwCWN1a lab=start}
+C {lab_pin.sym} 0 -1470 0 0 {name=lwCWN1b lab=vss}

@@ -15,9 +15,9 @@ C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=bias}
 T {4 pF, corner well under 10 kHz} -60 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 200 0 0 0 {name=RF1 w=0.5u l=6250u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 -30 0 0 {name=l3 lab=amp1}
+C {lab_pin.sym} 200 -30 0 0 {name=l3 lab=replica}
 C {lab_pin.sym} 200 30 0 0 {name=l4 lab=bias}
-T {20 meg, self bias} 140 50 0 0 0.2 0.2 {}
+T {20 meg from a replica, so no miller drop of the input resistance} 140 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MNG1 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=amp1}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=bias}
@@ -219,3 +219,38 @@ C {lab_pin.sym} 1400 750 0 0 {name=l156 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1600 720 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1600 690 0 0 {name=l157 lab=drv_n}
 C {lab_pin.sym} 1600 750 0 0 {name=l158 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -800 0 0 {name=MNAR l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -830 0 0 {name=lrA1 lab=replica}
+C {lab_pin.sym} -20 -800 0 0 {name=lrA2 lab=replica}
+C {lab_pin.sym} 20 -770 0 0 {name=lrA3 lab=vss}
+C {lab_pin.sym} 20 -800 0 0 {name=lrA4 lab=vss}
+T {replica of the first inverter, its trip point} -60 -750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -800 0 0 {name=MPAR l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -770 0 0 {name=lrA5 lab=replica}
+C {lab_pin.sym} 180 -800 0 0 {name=lrA6 lab=replica}
+C {lab_pin.sym} 220 -830 0 0 {name=lrA7 lab=vdd}
+C {lab_pin.sym} 220 -800 0 0 {name=lrA8 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 400 -800 0 0 {name=CWRA model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 400 -830 0 0 {name=lrA9 lab=replica}
+C {lab_pin.sym} 400 -770 0 0 {name=lrA10 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 -1100 0 0 {name=CWN1 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 0 -1130 0 0 {name=lwCWN1a lab=hold_p}
+C {lab_pin.sym} 0 -1070 0 0 {name=lwCWN1b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 -1100 0 0 {name=CWN2 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 200 -1130 0 0 {name=lwCWN2a lab=hold_n}
+C {lab_pin.sym} 200 -1070 0 0 {name=lwCWN2b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 -1100 0 0 {name=CWN3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 400 -1130 0 0 {name=lwCWN3a lab=nor_10}
+C {lab_pin.sym} 400 -1070 0 0 {name=lwCWN3b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 -1100 0 0 {name=CWN4 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 600 -1130 0 0 {name=lwCWN4a lab=nor_11}
+C {lab_pin.sym} 600 -1070 0 0 {name=lwCWN4b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 -1100 0 0 {name=CWN5 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 800 -1130 0 0 {name=lwCWN5a lab=buf_p}
+C {lab_pin.sym} 800 -1070 0 0 {name=lwCWN5b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 -1100 0 0 {name=CWN6 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1000 -1130 0 0 {name=lwCWN6a lab=buf_n}
+C {lab_pin.sym} 1000 -1070 0 0 {name=lwCWN6b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 -1100 0 0 {name=CWN7 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1200 -1130 0 0 {name=lwCWN7a lab=pol_n}
+C {lab_pin.sym} 1200 -1070 0 0 {name=lwCWN7b lab=vss}

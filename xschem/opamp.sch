@@ -80,3 +80,6 @@ C {lab_pin.sym} 1300 30 0 0 {name=l46 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1400 0 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 0 {name=l47 lab=inn}
 C {lab_pin.sym} 1400 30 0 0 {name=l48 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 -1500 0 0 {name=CWN1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 0 -1530 0 0 {name=lwCWN1a lab=zero}
+C {lab_pin.sym} 0 -1470 0 0 {name=lwCWN1b lab=vss}

@@ -135,3 +135,9 @@ C {lab_pin.sym} 2000 30 0 0 {name=l88 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2100 0 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2100 -30 0 0 {name=l89 lab=bias_c}
 C {lab_pin.sym} 2100 30 0 0 {name=l90 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 -1500 0 0 {name=CWN1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 0 -1530 0 0 {name=lwCWN1a lab=zero}
+C {lab_pin.sym} 0 -1470 0 0 {name=lwCWN1b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 -1500 0 0 {name=CWN2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 200 -1530 0 0 {name=lwCWN2a lab=cascode_source}
+C {lab_pin.sym} 200 -1470 0 0 {name=lwCWN2b lab=vss}

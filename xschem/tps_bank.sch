@@ -280,3 +280,27 @@ C {lab_pin.sym} 2200 30 0 0 {name=l186 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2300 0 0 0 {name=C44 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 2300 -30 0 0 {name=l187 lab=in}
 C {lab_pin.sym} 2300 30 0 0 {name=l188 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 -1500 0 0 {name=CWN1 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 0 -1530 0 0 {name=lwCWN1a lab=band0_n}
+C {lab_pin.sym} 0 -1470 0 0 {name=lwCWN1b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 -1500 0 0 {name=CWN2 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 200 -1530 0 0 {name=lwCWN2a lab=band1_n}
+C {lab_pin.sym} 200 -1470 0 0 {name=lwCWN2b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 -1500 0 0 {name=CWN3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 400 -1530 0 0 {name=lwCWN3a lab=bottom0_tee}
+C {lab_pin.sym} 400 -1470 0 0 {name=lwCWN3b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 -1500 0 0 {name=CWN4 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 600 -1530 0 0 {name=lwCWN4a lab=bottom1_tee}
+C {lab_pin.sym} 600 -1470 0 0 {name=lwCWN4b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 -1500 0 0 {name=CWN5 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 800 -1530 0 0 {name=lwCWN5a lab=bottom2_tee}
+C {lab_pin.sym} 800 -1470 0 0 {name=lwCWN5b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 -1500 0 0 {name=CWN6 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1000 -1530 0 0 {name=lwCWN6a lab=bottom3_tee}
+C {lab_pin.sym} 1000 -1470 0 0 {name=lwCWN6b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 -1500 0 0 {name=CWN7 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1200 -1530 0 0 {name=lwCWN7a lab=bottom4_tee}
+C {lab_pin.sym} 1200 -1470 0 0 {name=lwCWN7b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1400 -1500 0 0 {name=CWN8 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1400 -1530 0 0 {name=lwCWN8a lab=bottom_half_tee}
+C {lab_pin.sym} 1400 -1470 0 0 {name=lwCWN8b lab=vss}

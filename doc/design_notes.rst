@@ -1,0 +1,91 @@
+Design notes
+============
+
+Each note gives a failure met during design: the symptom, its cause and the
+fix.
+
+Lock-on run time
+----------------
+
+Symptom
+   The whole-circuit lock-on at typical ran 94 s for each simulated
+   millisecond on one thread, about 45 min for the run, and ``signoff sim``
+   stopped it at its 10 min limit.
+
+Cause
+   ngspice lowers ``trtol`` from 7 to 1 whenever XSPICE devices are in the
+   deck (the d_cosim logic and its bridges), and the kit's ``reltol`` of
+   1e-4 added Newton iterations. Every drive edge then took about 170 time
+   points.
+
+Fix
+   The lock-on deck sets ``xtrtol`` to 7 and relaxes ``reltol`` to 1e-3,
+   ``vntol`` to 10 uV and ``abstol`` to 100 pA. The block benches keep the
+   kit's tolerances.
+
+Too-small time steps as the limiter switches
+--------------------------------------------
+
+Symptom
+   The lock-on run and ``limiter_delay`` stopped with "timestep too small"
+   at a limiter transition, naming an unrelated node (``inp`` or a splitter
+   resistor).
+
+Cause
+   Not isolated. The failure moves with the tolerances and the input level
+   and did not occur with a 10 ns maximum step.
+
+Fix
+   ``gmin`` of 1e-10 in both decks. It adds 100 pS across the junctions,
+   against 50 nS for the largest resistor on a signal node (20 MOhm).
+
+Limiter delay depends on the input level
+----------------------------------------
+
+Symptom
+   ``limiter_delay`` measured the switch drive 10.6 us ahead of the input
+   crossing at 32 mV and 6.3 us ahead at 140 mV, a skew of 31 deg at 20 kHz
+   against a budget of 0.5 deg.
+
+Cause
+   The first inverter was biased by a 20 MOhm resistor from its own output.
+   Its gain divides that resistance (the Miller effect), so the coupling
+   capacitor saw about 1 MOhm and formed a high-pass near 40 kHz, whose lead
+   changed with the inverter's large-signal gain.
+
+Fix
+   The bias resistor is fed from a replica inverter with input and output
+   joined. The coupling corner is now fixed at about 2 kHz, and its lead is
+   common to I and Q. The splitter's dummy load has the same replica.
+
+Comparator hysteresis ratio
+---------------------------
+
+Symptom
+   A cross-coupled to diode-load ratio of 1.08, the weak-inversion value for
+   5 mV, gave no latching at all.
+
+Cause
+   The long input devices have a low output resistance (gds/Id of 0.45 to
+   0.65 /V at l = 4 um), which takes about 12% of the loop gain.
+
+Fix
+   A ratio of 1.2 gives 5.07 mV at typical. The hysteresis is steep near
+   the ratio of 1.1 at which latching starts.
+
+Filter output ripple
+--------------------
+
+Symptom
+   With 2 mV in quadrature through the amplifier-modulator, the ripple at
+   vout is 6.5 mV peak to peak, against a bound of 2 mV that the design
+   review set for vout.
+
+Cause
+   A first-order 300 Hz filter passes G A v_in / (w tau) of a quadrature
+   half-sine, 6.0 mV at 20 kHz. Only the comparator sees this ripple, and it
+   sees it behind its 2 kHz prefilter.
+
+Fix
+   The bound is held at the comparator behind the prefilter (row
+   ``cmp_input_ripple``), where the ripple is 0.25 mV.
