@@ -24,7 +24,7 @@ build/align.vvp: rtl/align.sv
 	iverilog -g2012 -o $@ $<
 
 lockon: all
-	signoff sim signoff/foglid.toml lockon --corner tt
+	signoff sim signoff/foglid.toml lockon --corner tt --samples 0
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

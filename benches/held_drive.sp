@@ -3,7 +3,8 @@
 
 .param freq=20k
 .param amplitude=1m
-.param tone_deg=0
+* I+ at code 16 then drives in phase with the tone (phase_error_deg)
+.param tone_deg=-101
 
 vdd vdd 0 {vdd}
 vdd_logic vdd_logic 0 {vdd}
@@ -33,6 +34,8 @@ xdut vdd 0 inp inn ref vout vmid cmp band1 band0 code4 code3 code2 code1 code0 h
 
 .control
 set num_threads=1
+* the tolerances of the lock-on run
+option reltol=1e-3 vntol=1e-5 abstol=1e-10
 tran 0.5u 5m 0 0.5u
 let tone = v(src_p) - v(src_n)
 let drv = v(xdut.drv_p)

@@ -3,7 +3,6 @@
 .param f0 = 20k
 .param amp = 0.05
 
-
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 vref tps_out 0 dc {0.6*vdd} sin({0.6*vdd} {amp} {f0})

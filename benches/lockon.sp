@@ -3,7 +3,8 @@
 
 .param freq=20k
 .param amplitude=1m
-.param tone_deg=0
+* the reset state (I+, code 1) then drives 238 deg behind the tone (start_deg)
+.param tone_deg=191.9
 .param ref_amplitude=0.12
 .param drop_time=24.5m
 

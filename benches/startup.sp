@@ -33,23 +33,28 @@ xdut vdd 0 inp inn ref vout vmid cmp band1 band0 code4 code3 code2 code1 code0 h
 
 .control
 set num_threads=1
+* the tolerances of the lock-on run
+option reltol=1e-3 vntol=1e-5 abstol=1e-10
 tran 0.2u 800u 0 0.2u
 
-* supply current settled: the last time it is 5% away from its final value
-meas tran final_current avg i(vdd) from=750u to=800u
-let low_band = final_current * 1.05
-let high_band = final_current * 0.95
-meas tran last_low when i(vdd)=low_band cross=last
-meas tran last_high when i(vdd)=high_band cross=last
-if final_current > -1u
-  echo "startup: no supply current"
+* times from the start of the supply ramp
+
+* bias: the reference current, as the voltage over its resistor, within 5% of its final value
+meas tran final_reference avg v(xdut.xbias.ng) from=750u to=800u
+if final_reference < 0.05
+  echo "startup: the bias reference did not start"
   quit 1
 end
+let low_band = final_reference * 0.95
+let high_band = final_reference * 1.05
+meas tran last_low when v(xdut.xbias.ng)=low_band cross=last
 let settle = last_low
-if last_high > last_low
+meas tran peak max v(xdut.xbias.ng) from=$&last_low to=800u
+if peak > high_band
+  meas tran last_high when v(xdut.xbias.ng)=high_band cross=last
   let settle = last_high
 end
-let bias_us = (settle - 10u) * 1e6
+let bias_us = settle * 1e6
 
 * limiter: the first falling drive edge from which five periods keep the tone period
 meas tran supply_level avg v(vdd) from=750u to=800u
@@ -101,7 +106,7 @@ if t_first < 0
   echo "startup: the drive never settles"
   quit 1
 end
-let limiter_us = (t_first - 10u) * 1e6
+let limiter_us = t_first * 1e6
 echo "bias_us = $&bias_us"
 echo "limiter_us = $&limiter_us"
 .endc

@@ -23,21 +23,35 @@ Fix
    ``vntol`` to 10 uV and ``abstol`` to 100 pA. The block benches keep the
    kit's tolerances.
 
-Too-small time steps as the limiter switches
---------------------------------------------
+Too-small time steps in whole-circuit runs
+------------------------------------------
 
 Symptom
-   The lock-on run and ``limiter_delay`` stopped with "timestep too small"
-   at a limiter transition, naming an unrelated node (``inp`` or a splitter
-   resistor).
+   ``lockon``, ``startup``, ``held_drive`` and ``limiter_delay`` stop with
+   "timestep too small" at a limiter transition, each run at its own time
+   between 0.03 and 20 ms. The node named is ``inp`` in the whole-circuit
+   decks.
 
 Cause
-   Not isolated. The failure moves with the tolerances and the input level
-   and did not occur with a 10 ns maximum step.
+   With ``set ngdebug`` ngspice reports NaN in the solution. ``inp`` is only
+   the first node that no source fixes, so the name says nothing about the
+   origin. Trapping floating-point exceptions showed invalid operations in
+   every evaluation of the kit's compiled PSP and r3_cmc models, in the same
+   places whether or not the run failed, and none in ngspice itself. The NaN
+   is therefore produced inside a device model and is normally discarded,
+   but the device and the condition that lets it through were not found.
+   The time of failure moves with any change to the circuit or the options
+   (reltol, trtol, integration method, KLU, gmin, rshunt, the maximum step),
+   and none of these removed it. Ideal resistors in place of the kit's made
+   some runs pass and not others. Under valgrind the same deck passed with no
+   memory error reported.
 
 Fix
-   ``gmin`` of 1e-10 in both decks. It adds 100 pS across the junctions,
-   against 50 nS for the largest resistor on a signal node (20 MOhm).
+   Not found. Single-finger input devices in the amplifier-modulator (P1)
+   moved the first failure of the lock-on run from 1 to 6 ms to 8 to 20 ms,
+   and wire loads on the limiter's internal nets made ``limiter_delay`` pass
+   for a while. The rows that need these runs stand in ``signoff/pending``
+   with this reason.
 
 Limiter delay depends on the input level
 ----------------------------------------

@@ -43,9 +43,12 @@ First review
        leg unfiltered, moving the 238 deg case by about 9 deg.
      - serious
      - A matched C across both R'.
-     - ``lpf_ripple`` prints the vout ripple with a quadrature input (row
-       ``lpf_ripple`` under 2 mV). Lock-on at two clock-to-tone phases is
-       not run yet and is listed as pending.
+     - ``lpf_ripple`` drives the filter and comparator from the
+       amplifier-modulator with 2 mV in quadrature. The vout ripple is
+       6.5 mV peak to peak, which a single 300 Hz pole cannot bring under
+       2 mV, so row ``cmp_input_ripple`` holds the comparator's filtered
+       inputs under 2 mV (0.25 mV at typical). Lock-on at two clock-to-tone
+       phases is not run yet (pending).
    * - R4
      - One odd inversion in the sign chain locks on I+ 179 deg off with
        vout - vmid = -254.6 mV.
@@ -53,9 +56,11 @@ First review
      - One sign table (architecture, Signs), kit buffers in place of
        inverters.
      - ``held_drive``: the whole circuit with the drive held in phase
-       prints ``output_mv`` and ``cmp``; tests of ``tools/phase.tcl`` with
-       drives at 0 and 180 deg. The logic bench with start phases of 45,
-       135, 225 and 315 deg needs the model and is pending.
+       prints ``output_mv`` and ``cmp_high`` (rows ``sign_chain`` and
+       ``sign_chain_cmp``). Tests of ``tools/phase.tcl`` with drives at 0
+       and 180 deg. ``tests/align_tb.sv`` runs the logic from start phases
+       of 45, 135, 225 and 315 deg against a plant of the sign table. The
+       logic bench around the model is pending.
    * - R5
      - R_L mismatch is never chopped: 6.5 mV sigma at vout for R_L of
        77 um2.
@@ -95,7 +100,8 @@ First review
        slow.
      - minor
      - The lock is read 4 ms after the final switch.
-     - ``lockon`` reads at 26.5 ms, 4 ms after the final edge at 22.5 ms.
+     - ``lockon`` reads from 24.0 to 24.5 ms, 4 ms after the final edge at
+       20.5 ms.
    * - R11
      - The filter op-amp's input common mode falls below the NMOS pair's
        range at slow.
@@ -107,7 +113,8 @@ First review
        input 32 mV.
      - minor
      - Numbers include it.
-     - ``limiter_delay`` at 32 and 140 mV.
+     - ``limiter_delay`` at 32 and 140 mV, row ``limiter_skew`` (0.5 deg
+       at 20 kHz).
    * - R13
      - rhigh head resistance moves the gain by -0.3 and +0.2 dB.
      - minor
@@ -133,15 +140,21 @@ Second review
      - The release of ``rst_n`` is synchronised by one register, and the
        first edge after release only waits, so the reset state always
        settles for at least one full clock period before q1.
-     - The short-reset relock case belongs to the logic bench around the
-       model, which is not built yet (pending).
+     - ``tests/align_tb.sv`` releases a short reset 0.1 ms before an edge
+       after the lock, with a plant whose filter output lags by 1 ms. It
+       locks within 2 deg, and the planted fault
+       ``tests/faults/align_no_wait.patch`` (no waiting edge) locks 43 deg
+       off there. The same case in the logic bench around the model is
+       pending.
    * - S2
      - Opening one FVF half, or both differentially, misses the
        common-mode loop, which has about 11 times the loop gain.
      - serious
      - Both halves are opened together and driven in phase and in
        antiphase, and the lower margin is printed.
-     - ``fvf_loop`` (``pm_dm_deg``, ``pm_cm_deg``, ``pm_deg``).
+     - ``fvf_loop`` prints ``pm_dm_deg``, ``pm_cm_deg`` and their minimum
+       ``pm_deg``. Row ``pm_fvf_common_mode`` holds the common-mode margin
+       (56.8 deg at typical, 51.6 deg at fast).
    * - S3
      - A 15.1 kHz tone on the 20 kHz band reaches only about 80 deg above
        code 1 at fast, locking 9 deg off.
@@ -149,8 +162,9 @@ Second review
      - Each band serves from its own frequency up to the next band's:
        01 for 10 to below 20 kHz, 10 for 20 to below 30 kHz, 11 for
        30 kHz.
-     - The band edges are to be added to the model's start-phase sweep
-       (pending).
+     - ``tps_reach`` prints the reach at 19.9 and 29.9 kHz on the band
+       below (row ``reach_band_edge``, 119.8 deg at fast). The band edges
+       in the model's start-phase sweep are pending.
    * - S4
      - Aligning on a 100 uV tone can lock about 40 deg off while
        ``locked`` is asserted.

@@ -48,7 +48,7 @@ proc figure {output name} {
 proc write_case {path frequency lag_deg duty periods {vdd 1.2} {samples 400} {later_lag_deg ""} {change_time 0}} {
     global pi
     set handle [open $path w]
-    puts $handle "time tone drv vdd"
+    puts $handle "time tone drv supply"
     set period [expr {1.0 / $frequency}]
     set steps [expr {$periods * $samples}]
     for {set k 0} {$k <= $steps} {incr k} {

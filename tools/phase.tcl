@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # usage: tclsh tools/phase.tcl FILE ?NAME FROM TO ...?
 # FILE is ngspice wrdata output (wr_singlescale, wr_vecnames) with the columns
-# time, tone, drv and vdd. With no window it prints phase_error_deg and
+# time, tone, drv and supply. With no window it prints phase_error_deg and
 # tone_hz for the whole file, else NAME for each window (seconds).
 
 proc fail {message} {
@@ -129,7 +129,7 @@ proc measure {times tone drive supply from to} {
 }
 
 if {$argc < 1 || ($argc - 1) % 3 != 0} { fail "usage: phase.tcl FILE ?NAME FROM TO ...?" }
-lassign [read_columns [lindex $argv 0] {time tone drv vdd}] times tone drive supply
+lassign [read_columns [lindex $argv 0] {time tone drv supply}] times tone drive supply
 
 if {$argc == 1} {
     lassign [measure $times $tone $drive $supply -inf inf] phase period

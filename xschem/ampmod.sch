@@ -72,7 +72,7 @@ C {lab_pin.sym} 440 230 0 0 {name=l37 lab=sg}
 C {lab_pin.sym} 400 200 0 0 {name=l38 lab=sg}
 C {lab_pin.sym} 440 170 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 440 200 0 0 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 200 0 0 {name=MFp l=3u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 200 0 0 {name=MFp l=3u w=160u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 230 0 0 {name=l41 lab=yp}
 C {lab_pin.sym} 620 200 0 0 {name=l42 lab=inp}
 C {lab_pin.sym} 660 170 0 0 {name=l43 lab=xp}
@@ -204,7 +204,7 @@ C {lab_pin.sym} 1960 630 0 0 {name=l132 lab=xm}
 C {sg13g2_pr/rhigh.sym} 2180 600 0 0 {name=RXp4 w=13e-6 l=12.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2180 570 0 0 {name=l133 lab=xp}
 C {lab_pin.sym} 2180 630 0 0 {name=l134 lab=xm}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MFn l=3u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MFn l=3u w=160u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 830 0 0 {name=l135 lab=yn}
 C {lab_pin.sym} 180 800 0 0 {name=l136 lab=inn}
 C {lab_pin.sym} 220 770 0 0 {name=l137 lab=xn}

@@ -14,10 +14,10 @@ C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CC1 model=cap_cmim w=51.6u l=51.6u m=1 
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=bias}
 T {4 pF, corner well under 10 kHz} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 200 0 0 0 {name=RF1 w=0.5u l=6250u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 200 0 0 0 {name=RF1 w=0.5u l=3125u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -30 0 0 {name=l3 lab=replica}
 C {lab_pin.sym} 200 30 0 0 {name=l4 lab=bias}
-T {20 meg from a replica, so no miller drop of the input resistance} 140 50 0 0 0.2 0.2 {}
+T {10 meg from a replica, so the gain does not divide it} 140 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MNG1 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=amp1}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=bias}
@@ -70,55 +70,15 @@ C {lab_pin.sym} 2220 30 0 0 {name=l41 lab=pol_n}
 C {lab_pin.sym} 2180 0 0 0 {name=l42 lab=pol}
 C {lab_pin.sym} 2220 -30 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 2220 0 0 0 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MN6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 210 0 0 {name=l45 lab=pick_p}
-C {lab_pin.sym} -20 240 0 0 {name=l46 lab=pol_n}
-C {lab_pin.sym} 20 270 0 0 {name=l47 lab=phase_p}
-C {lab_pin.sym} 20 240 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 240 0 0 {name=MP6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 270 0 0 {name=l49 lab=phase_p}
-C {lab_pin.sym} 180 240 0 0 {name=l50 lab=pol}
-C {lab_pin.sym} 220 210 0 0 {name=l51 lab=pick_p}
-C {lab_pin.sym} 220 240 0 0 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 240 0 0 {name=MN7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 210 0 0 {name=l53 lab=pick_p}
-C {lab_pin.sym} 380 240 0 0 {name=l54 lab=pol}
-C {lab_pin.sym} 420 270 0 0 {name=l55 lab=phase_n}
-C {lab_pin.sym} 420 240 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 240 0 0 {name=MP7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 270 0 0 {name=l57 lab=phase_n}
-C {lab_pin.sym} 580 240 0 0 {name=l58 lab=pol_n}
-C {lab_pin.sym} 620 210 0 0 {name=l59 lab=pick_p}
-C {lab_pin.sym} 620 240 0 0 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 240 0 0 {name=MN8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 210 0 0 {name=l61 lab=pick_n}
-C {lab_pin.sym} 780 240 0 0 {name=l62 lab=pol_n}
-C {lab_pin.sym} 820 270 0 0 {name=l63 lab=phase_n}
-C {lab_pin.sym} 820 240 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 240 0 0 {name=MP8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 270 0 0 {name=l65 lab=phase_n}
-C {lab_pin.sym} 980 240 0 0 {name=l66 lab=pol}
-C {lab_pin.sym} 1020 210 0 0 {name=l67 lab=pick_n}
-C {lab_pin.sym} 1020 240 0 0 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 240 0 0 {name=MN9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 210 0 0 {name=l69 lab=pick_n}
-C {lab_pin.sym} 1180 240 0 0 {name=l70 lab=pol}
-C {lab_pin.sym} 1220 270 0 0 {name=l71 lab=phase_p}
-C {lab_pin.sym} 1220 240 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 240 0 0 {name=MP9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 270 0 0 {name=l73 lab=phase_p}
-C {lab_pin.sym} 1380 240 0 0 {name=l74 lab=pol_n}
-C {lab_pin.sym} 1420 210 0 0 {name=l75 lab=pick_n}
-C {lab_pin.sym} 1420 240 0 0 {name=l76 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 240 0 0 {name=MNA10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 210 0 0 {name=l77 lab=hold_p}
 C {lab_pin.sym} 1580 240 0 0 {name=l78 lab=pick_p}
 C {lab_pin.sym} 1620 270 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 1620 240 0 0 {name=l80 lab=vss}
-T {drivers never both high} 1540 290 0 0 0.2 0.2 {}
+T {turn-off waits for the delayed input, so the switches make before they break} 1540 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 240 0 0 {name=MNB10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 210 0 0 {name=l81 lab=hold_p}
-C {lab_pin.sym} 1780 240 0 0 {name=l82 lab=drv_n}
+C {lab_pin.sym} 1780 240 0 0 {name=l82 lab=late_p}
 C {lab_pin.sym} 1820 270 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 1820 240 0 0 {name=l84 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 240 0 0 {name=MPA10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -128,7 +88,7 @@ C {lab_pin.sym} 2020 210 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} 2020 240 0 0 {name=l88 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 240 0 0 {name=MPB10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 270 0 0 {name=l89 lab=hold_p}
-C {lab_pin.sym} 2180 240 0 0 {name=l90 lab=drv_n}
+C {lab_pin.sym} 2180 240 0 0 {name=l90 lab=late_p}
 C {lab_pin.sym} 2220 210 0 0 {name=l91 lab=nor_10}
 C {lab_pin.sym} 2220 240 0 0 {name=l92 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MNA11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -138,7 +98,7 @@ C {lab_pin.sym} 20 510 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 20 480 0 0 {name=l96 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 480 0 0 {name=MNB11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 450 0 0 {name=l97 lab=hold_n}
-C {lab_pin.sym} 180 480 0 0 {name=l98 lab=drv_p}
+C {lab_pin.sym} 180 480 0 0 {name=l98 lab=late_n}
 C {lab_pin.sym} 220 510 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 220 480 0 0 {name=l100 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 480 0 0 {name=MPA11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -148,7 +108,7 @@ C {lab_pin.sym} 420 450 0 0 {name=l103 lab=vdd}
 C {lab_pin.sym} 420 480 0 0 {name=l104 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 480 0 0 {name=MPB11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 510 0 0 {name=l105 lab=hold_n}
-C {lab_pin.sym} 580 480 0 0 {name=l106 lab=drv_p}
+C {lab_pin.sym} 580 480 0 0 {name=l106 lab=late_n}
 C {lab_pin.sym} 620 450 0 0 {name=l107 lab=nor_11}
 C {lab_pin.sym} 620 480 0 0 {name=l108 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 480 0 0 {name=MN12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -254,3 +214,189 @@ C {lab_pin.sym} 1000 -1070 0 0 {name=lwCWN6b lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1200 -1100 0 0 {name=CWN7 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1200 -1130 0 0 {name=lwCWN7a lab=pol_n}
 C {lab_pin.sym} 1200 -1070 0 0 {name=lwCWN7b lab=vss}
+T {polarity swap in static gates. A pass gate idling at zero drain-source voltage made Newton diverge in ngspice.} -60 -1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1900 0 0 {name=MPAS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -1930 0 0 {name=lm1 lab=vdd}
+C {lab_pin.sym} -20 -1900 0 0 {name=lm2 lab=phase_p}
+C {lab_pin.sym} 20 -1870 0 0 {name=lm3 lab=keep_p}
+C {lab_pin.sym} 20 -1900 0 0 {name=lm4 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -1900 0 0 {name=MPBS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -1930 0 0 {name=lm5 lab=vdd}
+C {lab_pin.sym} 180 -1900 0 0 {name=lm6 lab=pol_n}
+C {lab_pin.sym} 220 -1870 0 0 {name=lm7 lab=keep_p}
+C {lab_pin.sym} 220 -1900 0 0 {name=lm8 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -1900 0 0 {name=MNAS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -1930 0 0 {name=lm9 lab=keep_p}
+C {lab_pin.sym} 380 -1900 0 0 {name=lm10 lab=phase_p}
+C {lab_pin.sym} 420 -1870 0 0 {name=lm11 lab=stack_S1}
+C {lab_pin.sym} 420 -1900 0 0 {name=lm12 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -1900 0 0 {name=MNBS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -1930 0 0 {name=lm13 lab=stack_S1}
+C {lab_pin.sym} 580 -1900 0 0 {name=lm14 lab=pol_n}
+C {lab_pin.sym} 620 -1870 0 0 {name=lm15 lab=vss}
+C {lab_pin.sym} 620 -1900 0 0 {name=lm16 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -1900 0 0 {name=MPAS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -1930 0 0 {name=lm17 lab=vdd}
+C {lab_pin.sym} 880 -1900 0 0 {name=lm18 lab=phase_n}
+C {lab_pin.sym} 920 -1870 0 0 {name=lm19 lab=swap_p}
+C {lab_pin.sym} 920 -1900 0 0 {name=lm20 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -1900 0 0 {name=MPBS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -1930 0 0 {name=lm21 lab=vdd}
+C {lab_pin.sym} 1080 -1900 0 0 {name=lm22 lab=pol}
+C {lab_pin.sym} 1120 -1870 0 0 {name=lm23 lab=swap_p}
+C {lab_pin.sym} 1120 -1900 0 0 {name=lm24 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -1900 0 0 {name=MNAS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -1930 0 0 {name=lm25 lab=swap_p}
+C {lab_pin.sym} 1280 -1900 0 0 {name=lm26 lab=phase_n}
+C {lab_pin.sym} 1320 -1870 0 0 {name=lm27 lab=stack_S2}
+C {lab_pin.sym} 1320 -1900 0 0 {name=lm28 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -1900 0 0 {name=MNBS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -1930 0 0 {name=lm29 lab=stack_S2}
+C {lab_pin.sym} 1480 -1900 0 0 {name=lm30 lab=pol}
+C {lab_pin.sym} 1520 -1870 0 0 {name=lm31 lab=vss}
+C {lab_pin.sym} 1520 -1900 0 0 {name=lm32 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -1900 0 0 {name=MPAS3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -1930 0 0 {name=lm33 lab=vdd}
+C {lab_pin.sym} 1780 -1900 0 0 {name=lm34 lab=keep_p}
+C {lab_pin.sym} 1820 -1870 0 0 {name=lm35 lab=pick_p}
+C {lab_pin.sym} 1820 -1900 0 0 {name=lm36 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -1900 0 0 {name=MPBS3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -1930 0 0 {name=lm37 lab=vdd}
+C {lab_pin.sym} 1980 -1900 0 0 {name=lm38 lab=swap_p}
+C {lab_pin.sym} 2020 -1870 0 0 {name=lm39 lab=pick_p}
+C {lab_pin.sym} 2020 -1900 0 0 {name=lm40 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -1900 0 0 {name=MNAS3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 -1930 0 0 {name=lm41 lab=pick_p}
+C {lab_pin.sym} 2180 -1900 0 0 {name=lm42 lab=keep_p}
+C {lab_pin.sym} 2220 -1870 0 0 {name=lm43 lab=stack_S3}
+C {lab_pin.sym} 2220 -1900 0 0 {name=lm44 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -1900 0 0 {name=MNBS3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -1930 0 0 {name=lm45 lab=stack_S3}
+C {lab_pin.sym} 2380 -1900 0 0 {name=lm46 lab=swap_p}
+C {lab_pin.sym} 2420 -1870 0 0 {name=lm47 lab=vss}
+C {lab_pin.sym} 2420 -1900 0 0 {name=lm48 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -2200 0 0 {name=MPAS4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -2230 0 0 {name=lm49 lab=vdd}
+C {lab_pin.sym} -20 -2200 0 0 {name=lm50 lab=phase_n}
+C {lab_pin.sym} 20 -2170 0 0 {name=lm51 lab=keep_n}
+C {lab_pin.sym} 20 -2200 0 0 {name=lm52 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -2200 0 0 {name=MPBS4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -2230 0 0 {name=lm53 lab=vdd}
+C {lab_pin.sym} 180 -2200 0 0 {name=lm54 lab=pol_n}
+C {lab_pin.sym} 220 -2170 0 0 {name=lm55 lab=keep_n}
+C {lab_pin.sym} 220 -2200 0 0 {name=lm56 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -2200 0 0 {name=MNAS4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -2230 0 0 {name=lm57 lab=keep_n}
+C {lab_pin.sym} 380 -2200 0 0 {name=lm58 lab=phase_n}
+C {lab_pin.sym} 420 -2170 0 0 {name=lm59 lab=stack_S4}
+C {lab_pin.sym} 420 -2200 0 0 {name=lm60 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -2200 0 0 {name=MNBS4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -2230 0 0 {name=lm61 lab=stack_S4}
+C {lab_pin.sym} 580 -2200 0 0 {name=lm62 lab=pol_n}
+C {lab_pin.sym} 620 -2170 0 0 {name=lm63 lab=vss}
+C {lab_pin.sym} 620 -2200 0 0 {name=lm64 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -2200 0 0 {name=MPAS5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -2230 0 0 {name=lm65 lab=vdd}
+C {lab_pin.sym} 880 -2200 0 0 {name=lm66 lab=phase_p}
+C {lab_pin.sym} 920 -2170 0 0 {name=lm67 lab=swap_n}
+C {lab_pin.sym} 920 -2200 0 0 {name=lm68 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -2200 0 0 {name=MPBS5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -2230 0 0 {name=lm69 lab=vdd}
+C {lab_pin.sym} 1080 -2200 0 0 {name=lm70 lab=pol}
+C {lab_pin.sym} 1120 -2170 0 0 {name=lm71 lab=swap_n}
+C {lab_pin.sym} 1120 -2200 0 0 {name=lm72 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -2200 0 0 {name=MNAS5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -2230 0 0 {name=lm73 lab=swap_n}
+C {lab_pin.sym} 1280 -2200 0 0 {name=lm74 lab=phase_p}
+C {lab_pin.sym} 1320 -2170 0 0 {name=lm75 lab=stack_S5}
+C {lab_pin.sym} 1320 -2200 0 0 {name=lm76 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -2200 0 0 {name=MNBS5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -2230 0 0 {name=lm77 lab=stack_S5}
+C {lab_pin.sym} 1480 -2200 0 0 {name=lm78 lab=pol}
+C {lab_pin.sym} 1520 -2170 0 0 {name=lm79 lab=vss}
+C {lab_pin.sym} 1520 -2200 0 0 {name=lm80 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -2200 0 0 {name=MPAS6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -2230 0 0 {name=lm81 lab=vdd}
+C {lab_pin.sym} 1780 -2200 0 0 {name=lm82 lab=keep_n}
+C {lab_pin.sym} 1820 -2170 0 0 {name=lm83 lab=pick_n}
+C {lab_pin.sym} 1820 -2200 0 0 {name=lm84 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -2200 0 0 {name=MPBS6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -2230 0 0 {name=lm85 lab=vdd}
+C {lab_pin.sym} 1980 -2200 0 0 {name=lm86 lab=swap_n}
+C {lab_pin.sym} 2020 -2170 0 0 {name=lm87 lab=pick_n}
+C {lab_pin.sym} 2020 -2200 0 0 {name=lm88 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -2200 0 0 {name=MNAS6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 -2230 0 0 {name=lm89 lab=pick_n}
+C {lab_pin.sym} 2180 -2200 0 0 {name=lm90 lab=keep_n}
+C {lab_pin.sym} 2220 -2170 0 0 {name=lm91 lab=stack_S6}
+C {lab_pin.sym} 2220 -2200 0 0 {name=lm92 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -2200 0 0 {name=MNBS6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -2230 0 0 {name=lm93 lab=stack_S6}
+C {lab_pin.sym} 2380 -2200 0 0 {name=lm94 lab=swap_n}
+C {lab_pin.sym} 2420 -2170 0 0 {name=lm95 lab=vss}
+C {lab_pin.sym} 2420 -2200 0 0 {name=lm96 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 -2600 0 0 {name=CWN8 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 0 -2630 0 0 {name=lwCWN8a lab=keep_p}
+C {lab_pin.sym} 0 -2570 0 0 {name=lwCWN8b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 -2600 0 0 {name=CWN9 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 200 -2630 0 0 {name=lwCWN9a lab=swap_p}
+C {lab_pin.sym} 200 -2570 0 0 {name=lwCWN9b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 -2600 0 0 {name=CWN10 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 400 -2630 0 0 {name=lwCWN10a lab=keep_n}
+C {lab_pin.sym} 400 -2570 0 0 {name=lwCWN10b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 -2600 0 0 {name=CWN11 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 600 -2630 0 0 {name=lwCWN11a lab=swap_n}
+C {lab_pin.sym} 600 -2570 0 0 {name=lwCWN11b lab=vss}
+T {delay of a few ns, long l. A latch of the two drivers made Newton diverge in ngspice.} -60 -3090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -3000 0 0 {name=MPD1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -3030 0 0 {name=ld1 lab=vdd}
+C {lab_pin.sym} -20 -3000 0 0 {name=ld2 lab=pick_p}
+C {lab_pin.sym} 20 -2970 0 0 {name=ld3 lab=early_p}
+C {lab_pin.sym} 20 -3000 0 0 {name=ld4 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -3000 0 0 {name=MND1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -3030 0 0 {name=ld5 lab=early_p}
+C {lab_pin.sym} 180 -3000 0 0 {name=ld6 lab=pick_p}
+C {lab_pin.sym} 220 -2970 0 0 {name=ld7 lab=vss}
+C {lab_pin.sym} 220 -3000 0 0 {name=ld8 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -3000 0 0 {name=MPD2 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -3030 0 0 {name=ld9 lab=vdd}
+C {lab_pin.sym} 480 -3000 0 0 {name=ld10 lab=early_p}
+C {lab_pin.sym} 520 -2970 0 0 {name=ld11 lab=late_p}
+C {lab_pin.sym} 520 -3000 0 0 {name=ld12 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -3000 0 0 {name=MND2 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -3030 0 0 {name=ld13 lab=late_p}
+C {lab_pin.sym} 680 -3000 0 0 {name=ld14 lab=early_p}
+C {lab_pin.sym} 720 -2970 0 0 {name=ld15 lab=vss}
+C {lab_pin.sym} 720 -3000 0 0 {name=ld16 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -3000 0 0 {name=MPD3 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -3030 0 0 {name=ld17 lab=vdd}
+C {lab_pin.sym} 980 -3000 0 0 {name=ld18 lab=pick_n}
+C {lab_pin.sym} 1020 -2970 0 0 {name=ld19 lab=early_n}
+C {lab_pin.sym} 1020 -3000 0 0 {name=ld20 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -3000 0 0 {name=MND3 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -3030 0 0 {name=ld21 lab=early_n}
+C {lab_pin.sym} 1180 -3000 0 0 {name=ld22 lab=pick_n}
+C {lab_pin.sym} 1220 -2970 0 0 {name=ld23 lab=vss}
+C {lab_pin.sym} 1220 -3000 0 0 {name=ld24 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -3000 0 0 {name=MPD4 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -3030 0 0 {name=ld25 lab=vdd}
+C {lab_pin.sym} 1480 -3000 0 0 {name=ld26 lab=early_n}
+C {lab_pin.sym} 1520 -2970 0 0 {name=ld27 lab=late_n}
+C {lab_pin.sym} 1520 -3000 0 0 {name=ld28 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -3000 0 0 {name=MND4 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -3030 0 0 {name=ld29 lab=late_n}
+C {lab_pin.sym} 1680 -3000 0 0 {name=ld30 lab=early_n}
+C {lab_pin.sym} 1720 -2970 0 0 {name=ld31 lab=vss}
+C {lab_pin.sym} 1720 -3000 0 0 {name=ld32 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 -3400 0 0 {name=CWN12 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 0 -3430 0 0 {name=lwCWN12a lab=early_p}
+C {lab_pin.sym} 0 -3370 0 0 {name=lwCWN12b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 -3400 0 0 {name=CWN13 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 200 -3430 0 0 {name=lwCWN13a lab=late_p}
+C {lab_pin.sym} 200 -3370 0 0 {name=lwCWN13b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 -3400 0 0 {name=CWN14 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 400 -3430 0 0 {name=lwCWN14a lab=early_n}
+C {lab_pin.sym} 400 -3370 0 0 {name=lwCWN14b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 -3400 0 0 {name=CWN15 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 600 -3430 0 0 {name=lwCWN15a lab=late_n}
+C {lab_pin.sym} 600 -3370 0 0 {name=lwCWN15b lab=vss}

@@ -169,10 +169,10 @@ C {sg13g2_pr/cap_cmim.sym} 1400 720 0 0 {name=CC6 model=cap_cmim w=51.6u l=51.6u
 C {lab_pin.sym} 1400 690 0 0 {name=l107 lab=dummy}
 C {lab_pin.sym} 1400 750 0 0 {name=l108 lab=dummy_bias}
 T {4 pF, corner well under 10 kHz} 1340 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1600 720 0 0 {name=RF6 w=0.5u l=6250u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1600 720 0 0 {name=RF6 w=0.5u l=3125u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 690 0 0 {name=l109 lab=dummy_replica}
 C {lab_pin.sym} 1600 750 0 0 {name=l110 lab=dummy_bias}
-T {20 meg from a replica, as in the limiter} 1540 770 0 0 0.2 0.2 {}
+T {10 meg from a replica, as in the limiter} 1540 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 720 0 0 {name=MNG6 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 690 0 0 {name=l111 lab=dummy_amp}
 C {lab_pin.sym} 1780 720 0 0 {name=l112 lab=dummy_bias}

@@ -1,0 +1,107 @@
+Foglid
+======
+
+Foglid is a pilot-tone lock-in detector for the monitor photodiode of an
+optical transceiver, on IHP SG13G2 with 1.2 V sg13_lv devices only. It
+recovers a 100 uV tone between 10 and 30 kHz, aligns its own reference phase
+with two quadrant tests and a 5-bit successive-approximation search, and
+draws under 450 uW from one supply of 1.08 to 1.32 V. The amplifier is a
+flipped-voltage-follower (FVF) transconductor whose output cascodes are the
+demodulator switches, so the tone is amplified and demodulated in one stage.
+
+```
+ inp,inn ──► ampmod ──outp,outn──► lpf ──vout──► comparator ──cmp──► align (SV) ──► code[4:0] half
+  (10 kOhm)    ▲  FVF gm, R_L/R_x       G=2, 300 Hz      ▲ RC prefilter, hysteresis     sel pol locked
+               │  cascodes = switches                    vmid (rhigh divider) ──► lpf reference
+               │ drv_p,drv_n
+ ref ──► tps (all-pass, cap bank, R bank by band) ──► splitter (RC-CR, I and Q) ──► select ──► limiter ──► polarity
+ (DC)     opamp_tps                                    rhigh + cap_cmim              sel        self-biased   pol
+ bias: current reference (self-biased, start-up) ──► every block
+```
+
+## Results
+
+Every figure below is from the schematic (xschem netlists with estimated
+wire loads, no extraction) at the typical corner (tt, 1.2 V, 27 C), from
+`signoff sim signoff/foglid.toml BENCH --corner tt` unless a row says
+otherwise. The rows that are not met, and the corners and mismatch samples
+that are not closed, are listed in `signoff/pending`.
+
+RESULTS_TABLE
+
+## Use
+
+    make lockon    # whole circuit, lock-on at typical, prints its figures
+    make test      # own tests, then signoff run on each configuration, then the pending list
+
+`make` builds the netlists from `xschem/` into `build/` and the alignment
+logic for Icarus. The project needs ngspice 45 with its XSPICE code models
+(d_cosim with `ivlng.so`), Icarus Verilog, xschem, tclsh, make and the IHP
+SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command
+installed on the machine: only its last line, `SIGNOFF PASS`, is a sign-off.
+`.ci/run` installs what is missing and runs `make test` from a clean build.
+
+RUN_TIMES
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V | single supply, analog and logic |
+| inp, inn | input | common mode 0.35 V | tone input, PMOS gates, DC coupled, driven through 10 kOhm each |
+| ref | input | 0.6 VDD, sine of 0.1 to 0.15 V | reference at the tone frequency, DC coupled into the all-pass |
+| clk | input | CMOS, 400 Hz | alignment clock |
+| rst_n | input | CMOS, active low | starts the alignment sequence on release |
+| band[1:0] | input | CMOS, static | 01 for tones from 10 to below 20 kHz, 10 from 20 to below 30 kHz, 11 for 30 kHz |
+| vout | output | vmid + G x demodulated mean | filter output, G = 2 |
+| vmid | output | VDD/2 | reference for vout, read vout - vmid |
+| locked | output | CMOS | asserted at the end of the alignment |
+
+Each band serves from its own frequency up to the next band's, because the
+all-pass reach grows as the tone rises above the band's frequency and shrinks
+below it. Alignment needs a tone of at least 2 mV at the inputs. With a
+smaller tone the comparator's offset and hysteresis move the zero of the
+search by tens of degrees, and `locked` is then asserted on a wrong phase.
+`locked` is valid only after an alignment on at least 2 mV, and a 100 uV tone
+is read after such an alignment without a new one.
+
+The signs hold for the whole design, the benches and the model. A rising inp
+raises the inp-side FVF current. While `drv_p` is low its PMOS cascodes pass
+the inp-side current to outp, and vout - vmid is twice the mean of outp -
+outn. `cmp` is high while vout is above vmid. At lock, vout - vmid is
+positive.
+
+## Alignment
+
+Each rising clk edge first samples `cmp`, which shows the state applied at an
+earlier edge, and then applies the next state. The release of `rst_n` is
+synchronised by one register, so the first edge after release only waits and
+the reset state settles for at least one full period before it is tested.
+
+| Edge | Samples | Then applies |
+|---|---|---|
+| reset | | code 1, half 0, sel I, pol +, locked 0 |
+| 1 | (waits) | |
+| 2 | q1 = cmp at (I, +) | sel Q |
+| 3 | q2 = cmp at (Q, +) | the search output from (q1, q2), code 10000 |
+| 4 | (waits, the first trial settles) | |
+| 5 to 9 | one SAR bit each | keep or clear the bit, try the next |
+| 9 | (last bit) | final code, half 1, the lock output, locked 1 |
+
+From (q1, q2) the search runs on I+ for (1, 1), Q+ for (0, 1), I- for (0, 0)
+and Q- for (1, 0). The lock output is the search output's neighbour 90 deg
+away whose output is positive: Q+, I-, Q- and I+ in the same order.
+Alignment takes nine clocks (22.5 ms) from the first edge after release.
+
+## Files
+
+| Path | Content |
+|---|---|
+| `xschem/` | leaf cells: ampmod, bias, opamp, opamp_tps, tps_bank, splitter, limiter, comparator |
+| `spice/` | levels above the leaves: lpf, tps and the top `foglid` |
+| `rtl/align.sv` | alignment logic |
+| `benches/` | ngspice decks, one for each row |
+| `tools/phase.tcl` | phase of drv_p against the tone, from a transient |
+| `tests/` | tests of the measurement and the logic, planted faults |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the design review and the design notes |
