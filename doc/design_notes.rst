@@ -27,31 +27,30 @@ Too-small time steps in whole-circuit runs
 ------------------------------------------
 
 Symptom
-   ``lockon``, ``startup``, ``held_drive`` and ``limiter_delay`` stop with
-   "timestep too small" at a limiter transition, each run at its own time
-   between 0.03 and 20 ms. The node named is ``inp`` in the whole-circuit
-   decks.
+   ``lockon``, ``startup``, ``held_drive`` and ``limiter_delay`` stopped
+   with "timestep too small" at a limiter transition, each run at its own
+   time between 0.03 and 20 ms. The node named was ``inp`` in the
+   whole-circuit decks. No setting of reltol, trtol, integration method,
+   solver, gmin or rshunt removed it, and each change only moved the time.
 
 Cause
-   With ``set ngdebug`` ngspice reports NaN in the solution. ``inp`` is only
-   the first node that no source fixes, so the name says nothing about the
-   origin. Trapping floating-point exceptions showed invalid operations in
-   every evaluation of the kit's compiled PSP and r3_cmc models, in the same
-   places whether or not the run failed, and none in ngspice itself. The NaN
-   is therefore produced inside a device model and is normally discarded,
-   but the device and the condition that lets it through were not found.
-   The time of failure moves with any change to the circuit or the options
-   (reltol, trtol, integration method, KLU, gmin, rshunt, the maximum step),
-   and none of these removed it. Ideal resistors in place of the kit's made
-   some runs pass and not others. Under valgrind the same deck passed with no
-   memory error reported.
+   With ``set ngdebug`` ngspice reports NaN in the solution, and ``inp`` is
+   only the first node that no source fixes. A wrapper around the kit's
+   compiled PSP and r3_cmc evaluations, loaded into ngspice for this
+   diagnosis only, showed a Newton iterate at the failing time point with
+   the limiter's driver nodes (``buf_p``, ``hold_p``, ``pol_n``) at 1e4 to
+   1e8 V, after which PSP returns NaN. PSP has no voltage limiting, so one
+   diverging iterate poisons every retry. The drivers were cross-coupled
+   for make-before-break, which formed a latch, and the polarity swap used
+   pass gates idling at zero drain-source voltage. A latch passing through
+   its metastable point gives a nearly singular Jacobian.
 
 Fix
-   Not found. Single-finger input devices in the amplifier-modulator (P1)
-   moved the first failure of the lock-on run from 1 to 6 ms to 8 to 20 ms,
-   and wire loads on the limiter's internal nets made ``limiter_delay`` pass
-   for a while. The rows that need these runs stand in ``signoff/pending``
-   with this reason.
+   The make-before-break is now a delayed turn-off: each driver's NOR
+   takes its own input and a copy delayed by two long-channel inverters, so
+   the drivers no longer form a loop. The polarity swap is a mux of static
+   NAND gates. Wire loads were added on every switching net of the limiter,
+   the splitter and the shifter's switch drivers.
 
 Limiter delay depends on the input level
 ----------------------------------------
