@@ -57,7 +57,8 @@ First review
        inverters.
      - ``held_drive``: the whole circuit with the drive held in phase
        prints ``output_mv`` and ``cmp_high`` (rows ``sign_chain`` and
-       ``sign_chain_cmp``). Tests of ``tools/phase.tcl`` with drives at 0
+       ``sign_chain_cmp``). The run stops with a too-small time step at
+       3.1 ms, so both rows are pending. Tests of ``tools/phase.tcl`` with drives at 0
        and 180 deg. ``tests/align_tb.sv`` runs the logic from start phases
        of 45, 135, 225 and 315 deg against a plant of the sign table. The
        logic bench around the model is pending.
@@ -86,8 +87,9 @@ First review
      - serious
      - A budget of 2.5 min per run on one thread, runs side by side, CI
        time recorded.
-     - Run time of ``lockon`` at typical and the CI wall time are in the
-       README.
+     - The README gives the lock-on speed at typical (about 16 s for each
+       simulated millisecond, 7 min for a whole run, over the target) and
+       the CI wall time.
    * - R9
      - Chopped FVF offset leaves a 20 kHz triangle at the comparator,
        2.7 deg at fast.
@@ -101,7 +103,7 @@ First review
      - minor
      - The lock is read 4 ms after the final switch.
      - ``lockon`` reads from 24.0 to 24.5 ms, 4 ms after the final edge at
-       20.5 ms.
+       20.5 ms. The run does not reach the read yet (pending).
    * - R11
      - The filter op-amp's input common mode falls below the NMOS pair's
        range at slow.
