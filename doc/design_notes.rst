@@ -42,15 +42,21 @@ Cause
    1e8 V, after which PSP returns NaN. PSP has no voltage limiting, so one
    diverging iterate poisons every retry. The drivers were cross-coupled
    for make-before-break, which formed a latch, and the polarity swap used
-   pass gates idling at zero drain-source voltage. A latch passing through
-   its metastable point gives a nearly singular Jacobian.
+   pass gates idling at zero drain-source voltage. Later failures start at
+   other devices (the kit buffers' nets, the cascode sources of the
+   amplifier-modulator), so the remaining cause is not isolated.
 
 Fix
-   The make-before-break is now a delayed turn-off: each driver's NOR
-   takes its own input and a copy delayed by two long-channel inverters, so
-   the drivers no longer form a loop. The polarity swap is a mux of static
-   NAND gates. Wire loads were added on every switching net of the limiter,
-   the splitter and the shifter's switch drivers.
+   Not found. The make-before-break is now a delayed turn-off: each
+   driver's NOR takes its own input and a copy delayed by two long-channel
+   inverters, so the drivers no longer form a loop. The polarity swap is a
+   mux of static NAND gates. Wire loads were added on every switching net of
+   the limiter, the splitter and the shifter's switch drivers. With these
+   ``limiter_delay`` runs at typical and fast, but the whole-circuit runs
+   still stop, at 8.0 ms at typical. Longer channels in the limiter were
+   tried on seven failing decks and backward Euler on three of them. KLU,
+   gmin, rshunt and smaller steps were tried on earlier versions. None
+   passed every deck.
 
 Limiter delay depends on the input level
 ----------------------------------------

@@ -214,7 +214,7 @@ C {lab_pin.sym} 1000 -1070 0 0 {name=lwCWN6b lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1200 -1100 0 0 {name=CWN7 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1200 -1130 0 0 {name=lwCWN7a lab=pol_n}
 C {lab_pin.sym} 1200 -1070 0 0 {name=lwCWN7b lab=vss}
-T {polarity swap in static gates. A pass gate idling at zero drain-source voltage made Newton diverge in ngspice.} -60 -1990 0 0 0.2 0.2 {}
+T {polarity swap in static gates, no pass gate idling at zero drain-source voltage} -60 -1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1900 0 0 {name=MPAS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -1930 0 0 {name=lm1 lab=vdd}
 C {lab_pin.sym} -20 -1900 0 0 {name=lm2 lab=phase_p}
@@ -347,7 +347,7 @@ C {lab_pin.sym} 400 -2570 0 0 {name=lwCWN10b lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 600 -2600 0 0 {name=CWN11 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 600 -2630 0 0 {name=lwCWN11a lab=swap_n}
 C {lab_pin.sym} 600 -2570 0 0 {name=lwCWN11b lab=vss}
-T {delay of a few ns, long l. A latch of the two drivers made Newton diverge in ngspice.} -60 -3090 0 0 0.2 0.2 {}
+T {delay of a few ns, long l, so the two drivers form no latch} -60 -3090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -3000 0 0 {name=MPD1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -3030 0 0 {name=ld1 lab=vdd}
 C {lab_pin.sym} -20 -3000 0 0 {name=ld2 lab=pick_p}
