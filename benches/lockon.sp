@@ -62,7 +62,8 @@ set num_threads=1
 set xtrtol=7
 option reltol=1e-3 vntol=1e-5 abstol=1e-10
 tran 0.5u 27.5m 0 0.5u
-if length(time) < 1000
+let last_time = time[length(time) - 1]
+if last_time < 0.0274
   echo "lockon: transient stopped early"
   quit 1
 end
@@ -75,13 +76,13 @@ set wr_singlescale
 set wr_vecnames
 wrdata phase.dat tone drv supply
 
-meas tran lock_time when v(locked)=0.6 rise=1
+meas tran supply_level avg v(vdd) from=24.0m to=24.5m
+let threshold = supply_level / 2
+meas tran lock_time when v(locked)=$&threshold rise=1
 meas tran output_v avg par('v(vout) - v(vmid)') from=24.0m to=24.5m
 meas tran tone_v avg par('v(vout) - v(vmid)') from=27.0m to=27.5m
 meas tran supply_current avg i(vdd) from=24.0m to=24.5m
-meas tran supply_level avg v(vdd) from=24.0m to=24.5m
-meas tran code_read find par('(v(code4) > 0.6) * 16 + (v(code3) > 0.6) * 8 + (v(code2) > 0.6) * 4 + (v(code1) > 0.6) * 2 + (v(code0) > 0.6)') at=24.5m
-meas tran cmp_read find v(cmp) at=24.5m
+meas tran code_read find par('(v(code4) > v(vdd) / 2) * 16 + (v(code3) > v(vdd) / 2) * 8 + (v(code2) > v(vdd) / 2) * 4 + (v(code1) > v(vdd) / 2) * 2 + (v(code0) > v(vdd) / 2)') at=24.5m
 if lock_time < 0 | output_v < -10 | supply_current > 0
   echo "lockon: a measurement failed"
   quit 1
