@@ -39,8 +39,9 @@ Cause
    compiled PSP and r3_cmc evaluations, loaded into ngspice for this
    diagnosis only, showed a Newton iterate at the failing time point with
    the limiter's driver nodes (``buf_p``, ``hold_p``, ``pol_n``) at 1e4 to
-   1e8 V, after which PSP returns NaN. PSP has no voltage limiting, so one
-   diverging iterate poisons every retry. The drivers were cross-coupled
+   1e8 V, after which PSP returns NaN. PSP has no voltage limiting. The
+   retries at smaller steps were seen to start from the NaN solution, not
+   from the last accepted one, so one diverging iterate ends the run. The drivers were cross-coupled
    for make-before-break, which formed a latch, and the polarity swap used
    pass gates idling at zero drain-source voltage. Later failures start at
    other devices (the kit buffers' nets, the cascode sources of the
