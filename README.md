@@ -22,9 +22,8 @@ demodulator switches, so the tone is amplified and demodulated in one stage.
 ## Results
 
 Every figure below is from the schematic (xschem netlists with estimated
-wire loads, no extraction), from `signoff sim signoff/foglid.toml BENCH
---corner CORNER` at typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and
-fast (ff, 1.32 V, 85 C). The rows that are not met, and the corners and mismatch samples
+wire loads, no extraction) at typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V,
+0 C) and fast (ff, 1.32 V, 85 C). The rows that are not met, and the corners and mismatch samples
 that are not closed, are listed in `signoff/pending`.
 
 | Row | Figure at typical | Limit | Bench | Other corners |
@@ -35,19 +34,19 @@ that are not closed, are listed in `signoff/pending`.
 | Modulator gain, switches held | 40.7 dB | 38.5 to 41.5 dB | `ampmod_ac` | 42.5 dB (slow), 39.9 dB (fast) |
 | Input-referred noise at 20 kHz | 24.3 nV/rtHz | at most 25 | `ampmod_noise` | 23.9 (slow), 25.5 (fast) |
 | Shifter reach, code 31 against 0 | 108.6 deg | at least 95 deg | `tps_reach` | 117.3 deg (slow), 98.6 deg (fast) |
-| Shifter reach at the upper band edges | 128.2 deg | at least 95 deg | `tps_reach` | 149.3 deg (slow), 119.8 deg (fast) |
+| Shifter reach at the upper band edges | 128.2 deg | at least 95 deg | `tps_reach` | 135.0 deg (slow), 119.8 deg (fast) |
 | Filter op-amp phase margin | 78.1 deg | at least 55 deg | `lpf_loop` | 82.5 deg (slow), 72.8 deg (fast) |
 | Shifter op-amp phase margin | 83.1 deg | at least 55 deg | `tps_loop` | 86.5 deg (slow), 78.6 deg (fast) |
 | FVF loop phase margin, lower of differential and common mode | 56.8 deg | at least 45 deg | `fvf_loop` | 72.9 deg (slow), 51.6 deg (fast) |
 | Bias start-up from the start of the supply ramp | 6.5 us | at most 250 us | `startup` | stops at 0.46 ms (slow), met at fast |
 | Limiter start-up from the start of the supply ramp | 206 us | at most 250 us | `startup` | stops at 0.46 ms (slow), met at fast |
 | P1 and P2 V_SD at 0.28 and 0.43 V input common mode | 308 and 158 mV | at least 100 mV | `ampmod_op` | 131 and 4 mV (slow), 413 and 352 mV (fast) |
-| Limiter delay skew, 32 against 140 mV | 8.9 ns | within +/-69 ns | `limiter_delay` | stops at 0.16 ms (slow), -42.6 ns (fast) |
-| Comparator hysteresis and offset | 5.07 mV, 0.0005 mV | 3 to 7 mV, within +/-1 mV | `comparator_dc` | 4.68 mV (slow), 5.54 mV (fast) |
+| Limiter delay skew, 32 against 140 mV | 8.9 ns | within +/-69 ns | `limiter_delay` | stops at 0.16 ms (slow), -42.1 ns (fast) |
+| Comparator hysteresis and offset | 5.06 mV, -0.018 mV | 3 to 7 mV, within +/-1 mV | `comparator_dc` | 4.68 mV (slow), 5.54 mV (fast) |
 | Ripple behind the comparator's prefilter, 2 mV in quadrature | 0.25 mV | at most 2 mV | `lpf_ripple` | 0.23 mV (slow), 0.63 mV (fast) |
 
-The figures are the last `signoff sim` run of each bench on the committed
-netlists. Every whole-circuit transient (`lockon`, `held_drive`, and
+The figures are those of the last `.ci/run` on a clean clone, whose
+`signoff run` simulated every bench at the three corners. Every whole-circuit transient (`lockon`, `held_drive`, and
 `startup` at slow) still stops with a too-small time step, so the lock-on
 rows have no figure yet. The design notes give what was found. The model,
 the logic's bench and flow, and the drawn core are not built yet.
