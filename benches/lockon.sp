@@ -61,9 +61,9 @@ set num_threads=1
 * Newton tolerance at the filter output stays near 0.6 mV (0.15 deg).
 set xtrtol=7
 option reltol=1e-3 vntol=1e-5 abstol=1e-10
-tran 0.5u 27.5m 0 0.5u
+tran 0.5u 30m 0 0.5u
 let last_time = time[length(time) - 1]
-if last_time < 0.0274
+if last_time < 0.0299
   echo "lockon: transient stopped early"
   quit 1
 end
@@ -80,7 +80,8 @@ meas tran supply_level avg v(vdd) from=24.0m to=24.5m
 let threshold = supply_level / 2
 meas tran lock_time when v(locked)=$&threshold rise=1
 meas tran output_v avg par('v(vout) - v(vmid)') from=24.0m to=24.5m
-meas tran tone_v avg par('v(vout) - v(vmid)') from=27.0m to=27.5m
+* 5 ms (9 tau) after the drop, so under 0.1 mV of the locked output remains
+meas tran tone_v avg par('v(vout) - v(vmid)') from=29.5m to=30m
 meas tran supply_current avg i(vdd) from=24.0m to=24.5m
 meas tran code_read find par('(v(code4) > v(vdd) / 2) * 16 + (v(code3) > v(vdd) / 2) * 8 + (v(code2) > v(vdd) / 2) * 4 + (v(code1) > v(vdd) / 2) * 2 + (v(code0) > v(vdd) / 2)') at=24.5m
 if lock_time < 0 | output_v < -10 | supply_current > 0

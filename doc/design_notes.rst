@@ -109,3 +109,47 @@ Cause
 Fix
    The bound is held at the comparator behind the prefilter (row
    ``cmp_input_ripple``), where the ripple is 0.25 mV.
+
+Start-up read from the supply current
+-------------------------------------
+
+Symptom
+   ``startup`` gave a bias start-up of 772 us, although the reference had
+   settled within the supply ramp.
+
+Cause
+   The figure was the last time the supply current left a 5% band, and the
+   limiter's switching spikes cross that band in every period.
+
+Fix
+   The bench follows the reference current itself, as the voltage over the
+   bias resistor, and times both start-ups from the start of the ramp.
+
+Limiter start-up margin
+-----------------------
+
+Symptom
+   With the replica bias the limiter reached a steady drive 246 us after the
+   ramp, against a limit of 250 us.
+
+Cause
+   The 20 MOhm bias resistor and the 4 pF coupling capacitor settle with an
+   80 us time constant.
+
+Fix
+   The bias resistor is 10 MOhm (4 kHz corner, its lead common to I and Q),
+   and the drive is steady 206 us after the start of the ramp at typical.
+
+Tone read before the filter settled
+-----------------------------------
+
+Symptom
+   ``tone_mv`` after the drop to 100 uV was read 2.5 ms after the drop.
+
+Cause
+   At tau = 0.53 ms about 1.3 mV of the 254 mV locked output remained, a 10%
+   error on the 12.7 mV reading.
+
+Fix
+   The lock-on run is 30 ms long and reads the tone 5 ms after the drop.
+

@@ -88,7 +88,7 @@ First review
      - A budget of 2.5 min per run on one thread, runs side by side, CI
        time recorded.
      - The README gives the lock-on speed at typical (about 16 s for each
-       simulated millisecond, 7 min for a whole run, over the target) and
+       simulated millisecond, 8 min for a whole run, over the target) and
        the CI wall time.
    * - R9
      - Chopped FVF offset leaves a 20 kHz triangle at the comparator,
