@@ -69,7 +69,7 @@ The lock-on deck simulates 30 ms in steps of at most 0.5 us. At typical
 on one thread it advanced 8.0 ms in 126 s before it stopped, about 16 s for
 each simulated millisecond, so a whole run would take about 8 min against a
 target of 2.5 min. The last `.ci/run` on a clean clone with an empty HOME
-took 218 s of wall time on 2 cores. It is short because every lock-on run
+took 199 s of wall time on 2 cores. It is short because every lock-on run
 stops early. With all 15 lock-on runs finishing it would take about 60 min,
 over the 30 min that CI aims at.
 
