@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 
-.PHONY: all netlists rtl lockon test clean
+.PHONY: all netlists rtl lockon lockon-phases lockon-read test clean
 
 all: netlists rtl
 
@@ -25,6 +25,14 @@ build/align.vvp: rtl/align.sv
 
 lockon: all
 	signoff sim signoff/foglid.toml lockon --corner tt --samples 0
+
+# the lock at two clock-to-tone phases, a quarter of the tone period apart
+lockon-phases: all
+	signoff sim signoff/foglid.toml lockon --corner tt --samples 0 --at clock_delay=0.5m,0.5125m --out build/signoff/lockon-phases
+
+# the locked output at slow, 2.5 ms (early_mv) and 4 ms (output_mv) after the final switch
+lockon-read: all
+	signoff sim signoff/foglid.toml lockon --corner slow --samples 0 --out build/signoff/lockon-read
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

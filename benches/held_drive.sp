@@ -1,10 +1,11 @@
 * foglid sign chain, drive held near phase with the tone
 .include spice/foglid.spice
+.include benches/transient.inc
 
 .param freq=20k
 .param amplitude=1m
 * I+ at code 16 then drives in phase with the tone (phase_error_deg)
-.param tone_deg=-101
+.param tone_deg=-88.3
 
 vdd vdd 0 {vdd}
 vdd_logic vdd_logic 0 {vdd}
@@ -34,18 +35,31 @@ xdut vdd 0 inp inn ref vout vmid cmp band1 band0 code4 code3 code2 code1 code0 h
 
 .control
 set num_threads=1
-* the tolerances of the lock-on run
-option reltol=1e-3 vntol=1e-5 abstol=1e-10
-tran 0.5u 5m 0 0.5u
+save v(src_p) v(src_n) v(xdut.drv_p) v(vdd) v(vout) v(vmid) v(cmp_buf)
+tran $&max_step 5m 0 $&max_step
+let last_time = time[length(time) - 1]
+if last_time < 4.99m
+  echo "held_drive: transient stopped early"
+  quit 1
+end
+
 let tone = v(src_p) - v(src_n)
 let drv = v(xdut.drv_p)
 let supply = v(vdd)
 set wr_singlescale
 set wr_vecnames
 wrdata phase.dat tone drv supply
-meas tran output_v avg par('v(vout) - v(vmid)') from=4.5m to=5m
+
+let output = v(vout) - v(vmid)
+let output_v = 1e9
+let cmp_v = -1
+meas tran output_v avg output from=4.5m to=5m
 meas tran cmp_v avg v(cmp_buf) from=4.5m to=5m
 meas tran supply_level avg v(vdd) from=4.5m to=5m
+if output_v > 1e6 | cmp_v < 0
+  echo "held_drive: a measurement failed"
+  quit 1
+end
 let output_mv = output_v * 1e3
 let cmp_high = cmp_v / supply_level
 echo "output_mv = $&output_mv"

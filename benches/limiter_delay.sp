@@ -1,4 +1,4 @@
-* limiter delay at 32 and 140 mV through the splitter
+* limiter delay at 32 and 140 mV through the splitter, centre of the drive's low interval
 
 .param f0 = 20k
 .param amp = 0.05
@@ -43,9 +43,10 @@ while i < 2
   let drive = target[i]/gain
   alterparam amp = $&drive
   reset
-  let t_mean = -1
   let t_cross = -1
+  let t_cross_down = -1
   let t_fall = -1
+  let t_rise = -1
   tran 50n $&t_end $&t_window 50n
   meas tran in_max max v(lim_in) from=$&t_window to=$&t_end
   meas tran in_min min v(lim_in) from=$&t_window to=$&t_end
@@ -55,13 +56,19 @@ while i < 2
   let t_search = t_cross - 0.25*period
   meas tran supply avg v(vdd) from=$&t_window to=$&t_end
   let half = supply/2
+  meas tran t_cross_down when v(lim_in)=$&in_mean fall=1 from=$&t_cross
   meas tran t_fall when v(drv_p)=$&half fall=1 from=$&t_search
-  if t_cross < 0 or t_fall < 0
+  meas tran t_rise when v(drv_p)=$&half rise=1 from=$&t_fall
+  if t_cross < 0 or t_cross_down < 0 or t_fall < 0 or t_rise < 0
     echo "error: crossing not found"
     quit 1
   end
+
+  * the drivers switch at a low trip point for make-before-break, so their
+  * edges move apart with the input's slope; the delay is that of the centre
+  * of the low interval, as in the phase error
   let amplitude[i] = (in_max - in_min)/2
-  let delay[i] = t_fall - t_cross
+  let delay[i] = (t_fall + t_rise - t_cross - t_cross_down)/2
   let i = i + 1
 end
 let a32 = amplitude[0]*1000

@@ -1,12 +1,15 @@
 * foglid lock-on, whole circuit with the alignment logic acting
 .include spice/foglid.spice
+.include benches/transient.inc
 
 .param freq=20k
 .param amplitude=1m
 * the reset state (I+, code 1) then drives 238 deg behind the tone (start_deg)
-.param tone_deg=191.9
+.param tone_deg=204.6
 .param ref_amplitude=0.12
 .param drop_time=24.5m
+* first clock edge; make lockon-phases moves it by a quarter of the tone period
+.param clock_delay=0.5m
 
 * supplies: analog alone in vdd, logic and its buffers in vdd_logic
 vdd vdd 0 {vdd}
@@ -26,7 +29,7 @@ vref ref_src 0 dc {0.6 * vdd} sin({0.6 * vdd} {ref_amplitude} {freq})
 rref ref_src ref 1k
 
 * clock and reset through kit buffers, static band pins through 1 kOhm
-vclk clk_src 0 pulse(0 {vdd} 0.5m 20n 20n 1.25m 2.5m)
+vclk clk_src 0 pulse(0 {vdd} {clock_delay} 20n 20n 1.25m 2.5m)
 vrst rst_src 0 pwl(0 {vdd} 10u {vdd} 10.02u 0 0.2m 0 0.20002m {vdd})
 vband1 band1_src 0 {vdd}
 vband0 band0_src 0 0
@@ -56,12 +59,12 @@ xdut vdd 0 inp inn ref vout vmid cmp band1 band0 code4 code3 code2 code1 code0 h
 
 .control
 set num_threads=1
-* The mixed-signal run keeps trtol at 7 (ngspice drops it to 1 with XSPICE
-* devices) and relaxes reltol, vntol and abstol, five times faster. The
-* Newton tolerance at the filter output stays near 0.6 mV (0.15 deg).
+* ngspice drops trtol to 1 with XSPICE devices in the deck; 7 keeps the
+* step count of the analog-only decks
 set xtrtol=7
-option reltol=1e-3 vntol=1e-5 abstol=1e-10
-tran 0.5u 30m 0 0.5u
+save v(src_p) v(src_n) v(xdut.drv_p) v(vdd) v(locked) v(vout) v(vmid) i(vdd)
+save v(code4) v(code3) v(code2) v(code1) v(code0)
+tran $&max_step 30m 0 $&max_step
 let last_time = time[length(time) - 1]
 if last_time < 0.0299
   echo "lockon: transient stopped early"
@@ -78,24 +81,36 @@ wrdata phase.dat tone drv supply
 
 meas tran supply_level avg v(vdd) from=24.0m to=24.5m
 let threshold = supply_level / 2
+let output = v(vout) - v(vmid)
+let code_value = (v(code4) gt threshold) * 16 + (v(code3) gt threshold) * 8 + (v(code2) gt threshold) * 4 + (v(code1) gt threshold) * 2 + (v(code0) gt threshold)
+let lock_time = -1
+let output_v = 1e9
+let early_v = 1e9
+let tone_v = 1e9
+let supply_current = 1
+let code_read = -1
 meas tran lock_time when v(locked)=$&threshold rise=1
-meas tran output_v avg par('v(vout) - v(vmid)') from=24.0m to=24.5m
+meas tran output_v avg output from=24.0m to=24.5m
+* 2.5 ms after the final switch, short of the 4 ms that the reading waits
+meas tran early_v avg output from=22.5m to=23.0m
 * 5 ms (9 tau) after the drop, so under 0.1 mV of the locked output remains
-meas tran tone_v avg par('v(vout) - v(vmid)') from=29.5m to=30m
+meas tran tone_v avg output from=29.5m to=30m
 meas tran supply_current avg i(vdd) from=24.0m to=24.5m
-meas tran code_read find par('(v(code4) > v(vdd) / 2) * 16 + (v(code3) > v(vdd) / 2) * 8 + (v(code2) > v(vdd) / 2) * 4 + (v(code1) > v(vdd) / 2) * 2 + (v(code0) > v(vdd) / 2)') at=24.5m
-if lock_time < 0 | output_v < -10 | supply_current > 0
+meas tran code_read find code_value at=24.5m
+if lock_time < 0 | output_v > 1e6 | early_v > 1e6 | tone_v > 1e6 | supply_current > 0 | code_read < 0
   echo "lockon: a measurement failed"
   quit 1
 end
 
 let lock_ms = lock_time * 1e3
 let output_mv = output_v * 1e3
+let early_mv = early_v * 1e3
 let tone_mv = tone_v * 1e3
 let power_uw = -supply_current * supply_level * 1e6
 let code = code_read
 echo "lock_ms = $&lock_ms"
 echo "output_mv = $&output_mv"
+echo "early_mv = $&early_mv"
 echo "tone_mv = $&tone_mv"
 echo "power_uw = $&power_uw"
 echo "code = $&code"

@@ -1,5 +1,6 @@
 * foglid start-up after a 10 us supply ramp, bias and limiter
 .include spice/foglid.spice
+.include benches/transient.inc
 
 .param freq=20k
 .param ramp=10u
@@ -33,9 +34,13 @@ xdut vdd 0 inp inn ref vout vmid cmp band1 band0 code4 code3 code2 code1 code0 h
 
 .control
 set num_threads=1
-* the tolerances of the lock-on run
-option reltol=1e-3 vntol=1e-5 abstol=1e-10
-tran 0.2u 800u 0 0.2u
+save v(xdut.xbias.ng) v(xdut.drv_p) v(vdd)
+tran $&max_step 800u 0 $&max_step
+let last_time = time[length(time) - 1]
+if last_time < 799u
+  echo "startup: transient stopped early"
+  quit 1
+end
 
 * times from the start of the supply ramp
 

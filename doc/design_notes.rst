@@ -29,35 +29,179 @@ Too-small time steps in whole-circuit runs
 Symptom
    ``lockon``, ``startup``, ``held_drive`` and ``limiter_delay`` stopped
    with "timestep too small" at a limiter transition, each run at its own
-   time between 0.03 and 20 ms. The node named was ``inp`` in the
-   whole-circuit decks. No setting of reltol, trtol, integration method,
-   solver, gmin or rshunt removed it, and each change only moved the time.
+   time between 0.03 and 20 ms. No setting of reltol, trtol, integration
+   method, solver, gmin or rshunt removed it.
 
 Cause
-   With ``set ngdebug`` ngspice reports NaN in the solution, and ``inp`` is
-   only the first node that no source fixes. A wrapper around the kit's
-   compiled PSP and r3_cmc evaluations, loaded into ngspice for this
-   diagnosis only, showed a Newton iterate at the failing time point with
-   the limiter's driver nodes (``buf_p``, ``hold_p``, ``pol_n``) at 1e4 to
-   1e8 V, after which PSP returns NaN. PSP has no voltage limiting. The
-   retries at smaller steps were seen to start from the NaN solution, not
-   from the last accepted one, so one diverging iterate ends the run. The drivers were cross-coupled
-   for make-before-break, which formed a latch, and the polarity swap used
-   pass gates idling at zero drain-source voltage. Later failures start at
-   other devices (the kit buffers' nets, the cascode sources of the
-   amplifier-modulator), so the remaining cause is not isolated.
+   The kit's PSP and r3_cmc models reach ngspice through OSDI with no
+   voltage limiting, so a Newton iterate through a high-gain node
+   overshoots freely, and a chain of gain stages multiplies the
+   overshoot. Traces of every device's terminal voltages showed the
+   limiter's gates at hundreds to thousands of volts. A failed step
+   restarts from the failed iterate, so one such edge ends the run.
 
 Fix
-   Not found. The make-before-break is now a delayed turn-off: each
-   driver's NOR takes its own input and a copy delayed by two long-channel
-   inverters, so the drivers no longer form a loop. The polarity swap is a
-   mux of static NAND gates. Wire loads were added on every switching net of
-   the limiter, the splitter and the shifter's switch drivers. With these
-   ``limiter_delay`` runs at typical and fast, but the whole-circuit runs
-   still stop, at 8.0 ms at typical. Longer channels in the limiter were
-   tried on seven failing decks and backward Euler on three of them. KLU,
-   gmin, rshunt and smaller steps were tried on earlier versions. None
-   passed every deck.
+   The limiter was redrawn with two gain stages from its coupling
+   capacitor to each driver, no stacked gate, latch or delay loop, and
+   the polarity chosen at the resistively loaded drains of an input pair
+   (see the next notes). Robustness is judged by ``tone_path``, which
+   counts the drive edges of 10 ms at every corner and mismatch seed.
+
+Driver chain of three stages still ran away at slow
+---------------------------------------------------
+
+Symptom
+   With an input pair, two self-biased inverters and a driver in each
+   chain, ``tone_path`` finished at typical and fast but stopped at
+   1.1 ms at slow.
+
+Cause
+   The trace showed the second inverter's output at -4.3 V in an iterate
+   and the driver's output at 51 V, which turned a cascode switch hard on
+   and drove the cascode source ``cn`` to 64 V.
+
+Fix
+   One inverter drives each driver, and each drive node carries 1 pF, so
+   the drive can move only about its slew rate times the step in one
+   Newton iteration. The 1 pF moved the delay with the input level (84 ns
+   of skew at slow with drivers of 1 um), so the drivers are twice as
+   wide. A cascode source still jumped to 3.8 V at the first edge of one
+   slow mismatch seed with a largest step of 0.5 us, because in an iterate
+   it follows the switch that is turning off, so the decks take 0.2 us
+   (next note).
+
+Method and largest step of the whole-circuit decks
+--------------------------------------------------
+
+Symptom
+   With a largest step of 0.5 us and gear, the limiter with a 1 pF drive
+   load and 5 MOhm couplings stopped ``tone_path`` at 0.14 ms on the first
+   mismatch seed at slow.
+
+Cause
+   Survival is a draw at each edge, so one setting is judged by how many
+   runs of the 15 corners and seeds (tt, slow and fast, each nominal and
+   with four mismatch seeds) finish.
+
+Fix
+   The decks share ``benches/transient.inc``: gear, reltol 1e-3, vntol
+   10 uV, abstol 100 pA and a largest step of 0.2 us. The candidates that
+   were run on ``tone_path``, outside CI, with eight or nine runs side by
+   side:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Limiter
+        - Setting
+        - Runs
+        - Finished
+        - Wall time a run
+      * - landed (polarity mux, delayed turn-off)
+        - gear, 0.5 us
+        - tt nominal
+        - 0 (stopped at 1.09 ms)
+        - 
+      * - pair, three stages a chain
+        - gear, 0.5 us
+        - tt seeds, slow and fast nominal
+        - 5 of 6 (slow stopped at 1.14 ms)
+        - 200 s
+      * - pair, three stages a chain
+        - slow nominal alone: trap 0.5 us; 1 pF on ``cp`` and ``cn``;
+          the same with trap; gear 0.2 us
+        - 4
+        - trap stopped at 0.24 ms, the capacitors alone at 1.09 ms, the
+          other two finished
+        - 169 s, 344 s
+      * - pair, three stages a chain, 1 pF on ``cp`` and ``cn``
+        - trap, 0.5 us
+        - slow seed 1 and five fast runs at 1.08 V
+        - 4 of 6
+        - 180 s
+      * - pair, two stages a chain, no drive load
+        - gear, 0.5 us
+        - four fast runs at 1.08 V
+        - 3 of 4 (seed 1 stopped at 0.96 ms, ``drv_p`` at 5 V in an
+          iterate)
+        - 180 s
+      * - pair, two stages a chain, 1 pF drive load, 10 MOhm couplings
+        - gear, 0.5 us
+        - 15
+        - 15, but 84 ns of limiter skew and 309 us of limiter start-up at
+          slow
+        - 272 to 490 s
+      * - the same with 0.5 pF and 5 MOhm
+        - gear, 0.5 us
+        - slow seed 1
+        - stopped at 1.14 ms
+        - 
+      * - final: 1 pF, drivers twice as wide, 5 MOhm
+        - gear, 0.5 us
+        - 7 of the 15 before the run was ended
+        - 6 of 7 (slow seed 1 stopped at 0.14 ms)
+        - 250 s
+      * - final
+        - gear, 0.2 us
+        - 15
+        - 15, 420 to 422 edges each
+        - 391 to 700 s
+
+   The runs at 1.08 V were meant for the fast corner and took the slow
+   supply by a slip in the run script, so they count as the fast-and-hot
+   crossing at low supply. Each row after the first was drawn from the
+   traces of the stopped runs before it.
+
+Limiter skew after the input pair
+---------------------------------
+
+Symptom
+   With an input pair of gain 5 ahead of the coupling capacitor of each
+   chain, ``limiter_delay`` gave a skew of -514 ns between 32 and 140 mV.
+
+Cause
+   The pair clipped at 140 mV, and a clipped sine through the 4 kHz
+   high-pass of the coupling crosses zero earlier than a sine does.
+
+Fix
+   The pair is degenerated by 100 kOhm on each side, which keeps it
+   linear past 140 mV at a gain near 1. The chain's own inverters give
+   the gain, as before.
+
+Edge delay moves with the input's slope
+---------------------------------------
+
+Symptom
+   With the degenerated pair, ``limiter_delay`` still gave -110 ns of
+   skew on the falling edge of ``drv_p``.
+
+Cause
+   The drivers switch at a trip point below mid-supply so that one switch
+   turns on before the other turns off. Each edge then moves by the trip
+   offset over the input's slope, the falling edge earlier and the rising
+   edge later, which changes the duty cycle but not the centre of the low
+   interval.
+
+Fix
+   The bench reads the delay of the centre of the low interval, the
+   quantity that the phase error is defined on. With the final limiter the
+   skew is 40.7 ns at typical, 47.5 ns at slow and 36.4 ns at fast
+   (``signoff sim`` of ``limiter_delay`` at the three corners).
+
+Edge count twice too high
+-------------------------
+
+Symptom
+   ``tone_path`` printed 482.47 edges for a run of 10 ms at 20 kHz, and
+   482 is not a whole number.
+
+Cause
+   In an ngspice ``let``, ``>`` redirects the output to a file, so the
+   comparison vector was the drive voltage itself.
+
+Fix
+   The bench compares with ``gt``, and a test deck with a 1 kHz sine gave
+   the 10 crossings expected.
 
 Limiter delay depends on the input level
 ----------------------------------------

@@ -175,3 +175,48 @@ Second review
        then, and a 100 uV tone is read after such an alignment.
      - Stated in the README's port table. ``lockon`` reads ``tone_mv``
        at 100 uV after aligning at 2 mV.
+
+Review of the first landing
+---------------------------
+
+The landed design was read with its runs at three corners and traces of
+the device voltages at each Newton iterate of the stopped transients.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R14
+     - Every whole-circuit transient (lock-on, held drive, start-up at
+       slow) and the limiter deck at slow stop with a too-small time step
+       at a tone-rate edge, between 0.16 and 8 ms. The kit's PSP has no
+       Newton limiting in ngspice, a chain of gain stages multiplies each
+       overshoot, and a failed step restarts from the failed iterate.
+     - serious
+     - The tone-rate path is redrawn so that ngspice survives its edges:
+       the polarity is chosen by the drain of a resistively loaded input
+       pair, each driver has its own chain of two inverters and no
+       stacked gate, latch or delay loop, and make-before-break comes
+       from the drivers' low trip point. The decks' method, tolerances
+       and largest step are chosen by counting the edges that runs
+       survive over the corners and mismatch seeds.
+     - Bench ``tone_path`` counts the drive edges of 10 ms with the logic
+       state held at both polarities; row ``tone_path_edges`` holds it at
+       400 or more at every corner and seed. Every lock-on run of row
+       ``lock_on`` must finish, and ``held_drive`` and ``startup`` at
+       every corner they run.
+   * - R15
+     - At slow, with 0.35 V input common mode, the FVF feedback PMOS
+       has a V_SD of 61 mV while its 3:2 copy has 353 mV, so the copy is
+       no ratio and the gain reaches 42.5 dB.
+     - serious
+     - Both devices saturated with equal V_SD at every corner. Not done
+       yet.
+     - ``ampmod_op`` printing both V_SD at 0.28, 0.35 and 0.43 V, held by
+       rows at every corner, and ``ampmod_ac`` at every corner. Open, in
+       ``signoff/pending``.

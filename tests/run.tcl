@@ -136,6 +136,29 @@ set path [file join $work phase_empty.dat]
 close [open $path w]
 must_fail phase_empty_file $path
 
+
+# edge count, known answers: 14 edges in 7 periods, none on a steady drive
+proc edges_case {name periods duty expected} {
+    global work
+    set path [file join $work $name.dat]
+    write_case $path 20000 0.0 $duty $periods
+    lassign [run_script edges.tcl $path] code output
+    set value [figure $output edges]
+    check $name [expr {$code == 0 && $value ne "" && $value == $expected}] "exit $code, got '$value', expected $expected"
+}
+edges_case edges_seven_periods 7 0.5 14
+edges_case edges_short_low 7 0.3 14
+edges_case edges_steady 7 0.0 0
+
+proc edges_must_fail {name args} {
+    lassign [run_script edges.tcl {*}$args] code output
+    check $name [expr {$code != 0 && [figure $output edges] eq ""}] "exit $code: $output"
+}
+edges_must_fail edges_missing_file [file join $work no_such_file.dat]
+edges_must_fail edges_no_arguments
+edges_must_fail edges_garbled_number [file join $root tests cases phase_garbled.dat]
+edges_must_fail edges_missing_column [file join $root tests cases phase_no_drive.dat]
+
 # alignment logic against a phase plant with a filter delay
 set bench [file join $work align_tb.vvp]
 if {[catch {exec iverilog -g2012 -o $bench [file join $root rtl align.sv] [file join $root tests align_tb.sv] 2>@1} output]} {

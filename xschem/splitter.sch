@@ -169,31 +169,10 @@ C {sg13g2_pr/cap_cmim.sym} 1400 720 0 0 {name=CC6 model=cap_cmim w=51.6u l=51.6u
 C {lab_pin.sym} 1400 690 0 0 {name=l107 lab=dummy}
 C {lab_pin.sym} 1400 750 0 0 {name=l108 lab=dummy_bias}
 T {4 pF, corner well under 10 kHz} 1340 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1600 720 0 0 {name=RF6 w=0.5u l=3125u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 690 0 0 {name=l109 lab=dummy_replica}
+C {sg13g2_pr/rhigh.sym} 1600 720 0 0 {name=RF6 w=0.5u l=1562.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 690 0 0 {name=l109 lab=vss}
 C {lab_pin.sym} 1600 750 0 0 {name=l110 lab=dummy_bias}
-T {10 meg from a replica, as in the limiter} 1540 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 720 0 0 {name=MNG6 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 690 0 0 {name=l111 lab=dummy_amp}
-C {lab_pin.sym} 1780 720 0 0 {name=l112 lab=dummy_bias}
-C {lab_pin.sym} 1820 750 0 0 {name=l113 lab=vss}
-C {lab_pin.sym} 1820 720 0 0 {name=l114 lab=vss}
-T {long l for gain, low crowbar} 1740 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 720 0 0 {name=MPG6 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 750 0 0 {name=l115 lab=dummy_amp}
-C {lab_pin.sym} 1980 720 0 0 {name=l116 lab=dummy_bias}
-C {lab_pin.sym} 2020 690 0 0 {name=l117 lab=vdd}
-C {lab_pin.sym} 2020 720 0 0 {name=l118 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 720 0 0 {name=MN7 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 690 0 0 {name=l119 lab=dummy_load}
-C {lab_pin.sym} 2180 720 0 0 {name=l120 lab=dummy_amp}
-C {lab_pin.sym} 2220 750 0 0 {name=l121 lab=vss}
-C {lab_pin.sym} 2220 720 0 0 {name=l122 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MP7 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 990 0 0 {name=l123 lab=dummy_load}
-C {lab_pin.sym} -20 960 0 0 {name=l124 lab=dummy_amp}
-C {lab_pin.sym} 20 930 0 0 {name=l125 lab=vdd}
-C {lab_pin.sym} 20 960 0 0 {name=l126 lab=vdd}
+T {5 meg, as at the limiter's input} 1540 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 200 960 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 200 930 0 0 {name=l127 lab=split_i}
 C {lab_pin.sym} 200 990 0 0 {name=l128 lab=vss}
@@ -209,26 +188,12 @@ C {lab_pin.sym} 800 990 0 0 {name=l134 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1000 960 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1000 930 0 0 {name=l135 lab=dummy_bias}
 C {lab_pin.sym} 1000 990 0 0 {name=l136 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 960 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1200 930 0 0 {name=l137 lab=dummy_amp}
-C {lab_pin.sym} 1200 990 0 0 {name=l138 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -1200 0 0 {name=MNDR l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -1230 0 0 {name=lrD1 lab=dummy_replica}
-C {lab_pin.sym} -20 -1200 0 0 {name=lrD2 lab=dummy_replica}
-C {lab_pin.sym} 20 -1170 0 0 {name=lrD3 lab=vss}
-C {lab_pin.sym} 20 -1200 0 0 {name=lrD4 lab=vss}
-T {replica of the first inverter, its trip point} -60 -1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -1200 0 0 {name=MPDR l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -1170 0 0 {name=lrD5 lab=dummy_replica}
-C {lab_pin.sym} 180 -1200 0 0 {name=lrD6 lab=dummy_replica}
-C {lab_pin.sym} 220 -1230 0 0 {name=lrD7 lab=vdd}
-C {lab_pin.sym} 220 -1200 0 0 {name=lrD8 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 400 -1200 0 0 {name=CWRD model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 400 -1230 0 0 {name=lrD9 lab=dummy_replica}
-C {lab_pin.sym} 400 -1170 0 0 {name=lrD10 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 0 -1500 0 0 {name=CWN1 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 0 -1530 0 0 {name=lwCWN1a lab=sel_n}
 C {lab_pin.sym} 0 -1470 0 0 {name=lwCWN1b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 -1500 0 0 {name=CWN2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 200 -1530 0 0 {name=lwCWN2a lab=dummy_load}
-C {lab_pin.sym} 200 -1470 0 0 {name=lwCWN2b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 720 0 0 {name=MNG6 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 690 0 0 {name=lg1 lab=vss}
+C {lab_pin.sym} 1780 720 0 0 {name=lg2 lab=dummy_bias}
+C {lab_pin.sym} 1820 750 0 0 {name=lg3 lab=vss}
+C {lab_pin.sym} 1820 720 0 0 {name=lg4 lab=vss}
+T {gate of the limiter's input pair} 1740 770 0 0 0.2 0.2 {}

@@ -1,0 +1,50 @@
+* foglid tone path, drive edges with the logic state held
+.include spice/foglid.spice
+.include benches/transient.inc
+
+.param freq=20k
+.param amplitude=1m
+.param flip_time=5.5m
+
+vdd vdd 0 {vdd}
+vdd_logic vdd_logic 0 {vdd}
+
+vtone_p src_p 0 dc 0.35 sin(0.35 {amplitude} {freq})
+vtone_n src_n 0 dc 0.35 sin(0.35 {-amplitude} {freq})
+rsrc_p src_p inp 10k
+rsrc_n src_n inn 10k
+
+vref ref_src 0 dc {0.6 * vdd} sin({0.6 * vdd} 0.12 {freq})
+rref ref_src ref 1k
+
+* code 16, band 10, I selected; 0.5 ms to settle, then 10 ms, the polarity flipping halfway
+vpol pol_src 0 pwl(0 0 {flip_time} 0 {flip_time + 20n} {vdd})
+xbuf_b1 band1 vdd_logic vdd_logic 0 sg13g2_buf_1
+xbuf_b0 band0 0 vdd_logic 0 sg13g2_buf_1
+xbuf_c4 code4 vdd_logic vdd_logic 0 sg13g2_buf_1
+xbuf_c3 code3 0 vdd_logic 0 sg13g2_buf_1
+xbuf_c2 code2 0 vdd_logic 0 sg13g2_buf_1
+xbuf_c1 code1 0 vdd_logic 0 sg13g2_buf_1
+xbuf_c0 code0 0 vdd_logic 0 sg13g2_buf_1
+xbuf_h half 0 vdd_logic 0 sg13g2_buf_1
+xbuf_s sel 0 vdd_logic 0 sg13g2_buf_1
+xbuf_p pol pol_src vdd_logic 0 sg13g2_buf_1
+xbuf_cmp cmp_buf cmp vdd_logic 0 sg13g2_buf_1
+
+xdut vdd 0 inp inn ref vout vmid cmp band1 band0 code4 code3 code2 code1 code0 half sel pol foglid
+
+.control
+set num_threads=1
+set xtrtol=7
+save v(xdut.drv_p) v(vdd)
+tran $&max_step 10.5m 0 $&max_step
+
+let drv = v(xdut.drv_p)
+let supply = v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata edges.dat drv supply
+let stop_ms = time[length(time) - 1] * 1e3
+echo "stop_ms = $&stop_ms"
+.endc
+.end
