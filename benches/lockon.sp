@@ -5,7 +5,7 @@
 .param freq=20k
 .param amplitude=1m
 * the reset state (I+, code 1) then drives 238 deg behind the tone (start_deg)
-.param tone_deg=204.6
+.param tone_deg=218.2
 .param ref_amplitude=0.12
 .param drop_time=24.5m
 * first clock edge; make lockon-phases moves it by a quarter of the tone period

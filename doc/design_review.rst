@@ -47,8 +47,10 @@ First review
        amplifier-modulator with 2 mV in quadrature. The vout ripple is
        6.5 mV peak to peak, which a single 300 Hz pole cannot bring under
        2 mV, so row ``cmp_input_ripple`` holds the comparator's filtered
-       inputs under 2 mV (0.25 mV at typical). Lock-on at two clock-to-tone
-       phases is not run yet (pending).
+       inputs under 2 mV (0.25 mV at typical). ``make lockon-phases`` runs
+       the lock-on at typical with the first clock edge at 0.5 and
+       0.5125 ms, a quarter of the tone period apart; its result is in the
+       design notes.
    * - R4
      - One odd inversion in the sign chain locks on I+ 179 deg off with
        vout - vmid = -254.6 mV.
@@ -57,8 +59,7 @@ First review
        inverters.
      - ``held_drive``: the whole circuit with the drive held in phase
        prints ``output_mv`` and ``cmp_high`` (rows ``sign_chain`` and
-       ``sign_chain_cmp``). The run stops with a too-small time step at
-       3.1 ms, so both rows are pending. Tests of ``tools/phase.tcl`` with drives at 0
+       ``sign_chain_cmp``). Tests of ``tools/phase.tcl`` with drives at 0
        and 180 deg. ``tests/align_tb.sv`` runs the logic from start phases
        of 45, 135, 225 and 315 deg against a plant of the sign table. The
        logic bench around the model is pending.
@@ -87,9 +88,8 @@ First review
      - serious
      - A budget of 2.5 min per run on one thread, runs side by side, CI
        time recorded.
-     - The README gives the lock-on speed at typical (about 16 s for each
-       simulated millisecond, 8 min for a whole run, over the target) and
-       the CI wall time.
+     - The README gives the lock-on run time at each corner and the CI
+       wall time.
    * - R9
      - Chopped FVF offset leaves a 20 kHz triangle at the comparator,
        2.7 deg at fast.
@@ -102,8 +102,9 @@ First review
        slow.
      - minor
      - The lock is read 4 ms after the final switch.
-     - ``lockon`` reads from 24.0 to 24.5 ms, 4 ms after the final edge at
-       20.5 ms. The run does not reach the read yet (pending).
+     - ``lockon`` reads ``output_mv`` from 24.0 to 24.5 ms, 4 ms after the
+       final edge at 20.5 ms, and ``early_mv`` from 22.5 to 23.0 ms, 2.5 ms
+       after it. ``make lockon-read`` runs it at slow.
    * - R11
      - The filter op-amp's input common mode falls below the NMOS pair's
        range at slow.

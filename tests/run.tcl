@@ -117,8 +117,10 @@ foreach {name early late} {phase_windows_rising -120.0 5.0 phase_windows_falling
 
 # inputs that must fail
 proc must_fail {name args} {
-    lassign [run_script phase.tcl {*}$args] code output
-    check $name [expr {$code != 0 && [figure $output phase_error_deg] eq ""}] "exit $code: $output"
+    # the script and the figure that it must not print follow from the name
+    lassign [expr {[string match edges_* $name] ? {edges.tcl edges} : {phase.tcl phase_error_deg}}] script figure
+    lassign [run_script $script {*}$args] code output
+    check $name [expr {$code != 0 && [figure $output $figure] eq ""}] "exit $code: $output"
 }
 must_fail phase_missing_file [file join $work no_such_file.dat]
 must_fail phase_no_arguments
@@ -150,14 +152,10 @@ edges_case edges_seven_periods 7 0.5 14
 edges_case edges_short_low 7 0.3 14
 edges_case edges_steady 7 0.0 0
 
-proc edges_must_fail {name args} {
-    lassign [run_script edges.tcl {*}$args] code output
-    check $name [expr {$code != 0 && [figure $output edges] eq ""}] "exit $code: $output"
-}
-edges_must_fail edges_missing_file [file join $work no_such_file.dat]
-edges_must_fail edges_no_arguments
-edges_must_fail edges_garbled_number [file join $root tests cases phase_garbled.dat]
-edges_must_fail edges_missing_column [file join $root tests cases phase_no_drive.dat]
+must_fail edges_missing_file [file join $work no_such_file.dat]
+must_fail edges_no_arguments
+must_fail edges_garbled_number [file join $root tests cases phase_garbled.dat]
+must_fail edges_missing_column [file join $root tests cases phase_no_drive.dat]
 
 # alignment logic against a phase plant with a filter delay
 set bench [file join $work align_tb.vvp]

@@ -147,6 +147,7 @@ read on.
 | `spice/` | levels above the leaves: lpf, tps and the top `foglid` |
 | `rtl/align.sv` | alignment logic |
 | `benches/` | ngspice decks, one for each row |
+| `benches/transient.inc` | method, tolerances and largest step of the whole-circuit decks |
 | `tools/phase.tcl` | phase of drv_p against the tone, from a transient |
 | `tools/edges.tcl` | drive edges counted in a transient |
 | `tools/wrdata.tcl` | reading of ngspice's wrdata output, shared by both |
