@@ -297,3 +297,40 @@ Cause
 Fix
    The lock-on run is 30 ms long and reads the tone 5 ms after the drop.
 
+Lock-on start phase
+-------------------
+
+Symptom
+   With the redrawn limiter the lock-on runs at typical read a start phase
+   of -135.6 deg (the reset state 224 deg behind the tone) where the
+   specification's case is 238 deg.
+
+Cause
+   The tone's phase in ``lockon`` was moved by the change of the limiter's
+   lead measured in ``held_drive`` at code 16, and the lead of the reset
+   state at code 1 moved by 13.6 deg less.
+
+Fix
+   ``tone_deg`` in ``lockon`` is set from the lock-on's own start reading,
+   218.2 deg, so the reset state starts 238 deg behind the tone at
+   typical. The start differs at slow and fast, where the limiter's lead
+   differs, and each run prints it as ``start_deg``.
+
+Time reversal in the logic's co-simulation
+------------------------------------------
+
+Symptom
+   Two lock-on runs of the last ``.ci/run`` (typical and fast, mismatch
+   seed 4) reached 30 ms and printed their figures, but their logs also
+   hold "Error: time reversal (...) in Icarus Shim VPI!", 13 to 15 ns after
+   a clock edge, and ``signoff run`` voided both.
+
+Cause
+   ngspice rejected a time step just after the clock edge had reached
+   Icarus through d_cosim, and Icarus cannot step back. The 20 ns clock
+   edge and the kit buffer on ``clk`` put an analog edge on the same step.
+
+Fix
+   Not found yet. Row ``lock_on`` stands in ``signoff/pending`` with the
+   figures that ``tools/phase.tcl`` gives from the two runs' data.
+

@@ -208,9 +208,12 @@ the device voltages at each Newton iterate of the stopped transients.
        survive over the corners and mismatch seeds.
      - Bench ``tone_path`` counts the drive edges of 10 ms with the logic
        state held at both polarities; row ``tone_path_edges`` holds it at
-       400 or more at every corner and seed. Every lock-on run of row
-       ``lock_on`` must finish, and ``held_drive`` and ``startup`` at
-       every corner they run.
+       400 or more at every corner and seed (420 to 422 in the last
+       ``.ci/run``). Every lock-on run of row ``lock_on`` must finish, and
+       ``held_drive`` and ``startup`` at every corner they run. All of them
+       reached their end there; two lock-on runs were voided by a
+       co-simulation error (design notes), so row ``lock_on`` is still
+       pending.
    * - R15
      - At slow, with 0.35 V input common mode, the FVF feedback PMOS
        has a V_SD of 61 mV while its 3:2 copy has 353 mV, so the copy is

@@ -23,14 +23,20 @@ demodulator switches, so the tone is amplified and demodulated in one stage.
 
 Every figure below is from the schematic (xschem netlists with estimated
 wire loads, no extraction) at typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V,
-0 C) and fast (ff, 1.32 V, 85 C). The rows that are not met, and the corners and mismatch samples
-that are not closed, are listed in `signoff/pending`.
+0 C) and fast (ff, 1.32 V, 85 C), and is taken from the last `.ci/run` on a
+clean clone, whose `signoff run` simulated every bench at the three corners
+and the lock-on with four mismatch seeds at each. The rows that are not met,
+and the parts not built yet, are listed in `signoff/pending`.
 
 | Row | Figure at typical | Limit | Bench | Other corners |
 |---|---|---|---|---|
-| Lock-on residual phase (lock_tt) | not measured: the run stops at 8.0 ms | within +/-8 deg | `lockon` | stops at 0.16 ms (slow), 1.4 ms (fast) |
-| Filter output after lock-on | not measured | 212 to 303 mV | `lockon` | not measured |
-| Analog power | not measured | at most 450 uW | `lockon` | |
+| Lock-on residual phase (lock_tt) | 1.51 deg | within +/-8 deg | `lockon` | 0.67 deg (slow), 0.36 deg (fast) |
+| Lock-on residual phase, four mismatch seeds (lock_on) | 1.74 to 1.93 deg (1.74 by hand) | within +/-8 deg | `lockon` | 0.87 to 1.05 deg (slow), 0.62 (by hand) to 3.54 deg (fast) |
+| Filter output after lock-on | 274.1 mV | 212 to 303 mV | `lockon` | 326.9 to 334.1 mV (slow, over the limit), 236.7 to 247.5 mV (fast) |
+| Tone after the drop to 100 uV | 12.66 mV | (12.7 mV nominal, no row) | `lockon` | |
+| Analog power | 204.2 uW | at most 450 uW | `lockon` | |
+| Drive edges in 10 ms, both polarities | 421 to 422 | at least 400 | `tone_path` | 420 to 422 at slow and at fast, four mismatch seeds each |
+| Filter output with the drive held in phase | 274.0 mV, `cmp` high | 212 to 303 mV | `held_drive` | typical only |
 | Modulator gain, switches held | 40.7 dB | 38.5 to 41.5 dB | `ampmod_ac` | 42.5 dB (slow), 39.9 dB (fast) |
 | Input-referred noise at 20 kHz | 24.3 nV/rtHz | at most 25 | `ampmod_noise` | 23.9 (slow), 25.5 (fast) |
 | Shifter reach, code 31 against 0 | 108.6 deg | at least 95 deg | `tps_reach` | 117.3 deg (slow), 98.6 deg (fast) |
@@ -38,18 +44,16 @@ that are not closed, are listed in `signoff/pending`.
 | Filter op-amp phase margin | 78.1 deg | at least 55 deg | `lpf_loop` | 82.5 deg (slow), 72.8 deg (fast) |
 | Shifter op-amp phase margin | 83.1 deg | at least 55 deg | `tps_loop` | 86.5 deg (slow), 78.6 deg (fast) |
 | FVF loop phase margin, lower of differential and common mode | 56.8 deg | at least 45 deg | `fvf_loop` | 72.9 deg (slow), 51.6 deg (fast) |
-| Bias start-up from the start of the supply ramp | 6.5 us | at most 250 us | `startup` | stops at 0.46 ms (slow), met at fast |
-| Limiter start-up from the start of the supply ramp | 206 us | at most 250 us | `startup` | stops at 0.46 ms (slow), met at fast |
+| Bias start-up from the start of the supply ramp | 6.5 us | at most 250 us | `startup` | 8.1 us (slow), 5.1 us (fast) |
+| Limiter start-up from the start of the supply ramp | 153 us | at most 250 us | `startup` | 207 us (slow), 98 us (fast) |
 | P1 and P2 V_SD at 0.28 and 0.43 V input common mode | 308 and 158 mV | at least 100 mV | `ampmod_op` | 131 and 4 mV (slow), 413 and 352 mV (fast) |
-| Limiter delay skew, 32 against 140 mV | 8.9 ns | within +/-69 ns | `limiter_delay` | stops at 0.16 ms (slow), -42.1 ns (fast) |
+| Limiter delay skew of the drive's centre, 32 against 140 mV | 40.7 ns | within +/-69 ns | `limiter_delay` | 47.5 ns (slow), 36.4 ns (fast) |
 | Comparator hysteresis and offset | 5.06 mV, -0.018 mV | 3 to 7 mV, within +/-1 mV | `comparator_dc` | 4.68 mV (slow), 5.54 mV (fast) |
 | Ripple behind the comparator's prefilter, 2 mV in quadrature | 0.25 mV | at most 2 mV | `lpf_ripple` | 0.23 mV (slow), 0.63 mV (fast) |
 
-The figures are those of the last `.ci/run` on a clean clone, whose
-`signoff run` simulated every bench at the three corners. Every whole-circuit transient (`lockon`, `held_drive`, and
-`startup` at slow) still stops with a too-small time step, so the lock-on
-rows have no figure yet. The design notes give what was found. The model,
-the logic's bench and flow, and the drawn core are not built yet.
+All 15 lock-on runs of that `.ci/run` (three corners, each nominal and with four mismatch seeds) reached their end, as did every `tone_path`, `held_drive` and `startup` run. Two of the lock-on runs (tt and fast, seed 4) also printed d_cosim's "time reversal in Icarus Shim VPI" at a clock edge, so `signoff run` voided them and row lock_on has no verdict (listed in `signoff/pending`). The figures of those two that `tools/phase.tcl` gives from their data, run by hand, are 1.74 and 0.62 deg. The filter output at slow is over its limit because the gain
+is 42.5 dB there (the FVF feedback PMOS in triode, design review R15). The
+model, the logic's bench and flow, and the drawn core are not built yet.
 
 ## Use
 
@@ -65,13 +69,24 @@ installed on the machine: only its last line, `SIGNOFF PASS`, is a sign-off.
 
 ## Run times
 
-The lock-on deck simulates 30 ms in steps of at most 0.5 us. At typical
-on one thread it advanced 8.0 ms in 126 s before it stopped, about 16 s for
-each simulated millisecond, so a whole run would take about 8 min against a
-target of 2.5 min. The last `.ci/run` on a clean clone with an empty HOME
-took 199 s of wall time on 2 cores. It is short because every lock-on run
-stops early. With all 15 lock-on runs finishing it would take about 60 min,
-over the 30 min that CI aims at.
+The whole-circuit decks share `benches/transient.inc`: gear, reltol 1e-3 and
+a largest step of 0.2 us, chosen by the number of `tone_path` runs that
+finish over the corners and seeds (design notes). A lock-on run of 30 ms
+took about 33 min (up to 47 min for one slow seed, read from the process times) of CPU time on one thread at each corner in the last
+`.ci/run`, over the 2.5 min target of the plan. That `.ci/run`, on a clean clone
+with an empty HOME and 8 cores, took 92 min (its `signoff run` 91 min); it ended in SIGNOFF FAIL because of the two voided runs, which `signoff/pending` did not list then of wall time, over
+the 30 min that CI aims at.
+
+## Runs outside CI
+
+These runs were made once on the same design and decks as the last
+`.ci/run`, and their results are recorded here.
+
+| Run | Result |
+|---|---|
+| `make lockon-phases`: lock-on at typical with the first clock edge at 0.5 and 0.5125 ms (design review R3) | both end at code 7, with residual phases of 1.51 and 1.50 deg (the 0.5 ms run is the `.ci/run`'s lock_tt run, the 0.5125 ms run was made by `signoff sim`) |
+| `make lockon-read`: the locked output at slow 2.5 and 4 ms after the final switch (design review R10) | 317.8 and 333.7 mV, read from the slow lock-on run of the `.ci/run`, which is the same deck at the same corner |
+| Lock-on at typical with the kit's tolerances (gear, reltol 1e-4, default vntol and abstol) against the chosen setting | 1.544 deg against 1.506 deg, 0.04 deg apart; code 7 and 274.1 mV in both. The kit's tolerances took about 50 min of CPU time |
 
 ## Ports
 
