@@ -50,7 +50,7 @@ First review
        inputs under 2 mV (0.25 mV at typical). ``make lockon-phases`` runs
        the lock-on at typical with the first clock edge at 0.5 and
        0.5125 ms, a quarter of the tone period apart; its result is in the
-       design notes.
+       README (Runs outside CI).
    * - R4
      - One odd inversion in the sign chain locks on I+ 179 deg off with
        vout - vmid = -254.6 mV.

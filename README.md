@@ -51,7 +51,7 @@ and the parts not built yet, are listed in `signoff/pending`.
 | Comparator hysteresis and offset | 5.06 mV, -0.018 mV | 3 to 7 mV, within +/-1 mV | `comparator_dc` | 4.68 mV (slow), 5.54 mV (fast) |
 | Ripple behind the comparator's prefilter, 2 mV in quadrature | 0.25 mV | at most 2 mV | `lpf_ripple` | 0.23 mV (slow), 0.63 mV (fast) |
 
-All 15 lock-on runs of that `.ci/run` (three corners, each nominal and with four mismatch seeds) reached their end, as did every `tone_path`, `held_drive` and `startup` run. Two of the lock-on runs (tt and fast, seed 4) also printed d_cosim's "time reversal in Icarus Shim VPI" at a clock edge, so `signoff run` voided them and row lock_on has no verdict (listed in `signoff/pending`). The figures of those two that `tools/phase.tcl` gives from their data, run by hand, are 1.74 and 0.62 deg. The filter output at slow is over its limit because the gain
+Of the whole-circuit runs of that `.ci/run`, 15 of 15 lock-on runs (three corners, each nominal and with four mismatch seeds), 15 of 15 `tone_path` runs, 1 of 1 `held_drive` run and 3 of 3 `startup` runs reached their end; none was retried. Two of the lock-on runs (tt and fast, seed 4) also printed d_cosim's "time reversal in Icarus Shim VPI" at a clock edge, so `signoff run` voided them and row lock_on has no verdict (listed in `signoff/pending`). The figures of those two that `tools/phase.tcl` gives from their data, run by hand, are 1.74 and 0.62 deg. The filter output at slow is over its limit because the gain
 is 42.5 dB there (the FVF feedback PMOS in triode, design review R15). The
 model, the logic's bench and flow, and the drawn core are not built yet.
 
@@ -72,10 +72,12 @@ installed on the machine: only its last line, `SIGNOFF PASS`, is a sign-off.
 The whole-circuit decks share `benches/transient.inc`: gear, reltol 1e-3 and
 a largest step of 0.2 us, chosen by the number of `tone_path` runs that
 finish over the corners and seeds (design notes). A lock-on run of 30 ms
-took about 33 min (up to 47 min for one slow seed, read from the process times) of CPU time on one thread at each corner in the last
-`.ci/run`, over the 2.5 min target of the plan. That `.ci/run`, on a clean clone
-with an empty HOME and 8 cores, took 92 min (its `signoff run` 91 min); it ended in SIGNOFF FAIL because of the two voided runs, which `signoff/pending` did not list then of wall time, over
-the 30 min that CI aims at.
+took about 33 min of CPU time on one thread (up to 47 min for one slow
+seed, read from the process times) in the last `.ci/run`, over the 2.5 min
+target of the plan. That `.ci/run`, on a clean clone with an empty HOME and
+8 cores, took 92 min of wall time (its `signoff run` 91 min), over the
+30 min that CI aims at. It ended in SIGNOFF FAIL because the two voided
+lock-on runs were not yet listed in `signoff/pending`.
 
 ## Runs outside CI
 
