@@ -43,7 +43,10 @@ xbuf_cmp cmp_buf cmp vdd_logic 0 sg13g2_buf_1
 aadc [clk rst_n cmp_buf] [clk_d rst_d cmp_d] to_logic
 .model to_logic adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=1n fall_delay=1n
 alogic [clk_d rst_d cmp_d] [c4 c3 c2 c1 c0 h s p l] align
-.model align d_cosim simulation="ivlng" sim_args=["$ROOT/build/align.vvp"] delay=1n
+* d_cosim cannot take back a step that Icarus has run past; with its output
+* delay longer than the largest step it never cuts an accepted step short,
+* so the logic's outputs follow the clock edge by 0.25 us, not 1 ns
+.model align d_cosim simulation="ivlng" sim_args=["$ROOT/build/align.vvp"] delay={1.25 * max_step}
 adac [c4 c3 c2 c1 c0 h s p l] [code4_l code3_l code2_l code1_l code0_l half_l sel_l pol_l locked] from_logic
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 xbuf_c4 code4 code4_l vdd_logic 0 sg13g2_buf_1

@@ -320,17 +320,26 @@ Time reversal in the logic's co-simulation
 ------------------------------------------
 
 Symptom
-   Two lock-on runs of the last ``.ci/run`` (typical and fast, mismatch
-   seed 4) reached 30 ms and printed their figures, but their logs also
-   hold "Error: time reversal (...) in Icarus Shim VPI!", 13 to 15 ns after
-   a clock edge, and ``signoff run`` voided both.
+   Two lock-on runs of a ``.ci/run`` (typical and fast, mismatch seed 4)
+   reached 30 ms and printed their figures, but their logs also hold
+   "Error: time reversal (...) in Icarus Shim VPI!", 13 to 15 ns after a
+   clock edge, and ``signoff run`` voided both. Just before it the log says
+   "XSPICE time is behind vtime": the typical run was at 5.500013096 ms
+   while Icarus already stood at 5.500013424 ms.
 
 Cause
-   ngspice rejected a time step just after the clock edge had reached
-   Icarus through d_cosim, and Icarus cannot step back. The 20 ns clock
-   edge and the kit buffer on ``clk`` put an analog edge on the same step.
+   d_cosim runs Icarus only over accepted steps and cannot take a step
+   back. With ``delay=1n``, an output that Icarus gave more than 1 ns before
+   the end of the accepted step makes d_cosim cut the step back to the
+   output time plus a third of the delay (0.33 ns). When ngspice then cut
+   that repeated step shorter still, its time fell behind Icarus's. With
+   0.2 us steps nearly every clock edge took the cut-back route, and two
+   of the 180 rising clock edges of the 15 runs lost the draw.
 
 Fix
-   Not found yet. Row ``lock_on`` stands in ``signoff/pending`` with the
-   figures that ``tools/phase.tcl`` gives from the two runs' data.
+   The d_cosim output delay is now 1.25 times the largest step
+   (0.25 us). An output then always falls within the delay of the
+   step's end, so d_cosim schedules it directly and never cuts an
+   accepted step back. The logic's outputs follow its clock edge by
+   0.25 us, against a clock period of 2.5 ms.
 

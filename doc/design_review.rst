@@ -205,15 +205,18 @@ the device voltages at each Newton iterate of the stopped transients.
        stacked gate, latch or delay loop, and make-before-break comes
        from the drivers' low trip point. The decks' method, tolerances
        and largest step are chosen by counting the edges that runs
-       survive over the corners and mismatch seeds.
+       survive over the corners and mismatch seeds. The logic's
+       co-simulation output delay is longer than the largest step, so
+       that d_cosim never cuts back a step that Icarus has run past.
      - Bench ``tone_path`` counts the drive edges of 10 ms with the logic
        state held at both polarities; row ``tone_path_edges`` holds it at
        400 or more at every corner and seed (420 to 422 in the last
        ``.ci/run``). Every lock-on run of row ``lock_on`` must finish, and
        ``held_drive`` and ``startup`` at every corner they run. All of them
-       reached their end there; two lock-on runs were voided by a
-       co-simulation error (design notes), so row ``lock_on`` is still
-       pending.
+       reached their end there. Two lock-on runs of an earlier
+       ``.ci/run`` were voided by a co-simulation error (design notes);
+       with the longer output delay, the runs at typical (``signoff sim``)
+       and the fast run with mismatch seed 4 (by hand) ran without it.
    * - R15
      - At slow, with 0.35 V input common mode, the FVF feedback PMOS
        has a V_SD of 61 mV while its 3:2 copy has 353 mV, so the copy is
