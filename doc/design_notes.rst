@@ -343,3 +343,25 @@ Fix
    accepted step back. The logic's outputs follow its clock edge by
    0.25 us, against a clock period of 2.5 ms.
 
+A slow lock-on run stops after the change of output delay
+---------------------------------------------------------
+
+Symptom
+   In the ``.ci/run`` after the output delay of the logic's co-simulation
+   went from 1 ns to 0.25 us, the lock-on run at slow with mismatch seed 1
+   stopped at 22.69 ms with "Timestep too small" (trouble with node
+   ``inp``). Its log holds the kit's warnings that the modulator's
+   resistors (R_x and the source resistors) passed their ``vmax`` just
+   before. The same run had reached 30 ms with the 1 ns delay; the other
+   14 lock-on runs reached 30 ms with no co-simulation error.
+
+Cause
+   A tone-rate edge like those of the first note: the later code switch
+   moves every following edge a little, and this run drew an edge where a
+   Newton iterate ran away in the modulator. Where the first overshoot
+   sits has not been traced yet.
+
+Fix
+   Not found yet. Row ``lock_on`` stands in ``signoff/pending`` with the
+   figures of the other 11 runs.
+

@@ -213,10 +213,11 @@ the device voltages at each Newton iterate of the stopped transients.
        400 or more at every corner and seed (420 to 422 in the last
        ``.ci/run``). Every lock-on run of row ``lock_on`` must finish, and
        ``held_drive`` and ``startup`` at every corner they run. All of them
-       reached their end there. Two lock-on runs of an earlier
-       ``.ci/run`` were voided by a co-simulation error (design notes);
-       with the longer output delay, the runs at typical (``signoff sim``)
-       and the fast run with mismatch seed 4 (by hand) ran without it.
+       reached their end there but one: the lock-on run at slow with
+       mismatch seed 1 stops at 22.69 ms (design notes), so row
+       ``lock_on`` is still pending. Two lock-on runs of an earlier
+       ``.ci/run`` were voided by a co-simulation error; with the longer
+       output delay no run printed it.
    * - R15
      - At slow, with 0.35 V input common mode, the FVF feedback PMOS
        has a V_SD of 61 mV while its 3:2 copy has 353 mV, so the copy is

@@ -30,9 +30,9 @@ and the parts not built yet, are listed in `signoff/pending`.
 
 | Row | Figure at typical | Limit | Bench | Other corners |
 |---|---|---|---|---|
-| Lock-on residual phase (lock_tt) | 1.51 deg | within +/-8 deg | `lockon` | 0.67 deg (slow), 0.36 deg (fast) |
-| Lock-on residual phase, four mismatch seeds (lock_on) | 1.74 to 1.93 deg (1.74 by hand) | within +/-8 deg | `lockon` | 0.87 to 1.05 deg (slow), 0.62 (by hand) to 3.54 deg (fast) |
-| Filter output after lock-on | 274.1 mV | 212 to 303 mV | `lockon` | 326.9 to 334.1 mV (slow, over the limit), 236.7 to 247.5 mV (fast) |
+| Lock-on residual phase (lock_tt) | 1.502 deg | within +/-8 deg | `lockon` | 0.67 deg (slow), 0.36 deg (fast) |
+| Lock-on residual phase, four mismatch seeds (lock_on) | 1.742 to 1.926 deg | within +/-8 deg | `lockon` | 0.866 to 1.035 deg (slow, three seeds: seed 1 stopped at 22.69 ms), 0.617 to 3.537 deg (fast) |
+| Filter output after lock-on | 274.1 mV | 212 to 303 mV | `lockon` | 326.9 to 334.1 mV (slow, over the limit; seed 1 stopped), 236.7 to 247.5 mV (fast) |
 | Tone after the drop to 100 uV | 12.66 mV | (12.7 mV nominal, no row) | `lockon` | |
 | Analog power | 204.2 uW | at most 450 uW | `lockon` | |
 | Drive edges in 10 ms, both polarities | 421 to 422 | at least 400 | `tone_path` | 420 to 422 at slow and at fast, four mismatch seeds each |
@@ -51,7 +51,7 @@ and the parts not built yet, are listed in `signoff/pending`.
 | Comparator hysteresis and offset | 5.06 mV, -0.018 mV | 3 to 7 mV, within +/-1 mV | `comparator_dc` | 4.68 mV (slow), 5.54 mV (fast) |
 | Ripple behind the comparator's prefilter, 2 mV in quadrature | 0.25 mV | at most 2 mV | `lpf_ripple` | 0.23 mV (slow), 0.63 mV (fast) |
 
-Of the whole-circuit runs of that `.ci/run`, 15 of 15 lock-on runs (three corners, each nominal and with four mismatch seeds), 15 of 15 `tone_path` runs, 1 of 1 `held_drive` run and 3 of 3 `startup` runs reached their end; none was retried. Two of the lock-on runs (tt and fast, seed 4) also printed d_cosim's "time reversal in Icarus Shim VPI" at a clock edge, so `signoff run` voided them and row lock_on has no verdict (listed in `signoff/pending`). The figures of those two that `tools/phase.tcl` gives from their data, run by hand, are 1.74 and 0.62 deg. The filter output at slow is over its limit because the gain
+Of the whole-circuit runs of that `.ci/run`, 14 of 15 lock-on runs (three corners, each nominal and with four mismatch seeds), 15 of 15 `tone_path` runs, 1 of 1 `held_drive` run and 3 of 3 `startup` runs reached their end; none was retried. The lock-on run at slow with mismatch seed 1 stopped at 22.69 ms with "Timestep too small", so row lock_on has no verdict and stands in `signoff/pending` (design notes). No run printed a co-simulation error: the logic's outputs now follow its clock by 0.25 us, longer than the largest step, so that d_cosim never cuts back an accepted step (design notes). The filter output at slow is over its limit because the gain
 is 42.5 dB there (the FVF feedback PMOS in triode, design review R15). The
 model, the logic's bench and flow, and the drawn core are not built yet.
 
@@ -72,12 +72,12 @@ installed on the machine: only its last line, `SIGNOFF PASS`, is a sign-off.
 The whole-circuit decks share `benches/transient.inc`: gear, reltol 1e-3 and
 a largest step of 0.2 us, chosen by the number of `tone_path` runs that
 finish over the corners and seeds (design notes). A lock-on run of 30 ms
-took about 33 min of CPU time on one thread (up to 47 min for one slow
-seed, read from the process times) in the last `.ci/run`, over the 2.5 min
-target of the plan. That `.ci/run`, on a clean clone with an empty HOME and
-8 cores, took 92 min of wall time (its `signoff run` 91 min), over the
-30 min that CI aims at. It ended in SIGNOFF FAIL because the two voided
-lock-on runs were not yet listed in `signoff/pending`.
+took 25 to 32 min of wall time on one thread in the last `.ci/run`, read
+from the times of each run's deck and log, over the 2.5 min target of the
+plan. That `.ci/run`, on a clean clone with an empty HOME and 8 cores, took
+79 min of wall time, over the 30 min that CI aims at; a by-hand lock-on run
+shared the machine with it for 48 of those minutes. It ended in SIGNOFF FAIL
+because the stopped lock-on run was not yet listed in `signoff/pending`.
 
 ## Runs outside CI
 
@@ -86,9 +86,10 @@ These runs were made once on the same design and decks as the last
 
 | Run | Result |
 |---|---|
-| `make lockon-phases`: lock-on at typical with the first clock edge at 0.5 and 0.5125 ms (design review R3) | both end at code 7, with residual phases of 1.51 and 1.50 deg (the 0.5 ms run is the `.ci/run`'s lock_tt run, the 0.5125 ms run was made by `signoff sim`) |
+| `make lockon-phases`: lock-on at typical with the first clock edge at 0.5 and 0.5125 ms (design review R3) | both end at code 7, with residual phases of 1.502 and 1.506 deg |
 | `make lockon-read`: the locked output at slow 2.5 and 4 ms after the final switch (design review R10) | 317.8 and 333.7 mV, read from the slow lock-on run of the `.ci/run`, which is the same deck at the same corner |
-| Lock-on at typical with the kit's tolerances (gear, reltol 1e-4, default vntol and abstol) against the chosen setting | 1.544 deg against 1.506 deg, 0.04 deg apart; code 7 and 274.1 mV in both. The kit's tolerances took about 50 min of CPU time |
+| Lock-on at typical with the kit's tolerances (gear, reltol 1e-4, default vntol and abstol) against the chosen setting | 1.544 deg against 1.502 deg, 0.04 deg apart; code 7 and 274.1 mV in both. The run with the kit's tolerances took 48 min of wall time beside the `.ci/run` |
+| Lock-on at fast with mismatch seed 4, by hand from the deck that `signoff run` writes, to check the co-simulation's output delay (design notes) | reached 30 ms without a co-simulation error; code 19, 0.617 deg by `tools/phase.tcl` |
 
 ## Ports
 
