@@ -358,10 +358,21 @@ Symptom
 Cause
    A tone-rate edge like those of the first note: the later code switch
    moves every following edge a little, and this run drew an edge where a
-   Newton iterate ran away in the modulator. Where the first overshoot
-   sits has not been traced yet.
+   Newton iterate ran away in the modulator. A rerun of that run's deck
+   with a trace of the Newton iterates (a diagnosis aid outside the
+   project) stopped at the same time. Before 22.69 ms it printed
+   iterates past 50 V at a few time points (up to 104 devices, at
+   0.56 ms), and Newton recovered from each. The first iterate of the
+   stop, at 22.69510 ms, puts every device of
+   the modulator past the bound at once: the current-source NMOS drains
+   near 400 kV, the FVF feedback and copy PMOS, and the cascodes MC1 to
+   MC4. The mirror gate of the bias cell was at 51 V. No limiter device
+   is among them. The overshoot starts in the modulator and its bias,
+   not in the limiter.
 
 Fix
    Not found yet. Row ``lock_on`` stands in ``signoff/pending`` with the
-   figures of the other 11 runs.
+   figures of the other 11 runs. The modulator is still to be redrawn
+   for the FVF feedback PMOS in triode at slow (design review R15); its
+   cascode sources and current-source drains are where a fix starts.
 

@@ -72,12 +72,12 @@ installed on the machine: only its last line, `SIGNOFF PASS`, is a sign-off.
 The whole-circuit decks share `benches/transient.inc`: gear, reltol 1e-3 and
 a largest step of 0.2 us, chosen by the number of `tone_path` runs that
 finish over the corners and seeds (design notes). A lock-on run of 30 ms
-took 25 to 32 min of wall time on one thread in the last `.ci/run`, read
+took 24 to 44 min of wall time on one thread in the last `.ci/run`, read
 from the times of each run's deck and log, over the 2.5 min target of the
 plan. That `.ci/run`, on a clean clone with an empty HOME and 8 cores, took
-79 min of wall time, over the 30 min that CI aims at; a by-hand lock-on run
-shared the machine with it for 48 of those minutes. It ended in SIGNOFF FAIL
-because the stopped lock-on run was not yet listed in `signoff/pending`.
+77 min of wall time, over the 30 min that CI aims at; a by-hand rerun of
+one lock-on deck shared the machine with it for its first 36 minutes. It
+ended in SIGNOFF OPEN: all that failed is listed in `signoff/pending`.
 
 ## Runs outside CI
 
