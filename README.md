@@ -51,7 +51,7 @@ and the parts not built yet, are listed in `signoff/pending`.
 | Comparator hysteresis and offset | 5.06 mV, -0.018 mV | 3 to 7 mV, within +/-1 mV | `comparator_dc` | 4.68 mV (slow), 5.54 mV (fast) |
 | Ripple behind the comparator's prefilter, 2 mV in quadrature | 0.25 mV | at most 2 mV | `lpf_ripple` | 0.23 mV (slow), 0.63 mV (fast) |
 
-Of the whole-circuit runs of that `.ci/run`, 14 of 15 lock-on runs (three corners, each nominal and with four mismatch seeds), 15 of 15 `tone_path` runs, 1 of 1 `held_drive` run and 3 of 3 `startup` runs reached their end; none was retried. The lock-on run at slow with mismatch seed 1 stopped at 22.69 ms with "Timestep too small", so row lock_on has no verdict and stands in `signoff/pending` (design notes). No run printed a co-simulation error: the logic's outputs now follow its clock by 0.25 us, longer than the largest step, so that d_cosim never cuts back an accepted step (design notes). The filter output at slow is over its limit because the gain
+Of the whole-circuit runs of that `.ci/run`, 14 of 15 lock-on runs (three corners, each nominal and with four mismatch seeds), 12 of 12 `tone_path` runs (three corners, four mismatch seeds each), 1 of 1 `held_drive` run and 3 of 3 `startup` runs reached their end; none was retried. The lock-on run at slow with mismatch seed 1 stopped at 22.69 ms with "Timestep too small", so row lock_on has no verdict and stands in `signoff/pending` (design notes). No run printed a co-simulation error: the logic's outputs now follow its clock by 0.25 us, longer than the largest step, so that d_cosim never cuts back an accepted step (design notes). The filter output at slow is over its limit because the gain
 is 42.5 dB there (the FVF feedback PMOS in triode, design review R15). The
 model, the logic's bench and flow, and the drawn core are not built yet.
 
@@ -82,13 +82,14 @@ ended in SIGNOFF OPEN: all that failed is listed in `signoff/pending`.
 ## Runs outside CI
 
 These runs were made once on the same design and decks as the last
-`.ci/run`, and their results are recorded here.
+`.ci/run`, on the schematic (no extraction), and their results are recorded
+here.
 
 | Run | Result |
 |---|---|
 | `make lockon-phases`: lock-on at typical with the first clock edge at 0.5 and 0.5125 ms (design review R3) | both end at code 7, with residual phases of 1.502 and 1.506 deg |
 | `make lockon-read`: the locked output at slow 2.5 and 4 ms after the final switch (design review R10) | 317.8 and 333.7 mV, read from the slow lock-on run of the `.ci/run`, which is the same deck at the same corner |
-| Lock-on at typical with the kit's tolerances (gear, reltol 1e-4, default vntol and abstol) against the chosen setting | 1.544 deg against 1.502 deg, 0.04 deg apart; code 7 and 274.1 mV in both. The run with the kit's tolerances took 48 min of wall time beside the `.ci/run` |
+| Lock-on at typical with the kit's tolerances (gear, reltol 1e-4, default vntol and abstol) against the chosen setting | 1.544 deg against 1.502 deg, 0.04 deg apart; code 7 and 274.1 mV in both. The run with the kit's tolerances took 48 min of wall time beside the `.ci/run` before the last one |
 | Lock-on at fast with mismatch seed 4, by hand from the deck that `signoff run` writes, to check the co-simulation's output delay (design notes) | reached 30 ms without a co-simulation error; code 19, 0.617 deg by `tools/phase.tcl` |
 
 ## Ports
