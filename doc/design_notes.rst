@@ -356,23 +356,61 @@ Symptom
    14 lock-on runs reached 30 ms with no co-simulation error.
 
 Cause
-   A tone-rate edge like those of the first note: the later code switch
-   moves every following edge a little, and this run drew an edge where a
-   Newton iterate ran away in the modulator. A rerun of that run's deck
-   with a trace of the Newton iterates (a diagnosis aid outside the
-   project) stopped at the same time. Before 22.69 ms it printed
-   iterates past 50 V at a few time points (up to 104 devices, at
-   0.56 ms), and Newton recovered from each. The first iterate of the
-   stop, at 22.69510 ms, puts every device of
-   the modulator past the bound at once: the current-source NMOS drains
-   near 400 kV, the FVF feedback and copy PMOS, and the cascodes MC1 to
-   MC4. The mirror gate of the bias cell was at 51 V. No limiter device
-   is among them. The overshoot starts in the modulator and its bias,
-   not in the limiter.
+   Two traced reruns of that run's deck (a diagnosis aid outside the
+   project that prints every device whose terminals pass a bound at each
+   Newton iterate) stopped at the same time. With a bound of 5 V, nearly
+   every drive edge had iterates past it, and Newton recovered from each.
+   In those iterates the cascode source of the pair whose switches turn
+   (``cp`` or ``cn``) went above the supply, to 2.0 V at 0.156 ms, and the
+   switch that turns on then drove its output to 16.6 V through R_L. The
+   first iterate of the stop, at 22.69510 ms, held ``cp`` at 8.4 V and
+   ``cn`` at 6.0 V with both outputs near 0 V; the next put the FVF's
+   nodes past 10 kV. In an iterate the switch that turns off is still
+   linearised as conducting, so its source follows its gate, and
+   ``cp`` and ``cn`` had 10 fF of wire load to hold them and the outputs
+   30 fF. Above the supply the copy PMOS's drain junction conducts, and
+   the kit's PSP limits no step of it.
+
+   The same happens sooner with a largest step of 0.5 us: ``tone_path``
+   at slow with mismatch seed 1 stopped at 0.14 ms, within the limiter's
+   start-up. The first iterate past 1.5 V held both drives near 1 V, so
+   both switches of ``cp`` were off, and the next put ``cp`` at 9 kV.
+   That setting served as the stress case for the fix.
 
 Fix
-   Not found yet. Row ``lock_on`` stands in ``signoff/pending`` with the
-   figures of the other 11 runs. The modulator is still to be redrawn
-   for the FVF feedback PMOS in triode at slow (design review R15); its
-   cascode sources and current-source drains are where a fix starts.
+   Each cascode source has 1 pF of MIM to vdd (``CHp``, ``CHn``), which
+   holds it through the make-before-break overlap, and each output has
+   5 pF to vss (``COp``, ``COn``), which with R_L puts a pole at 1.2 MHz
+   that keeps the switching spikes from the filter op-amp. In an
+   iterate the capacitors add C over the step to each node's
+   conductance. Gain and noise did not move (``signoff sim`` of
+   ``ampmod_ac`` and ``ampmod_noise`` at the three corners: 40.74, 42.52
+   and 39.86 dB; 24.3, 23.9 and 25.5 nV/rtHz). The FVF loop's common-mode
+   phase margin fell from 56.8, 72.9 and 51.6 deg to 55.3, 66.6 and
+   51.4 deg at typical, slow and fast (``fvf_loop``), through the
+   outputs' capacitors; its limit is 45 deg. The variants were run
+   outside CI on ``tone_path`` with a largest step of 0.5 us
+   (``--at max_step=0.5u``), up to twelve runs side by side:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Modulator
+        - Runs
+        - Finished
+      * - landed (wire loads only)
+        - slow, seeds 1 to 4
+        - 3 of 4 (seed 1 stopped at 0.14 ms)
+      * - 1 pF on ``cp`` and ``cn``
+        - slow, seeds 1 and 2
+        - 1 of 2 (seed 2 stopped at 0.69 ms)
+      * - 2 pF on ``cp`` and ``cn``
+        - slow, seeds 1 and 2
+        - 1 of 2 (seed 2 stopped at 2.64 ms)
+      * - 5 pF on each output
+        - slow, seeds 1 and 2
+        - 0 of 2 (stopped at 0.11 and 1.77 ms)
+      * - 1 pF on ``cp`` and ``cn`` and 5 pF on each output
+        - tt, slow and fast, seeds 1 to 4
+        - 12 of 12, 419 to 422 edges
 
