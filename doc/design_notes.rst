@@ -399,8 +399,8 @@ Fix
         - Runs
         - Finished
       * - landed (wire loads only)
-        - slow, seeds 1 to 4
-        - 3 of 4 (seed 1 stopped at 0.14 ms)
+        - tt, slow and fast, seeds 1 to 4
+        - 11 of 12 (slow seed 1 stopped at 0.14 ms)
       * - 1 pF on ``cp`` and ``cn``
         - slow, seeds 1 and 2
         - 1 of 2 (seed 2 stopped at 0.69 ms)
@@ -413,4 +413,20 @@ Fix
       * - 1 pF on ``cp`` and ``cn`` and 5 pF on each output
         - tt, slow and fast, seeds 1 to 4
         - 12 of 12, 419 to 422 edges
+
+   The landed design lost one run of twelve in this count, and each
+   capacitor alone lost a run that the landed design finished, so the
+   count separates the variants only weakly. The lock-on runs decide: in
+   the ``.ci/run`` on the capacitors (deck setting unchanged, gear and
+   0.2 us) all 15 lock-on runs reached 30 ms, with 12 of 12 ``tone_path``
+   runs (419 to 422 edges), ``held_drive`` and the three ``startup`` runs.
+
+   The four capacitors are kit devices with a mismatch draw of their own,
+   and ngspice takes the draws in netlist order, so a seed no longer gives
+   the other devices the draw it gave them before (checked with a small
+   deck: four ``cap_cmim`` placed ahead of one NMOS changed that NMOS's
+   current at seed 3 from 14.00 to 13.74 uA). The lock-on figures with
+   mismatch therefore come from new samples: at slow, seeds 3 and 4 now
+   end at code 3, 7.41 deg from the tone, where seeds 1 and 2 and the
+   nominal run end at code 2 (0.65 to 0.89 deg).
 

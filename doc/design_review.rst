@@ -207,17 +207,22 @@ the device voltages at each Newton iterate of the stopped transients.
        and largest step are chosen by counting the edges that runs
        survive over the corners and mismatch seeds. The logic's
        co-simulation output delay is longer than the largest step, so
-       that d_cosim never cuts back a step that Icarus has run past.
+       that d_cosim never cuts back a step that Icarus has run past. The
+       modulator's cascode sources carry 1 pF and its outputs 5 pF, so
+       that no Newton iterate at a switch edge takes them far past the
+       rails.
      - Bench ``tone_path`` counts the drive edges of 10 ms with the logic
        state held at both polarities; row ``tone_path_edges`` holds it at
-       400 or more at every corner and seed (420 to 422 in the last
+       400 or more at every corner and seed (419 to 422 in the last
        ``.ci/run``). Every lock-on run of row ``lock_on`` must finish, and
-       ``held_drive`` and ``startup`` at every corner they run. All of them
-       reached their end there but one: the lock-on run at slow with
-       mismatch seed 1 stops at 22.69 ms (design notes), so row
-       ``lock_on`` is still pending. Two lock-on runs of an earlier
-       ``.ci/run`` were voided by a co-simulation error; with the longer
-       output delay no run printed it.
+       ``held_drive`` and ``startup`` at every corner they run. In the
+       last ``.ci/run`` all 15 lock-on runs, the ``held_drive`` run and
+       the three ``startup`` runs reached their end, and row ``lock_on``
+       is met (0.38 to 7.41 deg). Before the modulator's capacitors, one
+       lock-on run (slow, mismatch seed 1) stopped at 22.69 ms (design
+       notes). Two lock-on runs of an earlier ``.ci/run`` were voided by
+       a co-simulation error; with the longer output delay no run
+       printed it.
    * - R15
      - At slow, with 0.35 V input common mode, the FVF feedback PMOS
        has a V_SD of 61 mV while its 3:2 copy has 353 mV, so the copy is

@@ -30,20 +30,20 @@ and the parts not built yet, are listed in `signoff/pending`.
 
 | Row | Figure at typical | Limit | Bench | Other corners |
 |---|---|---|---|---|
-| Lock-on residual phase (lock_tt) | 1.502 deg | within +/-8 deg | `lockon` | 0.67 deg (slow), 0.36 deg (fast) |
-| Lock-on residual phase, four mismatch seeds (lock_on) | 1.742 to 1.926 deg | within +/-8 deg | `lockon` | 0.866 to 1.035 deg (slow, three seeds: seed 1 stopped at 22.69 ms), 0.617 to 3.537 deg (fast) |
-| Filter output after lock-on | 274.1 mV | 212 to 303 mV | `lockon` | 326.9 to 334.1 mV (slow, over the limit; seed 1 stopped), 236.7 to 247.5 mV (fast) |
+| Lock-on residual phase (lock_tt) | 1.505 deg | within +/-8 deg | `lockon` | 0.65 deg (slow), 0.36 deg (fast) |
+| Lock-on residual phase, four mismatch seeds (lock_on) | 1.601 to 1.979 deg | within +/-8 deg | `lockon` | 0.702 to 7.411 deg (slow: seeds 3 and 4 end at code 3, the others at code 2), 0.380 to 3.590 deg (fast) |
+| Filter output after lock-on | 274.0 mV | 212 to 303 mV | `lockon` | 333.4 mV (slow, over the limit; 326.0 to 340.8 mV with the mismatch seeds), 246.8 mV (fast) |
 | Tone after the drop to 100 uV | 12.66 mV | (12.7 mV nominal, no row) | `lockon` | |
 | Analog power | 204.2 uW | at most 450 uW | `lockon` | |
-| Drive edges in 10 ms, both polarities | 421 to 422 | at least 400 | `tone_path` | 420 to 422 at slow and at fast, four mismatch seeds each |
-| Filter output with the drive held in phase | 274.0 mV, `cmp` high | 212 to 303 mV | `held_drive` | typical only |
+| Drive edges in 10 ms, both polarities | 421 to 422 | at least 400 | `tone_path` | 419 to 422 at slow, 421 to 422 at fast, four mismatch seeds each |
+| Filter output with the drive held in phase | 273.9 mV, `cmp` high | 212 to 303 mV | `held_drive` | typical only |
 | Modulator gain, switches held | 40.7 dB | 38.5 to 41.5 dB | `ampmod_ac` | 42.5 dB (slow), 39.9 dB (fast) |
 | Input-referred noise at 20 kHz | 24.3 nV/rtHz | at most 25 | `ampmod_noise` | 23.9 (slow), 25.5 (fast) |
 | Shifter reach, code 31 against 0 | 108.6 deg | at least 95 deg | `tps_reach` | 117.3 deg (slow), 98.6 deg (fast) |
 | Shifter reach at the upper band edges | 128.2 deg | at least 95 deg | `tps_reach` | 135.0 deg (slow), 119.8 deg (fast) |
 | Filter op-amp phase margin | 78.1 deg | at least 55 deg | `lpf_loop` | 82.5 deg (slow), 72.8 deg (fast) |
 | Shifter op-amp phase margin | 83.1 deg | at least 55 deg | `tps_loop` | 86.5 deg (slow), 78.6 deg (fast) |
-| FVF loop phase margin, lower of differential and common mode | 56.8 deg | at least 45 deg | `fvf_loop` | 72.9 deg (slow), 51.6 deg (fast) |
+| FVF loop phase margin, lower of differential and common mode | 55.3 deg | at least 45 deg | `fvf_loop` | 66.6 deg (slow), 51.4 deg (fast) |
 | Bias start-up from the start of the supply ramp | 6.5 us | at most 250 us | `startup` | 8.1 us (slow), 5.1 us (fast) |
 | Limiter start-up from the start of the supply ramp | 153 us | at most 250 us | `startup` | 207 us (slow), 98 us (fast) |
 | P1 and P2 V_SD at 0.28 and 0.43 V input common mode | 308 and 158 mV | at least 100 mV | `ampmod_op` | 131 and 4 mV (slow), 413 and 352 mV (fast) |
@@ -51,9 +51,21 @@ and the parts not built yet, are listed in `signoff/pending`.
 | Comparator hysteresis and offset | 5.06 mV, -0.018 mV | 3 to 7 mV, within +/-1 mV | `comparator_dc` | 4.68 mV (slow), 5.54 mV (fast) |
 | Ripple behind the comparator's prefilter, 2 mV in quadrature | 0.25 mV | at most 2 mV | `lpf_ripple` | 0.23 mV (slow), 0.63 mV (fast) |
 
-Of the whole-circuit runs of that `.ci/run`, 14 of 15 lock-on runs (three corners, each nominal and with four mismatch seeds), 12 of 12 `tone_path` runs (three corners, four mismatch seeds each), 1 of 1 `held_drive` run and 3 of 3 `startup` runs reached their end; none was retried. The lock-on run at slow with mismatch seed 1 stopped at 22.69 ms with "Timestep too small", so row lock_on has no verdict and stands in `signoff/pending` (design notes). No run printed a co-simulation error: the logic's outputs now follow its clock by 0.25 us, longer than the largest step, so that d_cosim never cuts back an accepted step (design notes). The filter output at slow is over its limit because the gain
-is 42.5 dB there (the FVF feedback PMOS in triode, design review R15). The
-model, the logic's bench and flow, and the drawn core are not built yet.
+Of the whole-circuit runs of that `.ci/run`, 15 of 15 lock-on runs (three
+corners, each nominal and with four mismatch seeds), 12 of 12 `tone_path`
+runs (three corners, four mismatch seeds each), 1 of 1 `held_drive` run and
+3 of 3 `startup` runs reached their end; none was retried, and none printed
+a co-simulation error. The modulator's cascode sources and outputs now carry
+MIM capacitors, which keep Newton's iterates near the rails at each switch
+edge; before them one lock-on run at slow stopped at 22.69 ms (design
+notes). Those capacitors are kit devices with their own mismatch draws,
+which changes every later draw of a seed, so the mismatch figures come from
+new samples. At slow, seeds 3 and 4 end one code higher than the nominal
+run, 7.41 deg from the tone against a limit of 8 deg; the offsets behind
+that are still to be analysed. The filter output at slow is over its limit
+because the gain is 42.5 dB there (the FVF feedback PMOS in triode, design
+review R15). The model, the logic's bench and flow, and the drawn core are
+not built yet.
 
 ## Use
 
@@ -72,25 +84,29 @@ installed on the machine: only its last line, `SIGNOFF PASS`, is a sign-off.
 The whole-circuit decks share `benches/transient.inc`: gear, reltol 1e-3 and
 a largest step of 0.2 us, chosen by the number of `tone_path` runs that
 finish over the corners and seeds (design notes). A lock-on run of 30 ms
-took 24 to 44 min of wall time on one thread in the last `.ci/run`, read
-from the times of each run's deck and log, over the 2.5 min target of the
-plan. That `.ci/run`, on a clean clone with an empty HOME and 8 cores, took
-77 min of wall time, over the 30 min that CI aims at; a by-hand rerun of
-one lock-on deck shared the machine with it for its first 36 minutes. It
-ended in SIGNOFF OPEN: all that failed is listed in `signoff/pending`.
+took 19 to 25 min of wall time on one thread in the last `.ci/run` (18.6
+to 22.8 min at fast, 19.8 to 24.9 min at slow, 19.9 to 25.0 min at typical),
+read from the times of each run's deck and log, over the 2.5 min target of
+the plan. A `tone_path` run took 6 to 7 min, `held_drive` 4 min and a
+`startup` run under 1 min. That `.ci/run`, on a clean clone with an empty
+HOME and 8 cores, took 56 min of wall time, over the 30 min that CI aims
+at. It ended in SIGNOFF FAIL for one reason alone: three pending rows
+(model_tt, model_slow and model_fast, stretch rows that signoff prints as
+not measured) had no failure under them. They have been removed from
+`signoff/pending`; the `model` entry there still lists the model.
 
 ## Runs outside CI
 
 These runs were made once on the same design and decks as the last
-`.ci/run`, on the schematic (no extraction), and their results are recorded
-here.
+`.ci/run`, on the schematic (no extraction), except where a row says
+otherwise, and their results are recorded here.
 
 | Run | Result |
 |---|---|
-| `make lockon-phases`: lock-on at typical with the first clock edge at 0.5 and 0.5125 ms (design review R3) | both end at code 7, with residual phases of 1.502 and 1.506 deg |
-| `make lockon-read`: the locked output at slow 2.5 and 4 ms after the final switch (design review R10) | 317.8 and 333.7 mV, read from the slow lock-on run of the `.ci/run`, which is the same deck at the same corner |
-| Lock-on at typical with the kit's tolerances (gear, reltol 1e-4, default vntol and abstol) against the chosen setting | 1.544 deg against 1.502 deg, 0.04 deg apart; code 7 and 274.1 mV in both. The run with the kit's tolerances took 48 min of wall time beside the `.ci/run` before the last one |
-| Lock-on at fast with mismatch seed 4, by hand from the deck that `signoff run` writes, to check the co-simulation's output delay (design notes) | reached 30 ms without a co-simulation error; code 19, 0.617 deg by `tools/phase.tcl` |
+| `make lockon-phases`: lock-on at typical with the first clock edge at 0.5 and 0.5125 ms (design review R3) | both end at code 7, with residual phases of 1.505 and 1.508 deg; 17 min each, side by side |
+| `make lockon-read`: the locked output at slow 2.5 and 4 ms after the final switch (design review R10) | 317.7 and 333.4 mV, read from the slow lock-on run of the `.ci/run`, which is the same deck at the same corner |
+| Lock-on at typical with the kit's tolerances (gear, reltol 1e-4, default vntol and abstol) against the chosen setting | 1.544 deg against 1.505 deg, 0.04 deg apart; code 7 and 274.0 mV in both. The run with the kit's tolerances took 26 min of wall time, beside the `make lockon-phases` runs |
+| Lock-on at fast with mismatch seed 4, by hand from the deck that `signoff run` writes, to check the co-simulation's output delay (design notes) | reached 30 ms without a co-simulation error; code 19, 0.617 deg by `tools/phase.tcl`. Run on the design before the modulator's capacitors |
 
 ## Ports
 
