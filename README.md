@@ -84,15 +84,18 @@ installed on the machine: only its last line, `SIGNOFF PASS`, is a sign-off.
 The whole-circuit decks share `benches/transient.inc`: gear, reltol 1e-3 and
 a largest step of 0.2 us, chosen by the number of `tone_path` runs that
 finish over the corners and seeds (design notes). A lock-on run of 30 ms
-took 19 to 25 min of wall time on one thread in the last `.ci/run` (18.6
-to 22.8 min at fast, 19.8 to 24.9 min at slow, 19.9 to 25.0 min at typical),
-read from the times of each run's deck and log, over the 2.5 min target of
-the plan. A `tone_path` run took 6 to 7 min, `held_drive` 4 min and a
-`startup` run under 1 min. That `.ci/run`, on a clean clone with an empty
-HOME and 8 cores, took 56 min of wall time, over the 30 min that CI aims
-at. It ended in SIGNOFF FAIL for one reason alone: three pending rows
-(model_tt, model_slow and model_fast, stretch rows that signoff prints as
-not measured) had no failure under them. They have been removed from
+took 16 to 23 min of wall time on one thread in the last `.ci/run` (15.8
+to 19.9 min at fast, 17.4 to 22.3 min at slow, 17.1 to 22.7 min at
+typical), read from the times of each run's deck and log, over the 2.5 min
+target of the plan. A `tone_path` run took 5 to 8 min, `held_drive` 3 min
+and a `startup` run under 1 min. That `.ci/run`, on a clean clone with an
+empty HOME and 8 cores, took 50 min of wall time (2997 s), over the 30 min
+that CI aims at. It ended in SIGNOFF OPEN: all that failed is listed in
+`signoff/pending`. The `.ci/run` before it, on the modulator's capacitors
+alone, gave the same figures (identical values) in 56 min and ended in
+SIGNOFF FAIL for one reason alone: three pending rows (model_tt,
+model_slow and model_fast, stretch rows that signoff prints as not
+measured) had no failure under them. They were then removed from
 `signoff/pending`; the `model` entry there still lists the model.
 
 ## Runs outside CI
