@@ -421,12 +421,30 @@ Fix
    0.2 us) all 15 lock-on runs reached 30 ms, with 12 of 12 ``tone_path``
    runs (419 to 422 edges), ``held_drive`` and the three ``startup`` runs.
 
+Lock-on error at slow after the modulator's capacitors
+------------------------------------------------------
+
+Symptom
+   In the ``.ci/run`` on the modulator's capacitors, the lock-on runs at
+   slow with mismatch seeds 3 and 4 end at code 3, 7.41 deg from the tone,
+   where the nominal run and seeds 1 and 2 end at code 2 (0.65 to
+   0.89 deg). Before the capacitors, seeds 2 to 4 read 0.87 to 1.04 deg.
+   Row ``lock_on`` (8 deg) is met; the stretch row ``lock_on_stretch``
+   (5 deg) is missed.
+
+Cause
    The four capacitors are kit devices with a mismatch draw of their own,
    and ngspice takes the draws in netlist order, so a seed no longer gives
    the other devices the draw it gave them before (checked with a small
    deck: four ``cap_cmim`` placed ahead of one NMOS changed that NMOS's
-   current at seed 3 from 14.00 to 13.74 uA). The lock-on figures with
-   mismatch therefore come from new samples: at slow, seeds 3 and 4 now
-   end at code 3, 7.41 deg from the tone, where seeds 1 and 2 and the
-   nominal run end at code 2 (0.65 to 0.89 deg).
+   current at seed 3 from 14.00 to 13.74 uA). Seeds 3 and 4 are therefore
+   new samples, and in both the last search trial (code 3) was kept where
+   the nominal run cleared it. The zero lies between codes 2 and 3 at slow,
+   and one code there is a step of about 6.7 deg. Which offsets (filter op-amp,
+   comparator, R_L) turned the decision is not analysed yet.
+
+Fix
+   None yet. The miss stands in ``signoff/pending`` under
+   ``lock_on_stretch``; the share of each offset in the lock-on error is
+   part of the corner and mismatch work still to come.
 

@@ -539,16 +539,16 @@ C {lab_pin.sym} 200 2630 0 0 {name=l362 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 200 2800 0 0 {name=CHp model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 2770 0 0 {name=l363 lab=cp}
 C {lab_pin.sym} 200 2830 0 0 {name=l364 lab=vdd}
-T {1 pF: holds cp through the switch overlap} 140 2845 0 0 0.2 0.2 {}
+T {1 pF: holds cp through the switch overlap, so no Newton iterate at an edge lifts it past vdd (design notes)} 140 2845 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 2800 0 0 {name=CHn model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 2770 0 0 {name=l365 lab=cn}
 C {lab_pin.sym} 420 2830 0 0 {name=l366 lab=vdd}
-T {1 pF: holds cn through the switch overlap} 360 2875 0 0 0.2 0.2 {}
+T {1 pF: as CHp, for cn} 360 2875 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 640 2800 0 0 {name=COp model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 2770 0 0 {name=l367 lab=outp}
 C {lab_pin.sym} 640 2830 0 0 {name=l368 lab=vss}
-T {5 pF: with R_L a 1.2 MHz pole, switch spikes kept from the filter} 580 2845 0 0 0.2 0.2 {}
+T {5 pF: with R_L (27 kOhm) a 1.2 MHz pole; keeps switch spikes from the filter and each iterate of outp near the rails} 580 2845 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 860 2800 0 0 {name=COn model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 860 2770 0 0 {name=l369 lab=outn}
 C {lab_pin.sym} 860 2830 0 0 {name=l370 lab=vss}
-T {5 pF: as COp} 800 2875 0 0 0.2 0.2 {}
+T {5 pF: as COp, for outn} 800 2875 0 0 0.2 0.2 {}

@@ -61,8 +61,9 @@ edge; before them one lock-on run at slow stopped at 22.69 ms (design
 notes). Those capacitors are kit devices with their own mismatch draws,
 which changes every later draw of a seed, so the mismatch figures come from
 new samples. At slow, seeds 3 and 4 end one code higher than the nominal
-run, 7.41 deg from the tone against a limit of 8 deg; the offsets behind
-that are still to be analysed. The filter output at slow is over its limit
+run, 7.41 deg from the tone: within the limit of 8 deg, over the 5 deg of
+the stretch row lock_on_stretch (listed in `signoff/pending`); the offsets
+behind that are still to be analysed (design notes). The filter output at slow is over its limit
 because the gain is 42.5 dB there (the FVF feedback PMOS in triode, design
 review R15). The model, the logic's bench and flow, and the drawn core are
 not built yet.
