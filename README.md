@@ -63,10 +63,10 @@ which changes every later draw of a seed, so the mismatch figures come from
 new samples. At slow, seeds 3 and 4 end one code higher than the nominal
 run, 7.41 deg from the tone: within the limit of 8 deg, over the 5 deg of
 the stretch row lock_on_stretch (listed in `signoff/pending`); the offsets
-behind that are still to be analysed (design notes). The filter output at slow is over its limit
-because the gain is 42.5 dB there (the FVF feedback PMOS in triode, design
-review R15). The model, the logic's bench and flow, and the drawn core are
-not built yet.
+behind that are still to be analysed (design notes). The filter output at
+slow is over its limit because the gain is 42.5 dB there (the FVF feedback
+PMOS in triode, design review R15). The model, the logic's bench and flow,
+and the drawn core are not built yet.
 
 ## Use
 
@@ -85,19 +85,22 @@ installed on the machine: only its last line, `SIGNOFF PASS`, is a sign-off.
 The whole-circuit decks share `benches/transient.inc`: gear, reltol 1e-3 and
 a largest step of 0.2 us, chosen by the number of `tone_path` runs that
 finish over the corners and seeds (design notes). A lock-on run of 30 ms
-took 16 to 23 min of wall time on one thread in the last `.ci/run` (15.8
-to 19.9 min at fast, 17.4 to 22.3 min at slow, 17.1 to 22.7 min at
+took 18 to 24 min of wall time on one thread in the last `.ci/run` (17.7
+to 22.7 min at fast, 19.5 to 24.1 min at slow, 18.8 to 23.7 min at
 typical), read from the times of each run's deck and log, over the 2.5 min
 target of the plan. A `tone_path` run took 5 to 8 min, `held_drive` 3 min
-and a `startup` run under 1 min. That `.ci/run`, on a clean clone with an
-empty HOME and 8 cores, took 50 min of wall time (2997 s), over the 30 min
+and a `startup` run under 1 min. That `.ci/run`, on a fresh clone with an
+empty HOME and 8 cores, took 53 min of wall time (3181 s), over the 30 min
 that CI aims at. It ended in SIGNOFF OPEN: all that failed is listed in
-`signoff/pending`. The `.ci/run` before it, on the modulator's capacitors
-alone, gave the same figures (identical values) in 56 min and ended in
-SIGNOFF FAIL for one reason alone: three pending rows (model_tt,
-model_slow and model_fast, stretch rows that signoff prints as not
-measured) had no failure under them. They were then removed from
-`signoff/pending`; the `model` entry there still lists the model.
+`signoff/pending`. It had no copy of the lock beside it, so its lock check
+was N/A; the `.ci/run` before it, with the lock beside it, passed the lock
+check, ended in SIGNOFF OPEN in 50 min and gave the same figures (identical
+values). A `.ci/run` before those two, on the modulator's capacitors alone,
+gave the same figures too and ended in SIGNOFF FAIL for one reason alone:
+three pending rows (model_tt, model_slow and model_fast, stretch rows that
+signoff prints as not measured) had no failure under them. They were then
+removed from `signoff/pending`; the `model` entry there still lists the
+model.
 
 ## Runs outside CI
 
