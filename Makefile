@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 
-.PHONY: all netlists rtl lockon lockon-phases lockon-read test clean
+.PHONY: all netlists rtl lockon lockon-phases lockon-read lockon-sweep crossings test clean
 
 all: netlists rtl
 
@@ -28,11 +28,22 @@ lockon: all
 
 # the lock at two clock-to-tone phases, a quarter of the tone period apart
 lockon-phases: all
-	signoff sim signoff/foglid.toml lockon --corner tt --samples 0 --at clock_delay=0.5m,0.5125m --out build/signoff/lockon-phases
+	signoff sim signoff/foglid.toml lockon --corner tt --samples 0 --at clock_delay=2.0m,2.0125m --out build/signoff/lockon-phases
 
 # the locked output at slow, 2.5 ms (early_mv) and 4 ms (output_mv) after the final switch
 lockon-read: all
 	signoff sim signoff/foglid.toml lockon --corner slow --samples 0 --out build/signoff/lockon-read
+
+# the lock at typical from twelve start phases, 15 to 345 deg behind the tone
+lockon-sweep: all
+	signoff sim signoff/foglid.toml lockon --corner tt --samples 0 \
+	  --at start_phase=15,45,75,105,135,165,195,225,255,285,315,345 --out build/signoff/lockon-sweep
+
+# each block's short benches at the crossings of process, supply, temperature and passives
+CROSSINGS := slow_fast_passives,fast_low_supply,fast_slow_passives
+crossings: all
+	signoff sim benches/crossings.toml ampmod_op ampmod_ac ampmod_noise fvf_loop lpf_loop lpf_ripple \
+	  tps_reach tps_loop comparator_dc limiter_delay startup --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -4,23 +4,28 @@
 
 .param freq=20k
 .param amplitude=1m
-* the reset state (I+, code 1) then drives 238 deg behind the tone (start_deg)
-.param tone_deg=218.2
+* the reset state (I+, code 1) drives this far behind the tone when it starts
+.param start_phase=238
 .param ref_amplitude=0.12
-.param drop_time=24.5m
+* the tone starts once the reset state's drive phase is read
+.param tone_start=1.5m
+.param drop_time=26.0m
 * first clock edge; make lockon-phases moves it by a quarter of the tone period
-.param clock_delay=0.5m
+.param clock_delay=2.0m
+.csparam freq={freq}
+.csparam start_phase={start_phase}
+.csparam tone_start={tone_start}
 
 * supplies: analog alone in vdd, logic and its buffers in vdd_logic
 vdd vdd 0 {vdd}
 vdd_logic vdd_logic 0 {vdd}
 
-* tone, 2 mV differential, through 10 kOhm on each input; drops to 100 uV once read
-vtone_p tone_p 0 dc 0.35 sin(0.35 {amplitude} {freq} 0 0 {tone_deg})
-vtone_n tone_n 0 dc 0.35 sin(0.35 {-amplitude} {freq} 0 0 {tone_deg})
-vdrop drop 0 pwl(0 1 {drop_time} 1 {drop_time + 1u} 0.05)
-btone_p src_p 0 v = 0.35 + (v(tone_p) - 0.35) * v(drop)
-btone_n src_n 0 v = 0.35 + (v(tone_n) - 0.35) * v(drop)
+* tone, 2 mV differential, through 10 kOhm on each input; its phase (in
+* tone_phase, radians) is set while the run is stopped at tone_start
+vtone_phase tone_phase 0 0
+venvelope envelope 0 pwl(0 0 {tone_start} 0 {tone_start + 1u} 1 {drop_time} 1 {drop_time + 1u} 0.05)
+btone_p src_p 0 v = 0.35 + {amplitude} * sin(2 * pi * {freq} * time + v(tone_phase)) * v(envelope)
+btone_n src_n 0 v = 0.35 - {amplitude} * sin(2 * pi * {freq} * time + v(tone_phase)) * v(envelope)
 rsrc_p src_p inp 10k
 rsrc_n src_n inn 10k
 
@@ -67,12 +72,53 @@ set num_threads=1
 set xtrtol=7
 save v(src_p) v(src_n) v(xdut.drv_p) v(vdd) v(locked) v(vout) v(vmid) i(vdd)
 save v(code4) v(code3) v(code2) v(code1) v(code0)
-tran $&max_step 30m 0 $&max_step
+
+* reset state's drive phase, before the tone starts
+let stop_time = tone_start - 50u
+stop when time > $&stop_time
+tran $&max_step 31.5m 0 $&max_step
+if time[length(time) - 1] < stop_time
+  echo "lockon: transient stopped before the tone started"
+  quit 1
+end
+let threshold = v(vdd)[length(time) - 1] / 2
+let read_from = tone_start - 0.6m
+let lags = vector(10)
+let reference = 0
+let index = 0
+while index < 10
+  let fall_time = -1
+  let rise_time = -1
+  let count = index + 1
+  meas tran fall_time when v(xdut.drv_p)=$&threshold fall=$&count td=$&read_from
+  meas tran rise_time when v(xdut.drv_p)=$&threshold rise=1 td=$&fall_time
+  if fall_time < read_from | rise_time < fall_time | rise_time > stop_time
+    echo "lockon: no drive edges to read the start phase from"
+    quit 1
+  end
+
+  * the tone's phase at the centre of the drive's low interval, less its peak
+  let lag = 360 * freq * (fall_time + rise_time) / 2 - 90
+  let lags[index] = lag - 360 * floor((lag - reference + 180) / 360)
+  if index eq 0
+    let reference = lags[0]
+  end
+  let index = index + 1
+end
+let drive_lag = mean(lags)
+let start_wrapped = start_phase - 360 * floor((start_phase + 180) / 360)
+let tone_deg = start_wrapped - drive_lag
+let tone_rad = tone_deg * pi / 180
+alter vtone_phase dc = $&tone_rad
+delete all
+resume
 let last_time = time[length(time) - 1]
-if last_time < 0.0299
+if last_time < 0.0314
   echo "lockon: transient stopped early"
   quit 1
 end
+echo "start_read_deg = $&drive_lag"
+echo "tone_deg = $&tone_deg"
 
 * start phase, reset state (code 1, I+), and the locked phase are read by the post script
 let tone = v(src_p) - v(src_n)
@@ -82,7 +128,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata phase.dat tone drv supply
 
-meas tran supply_level avg v(vdd) from=24.0m to=24.5m
+meas tran supply_level avg v(vdd) from=25.5m to=26.0m
 let threshold = supply_level / 2
 let output = v(vout) - v(vmid)
 let code_value = (v(code4) gt threshold) * 16 + (v(code3) gt threshold) * 8 + (v(code2) gt threshold) * 4 + (v(code1) gt threshold) * 2 + (v(code0) gt threshold)
@@ -93,13 +139,13 @@ let tone_v = 1e9
 let supply_current = 1
 let code_read = -1
 meas tran lock_time when v(locked)=$&threshold rise=1
-meas tran output_v avg output from=24.0m to=24.5m
+meas tran output_v avg output from=25.5m to=26.0m
 * 2.5 ms after the final switch, short of the 4 ms that the reading waits
-meas tran early_v avg output from=22.5m to=23.0m
+meas tran early_v avg output from=24.0m to=24.5m
 * 5 ms (9 tau) after the drop, so under 0.1 mV of the locked output remains
-meas tran tone_v avg output from=29.5m to=30m
-meas tran supply_current avg i(vdd) from=24.0m to=24.5m
-meas tran code_read find code_value at=24.5m
+meas tran tone_v avg output from=31.0m to=31.5m
+meas tran supply_current avg i(vdd) from=25.5m to=26.0m
+meas tran code_read find code_value at=26.0m
 if lock_time < 0 | output_v > 1e6 | early_v > 1e6 | tone_v > 1e6 | supply_current > 0 | code_read < 0
   echo "lockon: a measurement failed"
   quit 1

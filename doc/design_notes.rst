@@ -448,3 +448,48 @@ Fix
    ``lock_on_stretch``; the share of each offset in the lock-on error is
    part of the corner and mismatch work still to come.
 
+
+Lock-on start phase at slow and fast
+------------------------------------
+
+Symptom
+   With the tone's phase fixed against ``ref`` (``tone_deg`` 218.2), the
+   lock-on runs printed ``start_deg`` -122.3 at typical, -99.1 at slow
+   and -159.2 at fast, so rows ``lock_slow``, ``lock_fast`` and
+   ``lock_on`` were judged from 261 and 201 deg there instead of 238 deg.
+
+Cause
+   The reset state's drive phase is the phase of the shifter at code 1,
+   the splitter's I output and the limiter, and each of these moves with
+   the corner and the mismatch draw.
+
+Fix
+   ``lockon`` reads the reset state's drive before the tone starts and
+   sets the tone's phase from it within the same run. The transient is
+   stopped at 1.45 ms, the centres of ten low intervals of ``drv_p``
+   from 0.9 ms give the drive's phase, the tone's phase source is
+   altered and the transient resumes. The tone starts at 1.5 ms and the
+   first clock edge follows 0.5 ms later, so the sequence keeps its
+   timing against the tone. Row ``start_phase`` holds ``start_deg``,
+   which the post script reads after the tone has started, at
+   -122 +/- 1 deg at every corner and seed. The first run at typical
+   (``signoff sim signoff/foglid.toml lockon --corner tt --samples 0``)
+   read -121.97 deg.
+
+A second transient hangs the logic's co-simulation
+--------------------------------------------------
+
+Symptom
+   A deck that ran a short transient, then ``alterparam``, ``reset`` and
+   the lock-on transient never finished the second transient: ngspice
+   waited with no CPU time used.
+
+Cause
+   d_cosim loads Icarus once for the run, and Icarus cannot start its
+   simulation again at time zero in the same process.
+
+Fix
+   The lock-on reads its start phase inside one transient, with
+   ``stop when``, ``alter`` and ``resume`` (a small deck with the logic
+   alone checked that the logic's outputs and the altered source both
+   carry on after ``resume``).
