@@ -233,3 +233,55 @@ the device voltages at each Newton iterate of the stopped transients.
      - ``ampmod_op`` printing both V_SD at 0.28, 0.35 and 0.43 V, held by
        rows at every corner, and ``ampmod_ac`` at every corner. Open, in
        ``signoff/pending``.
+
+Review of the lock-on landing
+-----------------------------
+
+The landed design was read with a clean-clone CI run, an AC sweep of the
+shifter over its codes at three corners, and lock-on runs at start phases
+that the project does not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R16
+     - The shifter's phase per code falls from 6.7 deg at code 0 to
+       1.6 deg at code 31 at slow, since a linear bank moves a
+       first-order all-pass by 2 atan(wRC). At slow with mismatch seeds
+       3 and 4 an offset turned the code-3 decision and the lock ended
+       7.41 deg from the tone, 0.59 deg under the limit. The filter
+       output's untrimmed offset is -5 to +10 mV over the seeds.
+     - serious
+     - A segmented bank that keeps the phase per code close to uniform,
+       and a filter op-amp whose offset is small against the hysteresis.
+       The systematic part of the residual is analysed in the corners
+       report.
+     - ``tps_reach`` prints the largest and smallest step on each band,
+       held by rows ``phase_step_max`` and ``phase_step_min`` at every
+       corner. ``output_offset`` prints the filter output with the drive
+       running and no tone, held by row ``output_offset`` at every corner
+       with the four seeds. ``lock_on`` and ``lock_on_stretch`` at slow
+       with the four seeds.
+   * - R17
+     - The largest step of the whole-circuit decks (0.2 us), chosen
+       before the modulator's capacitors, leaves a lock-on run at 16 to
+       24 min and CI at 42 to 53 min.
+     - moderate
+     - The step is chosen again over the 15 lock-on runs.
+     - The table in the design notes (runs finished, figures, wall time)
+       and the CI wall time in the README.
+   * - R18
+     - The lock-on deck fixes the tone's phase against ``ref``, so the
+       reset state's drive starts 238 deg behind the tone at typical
+       only (261 deg at slow, 201 deg at fast).
+     - serious
+     - The deck reads the reset state's drive before the tone starts and
+       sets the tone's phase from it in the same run.
+     - Rows ``start_phase`` (four seeds) and ``start_phase_nominal`` hold
+       ``start_deg`` at -122 +/- 1 deg at every corner.
