@@ -1,15 +1,16 @@
 ampmod gain with the switches held, drv_p low and drv_n high
+.include spice/lpf.spice
 
 vsup vdd 0 {vdd}
 vdrvp drv_p 0 0
 vdrvn drv_n 0 {vdd}
 
 xbias vdd 0 vmid ib_lpf ib_tps ib_cmp ib_amp bias
-xlpf ib_lpf ib_lpf 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
 xtps ib_tps ib_tps 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
 xcmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
 
 xamp vdd 0 inp inn outp outn drv_p drv_n ib_amp gate_p gate_p gate_n gate_n ampmod
+xlpf vdd 0 outp outn vmid vout ib_lpf lpf
 
 * tone through the 10 kOhm source on each input
 vcm cm 0 0.35
@@ -17,13 +18,6 @@ vtonep tonep cm dc 0 ac 0.5 0
 vtonen tonen cm dc 0 ac 0.5 180
 rsp tonep inp 10k
 rsn tonen inn 10k
-
-* lpf input stand-in
-vvirt virt 0 0.47
-xloadp outp virt 0 rhigh w=0.5e-6 l=2232e-6 m=1 b=0
-xloadn outn virt 0 rhigh w=0.5e-6 l=2232e-6 m=1 b=0
-cloadp outp 0 1p
-cloadn outn 0 1p
 
 .control
 set num_threads=1

@@ -72,12 +72,12 @@ C {lab_pin.sym} 440 230 0 0 {name=l37 lab=sg}
 C {lab_pin.sym} 400 200 0 0 {name=l38 lab=sg}
 C {lab_pin.sym} 440 170 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 440 200 0 0 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 200 0 0 {name=MFp l=3u w=160u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 200 0 0 {name=MFp l=3u w=320u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 230 0 0 {name=l41 lab=yp}
 C {lab_pin.sym} 620 200 0 0 {name=l42 lab=inp}
 C {lab_pin.sym} 660 170 0 0 {name=l43 lab=xp}
 C {lab_pin.sym} 660 200 0 0 {name=l44 lab=xp}
-T {input, 1/f at 20 kHz} 580 245 0 0 0.2 0.2 {}
+T {input, 1/f at 20 kHz; fingers of 10 um, since the kit's pmos threshold rises on wider fingers} 580 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 200 0 0 {name=MN6 l=18u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 170 0 0 {name=l45 lab=yp}
 C {lab_pin.sym} 840 200 0 0 {name=l46 lab=ib_amp}
@@ -160,37 +160,37 @@ C {sg13g2_pr/cap_cmim.sym} 2180 400 0 0 {name=CSp model=cap_cmim w=18e-6 l=18e-6
 C {lab_pin.sym} 2180 370 0 0 {name=l103 lab=shift_p}
 C {lab_pin.sym} 2180 430 0 0 {name=l104 lab=yp}
 T {bypasses the shift} 2120 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=MRp1 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=MRp1 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 630 0 0 {name=l105 lab=xp}
 C {lab_pin.sym} 180 600 0 0 {name=l106 lab=gate_p}
 C {lab_pin.sym} 220 570 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 220 600 0 0 {name=l108 lab=vdd}
-T {current sense, weak inversion} 140 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 600 0 0 {name=MRp2 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {current sense, weak inversion, 7 units} 140 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 600 0 0 {name=MRp2 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 630 0 0 {name=l109 lab=xp}
 C {lab_pin.sym} 400 600 0 0 {name=l110 lab=gate_p}
 C {lab_pin.sym} 440 570 0 0 {name=l111 lab=vdd}
 C {lab_pin.sym} 440 600 0 0 {name=l112 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 600 0 0 {name=MOp1 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 600 0 0 {name=MOp1 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 630 0 0 {name=l113 lab=cp}
 C {lab_pin.sym} 620 600 0 0 {name=l114 lab=gate_p}
 C {lab_pin.sym} 660 570 0 0 {name=l115 lab=vdd}
 C {lab_pin.sym} 660 600 0 0 {name=l116 lab=vdd}
-T {mirror unit} 580 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 600 0 0 {name=MOp2 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {copy, 10 units: 10:7 and r_l/r_x set the gain} 580 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 600 0 0 {name=MOp2 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 630 0 0 {name=l117 lab=cp}
 C {lab_pin.sym} 840 600 0 0 {name=l118 lab=gate_p}
 C {lab_pin.sym} 880 570 0 0 {name=l119 lab=vdd}
 C {lab_pin.sym} 880 600 0 0 {name=l120 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 600 0 0 {name=MOp3 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 600 0 0 {name=MOp3 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 630 0 0 {name=l121 lab=cp}
 C {lab_pin.sym} 1060 600 0 0 {name=l122 lab=gate_p}
 C {lab_pin.sym} 1100 570 0 0 {name=l123 lab=vdd}
 C {lab_pin.sym} 1100 600 0 0 {name=l124 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1300 600 0 0 {name=CCp model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 600 0 0 {name=CCp model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 570 0 0 {name=l125 lab=yp}
 C {lab_pin.sym} 1300 630 0 0 {name=l126 lab=vss}
-T {loop dominant pole} 1240 645 0 0 0.2 0.2 {}
+T {loop dominant pole, sized for the common-mode margin at fast} 1240 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1520 600 0 0 {name=RXp1 w=13e-6 l=12.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1520 570 0 0 {name=l127 lab=xp}
 C {lab_pin.sym} 1520 630 0 0 {name=l128 lab=xm}
@@ -204,12 +204,12 @@ C {lab_pin.sym} 1960 630 0 0 {name=l132 lab=xm}
 C {sg13g2_pr/rhigh.sym} 2180 600 0 0 {name=RXp4 w=13e-6 l=12.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2180 570 0 0 {name=l133 lab=xp}
 C {lab_pin.sym} 2180 630 0 0 {name=l134 lab=xm}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MFn l=3u w=160u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MFn l=3u w=320u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 830 0 0 {name=l135 lab=yn}
 C {lab_pin.sym} 180 800 0 0 {name=l136 lab=inn}
 C {lab_pin.sym} 220 770 0 0 {name=l137 lab=xn}
 C {lab_pin.sym} 220 800 0 0 {name=l138 lab=xn}
-T {input, 1/f at 20 kHz} 140 845 0 0 0.2 0.2 {}
+T {input, as MFp} 140 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 800 0 0 {name=MN18 l=18u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 770 0 0 {name=l139 lab=yn}
 C {lab_pin.sym} 400 800 0 0 {name=l140 lab=ib_amp}
@@ -292,34 +292,34 @@ C {sg13g2_pr/cap_cmim.sym} 1740 1000 0 0 {name=CSn model=cap_cmim w=18e-6 l=18e-
 C {lab_pin.sym} 1740 970 0 0 {name=l197 lab=shift_n}
 C {lab_pin.sym} 1740 1030 0 0 {name=l198 lab=yn}
 T {bypasses the shift} 1680 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1960 1000 0 0 {name=MRn1 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 1000 0 0 {name=MRn1 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 1030 0 0 {name=l199 lab=xn}
 C {lab_pin.sym} 1940 1000 0 0 {name=l200 lab=gate_n}
 C {lab_pin.sym} 1980 970 0 0 {name=l201 lab=vdd}
 C {lab_pin.sym} 1980 1000 0 0 {name=l202 lab=vdd}
-T {current sense, weak inversion} 1900 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2180 1000 0 0 {name=MRn2 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {current sense, 7 units} 1900 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2180 1000 0 0 {name=MRn2 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2200 1030 0 0 {name=l203 lab=xn}
 C {lab_pin.sym} 2160 1000 0 0 {name=l204 lab=gate_n}
 C {lab_pin.sym} 2200 970 0 0 {name=l205 lab=vdd}
 C {lab_pin.sym} 2200 1000 0 0 {name=l206 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1200 0 0 {name=MOn1 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1200 0 0 {name=MOn1 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1230 0 0 {name=l207 lab=cn}
 C {lab_pin.sym} 180 1200 0 0 {name=l208 lab=gate_n}
 C {lab_pin.sym} 220 1170 0 0 {name=l209 lab=vdd}
 C {lab_pin.sym} 220 1200 0 0 {name=l210 lab=vdd}
-T {mirror unit} 140 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1200 0 0 {name=MOn2 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {copy, 10 units} 140 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1200 0 0 {name=MOn2 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1230 0 0 {name=l211 lab=cn}
 C {lab_pin.sym} 400 1200 0 0 {name=l212 lab=gate_n}
 C {lab_pin.sym} 440 1170 0 0 {name=l213 lab=vdd}
 C {lab_pin.sym} 440 1200 0 0 {name=l214 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 1200 0 0 {name=MOn3 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1200 0 0 {name=MOn3 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 1230 0 0 {name=l215 lab=cn}
 C {lab_pin.sym} 620 1200 0 0 {name=l216 lab=gate_n}
 C {lab_pin.sym} 660 1170 0 0 {name=l217 lab=vdd}
 C {lab_pin.sym} 660 1200 0 0 {name=l218 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 860 1200 0 0 {name=CCn model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 860 1200 0 0 {name=CCn model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 860 1170 0 0 {name=l219 lab=yn}
 C {lab_pin.sym} 860 1230 0 0 {name=l220 lab=vss}
 T {loop dominant pole} 800 1245 0 0 0.2 0.2 {}
@@ -485,10 +485,10 @@ C {lab_pin.sym} 640 2230 0 0 {name=l326 lab=rn20}
 C {sg13g2_pr/rhigh.sym} 860 2200 0 0 {name=RLn21 w=13e-6 l=12.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 860 2170 0 0 {name=l327 lab=rn20}
 C {lab_pin.sym} 860 2230 0 0 {name=l328 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1080 2200 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1080 2200 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1080 2170 0 0 {name=l329 lab=xp}
 C {lab_pin.sym} 1080 2230 0 0 {name=l330 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 2200 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1300 2200 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1300 2170 0 0 {name=l331 lab=xn}
 C {lab_pin.sym} 1300 2230 0 0 {name=l332 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1520 2200 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
@@ -497,16 +497,16 @@ C {lab_pin.sym} 1520 2230 0 0 {name=l334 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1740 2200 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1740 2170 0 0 {name=l335 lab=yn}
 C {lab_pin.sym} 1740 2230 0 0 {name=l336 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1960 2200 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1960 2200 0 0 {name=CW5 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1960 2170 0 0 {name=l337 lab=gate_p}
 C {lab_pin.sym} 1960 2230 0 0 {name=l338 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2180 2200 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2180 2200 0 0 {name=CW6 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 2180 2170 0 0 {name=l339 lab=gate_n}
 C {lab_pin.sym} 2180 2230 0 0 {name=l340 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 2400 0 0 {name=CW7 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 200 2400 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 200 2370 0 0 {name=l341 lab=cp}
 C {lab_pin.sym} 200 2430 0 0 {name=l342 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 420 2400 0 0 {name=CW8 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 420 2400 0 0 {name=CW8 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 420 2370 0 0 {name=l343 lab=cn}
 C {lab_pin.sym} 420 2430 0 0 {name=l344 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 640 2400 0 0 {name=CW9 model=cparasitic C=30f spiceprefix=X}
@@ -552,3 +552,134 @@ C {sg13g2_pr/cap_cmim.sym} 860 2800 0 0 {name=COn model=cap_cmim w=57.7e-6 l=57.
 C {lab_pin.sym} 860 2770 0 0 {name=l369 lab=outn}
 C {lab_pin.sym} 860 2830 0 0 {name=l370 lab=vss}
 T {5 pF: as COp, for outn} 800 2875 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 3000 0 0 {name=MRp3 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 3030 0 0 {name=l371 lab=xp}
+C {lab_pin.sym} 180 3000 0 0 {name=l372 lab=gate_p}
+C {lab_pin.sym} 220 2970 0 0 {name=l373 lab=vdd}
+C {lab_pin.sym} 220 3000 0 0 {name=l374 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 3000 0 0 {name=MRp4 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 3030 0 0 {name=l375 lab=xp}
+C {lab_pin.sym} 400 3000 0 0 {name=l376 lab=gate_p}
+C {lab_pin.sym} 440 2970 0 0 {name=l377 lab=vdd}
+C {lab_pin.sym} 440 3000 0 0 {name=l378 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 3000 0 0 {name=MRp5 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 3030 0 0 {name=l379 lab=xp}
+C {lab_pin.sym} 620 3000 0 0 {name=l380 lab=gate_p}
+C {lab_pin.sym} 660 2970 0 0 {name=l381 lab=vdd}
+C {lab_pin.sym} 660 3000 0 0 {name=l382 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 3000 0 0 {name=MRp6 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 3030 0 0 {name=l383 lab=xp}
+C {lab_pin.sym} 840 3000 0 0 {name=l384 lab=gate_p}
+C {lab_pin.sym} 880 2970 0 0 {name=l385 lab=vdd}
+C {lab_pin.sym} 880 3000 0 0 {name=l386 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 3000 0 0 {name=MRp7 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 3030 0 0 {name=l387 lab=xp}
+C {lab_pin.sym} 1060 3000 0 0 {name=l388 lab=gate_p}
+C {lab_pin.sym} 1100 2970 0 0 {name=l389 lab=vdd}
+C {lab_pin.sym} 1100 3000 0 0 {name=l390 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 3000 0 0 {name=MOp4 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 3030 0 0 {name=l391 lab=cp}
+C {lab_pin.sym} 1280 3000 0 0 {name=l392 lab=gate_p}
+C {lab_pin.sym} 1320 2970 0 0 {name=l393 lab=vdd}
+C {lab_pin.sym} 1320 3000 0 0 {name=l394 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 3000 0 0 {name=MOp5 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1540 3030 0 0 {name=l395 lab=cp}
+C {lab_pin.sym} 1500 3000 0 0 {name=l396 lab=gate_p}
+C {lab_pin.sym} 1540 2970 0 0 {name=l397 lab=vdd}
+C {lab_pin.sym} 1540 3000 0 0 {name=l398 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1740 3000 0 0 {name=MOp6 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1760 3030 0 0 {name=l399 lab=cp}
+C {lab_pin.sym} 1720 3000 0 0 {name=l400 lab=gate_p}
+C {lab_pin.sym} 1760 2970 0 0 {name=l401 lab=vdd}
+C {lab_pin.sym} 1760 3000 0 0 {name=l402 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 3000 0 0 {name=MOp7 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 3030 0 0 {name=l403 lab=cp}
+C {lab_pin.sym} 1940 3000 0 0 {name=l404 lab=gate_p}
+C {lab_pin.sym} 1980 2970 0 0 {name=l405 lab=vdd}
+C {lab_pin.sym} 1980 3000 0 0 {name=l406 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2180 3000 0 0 {name=MOp8 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2200 3030 0 0 {name=l407 lab=cp}
+C {lab_pin.sym} 2160 3000 0 0 {name=l408 lab=gate_p}
+C {lab_pin.sym} 2200 2970 0 0 {name=l409 lab=vdd}
+C {lab_pin.sym} 2200 3000 0 0 {name=l410 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 3200 0 0 {name=MOp9 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 3230 0 0 {name=l411 lab=cp}
+C {lab_pin.sym} 180 3200 0 0 {name=l412 lab=gate_p}
+C {lab_pin.sym} 220 3170 0 0 {name=l413 lab=vdd}
+C {lab_pin.sym} 220 3200 0 0 {name=l414 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 3200 0 0 {name=MOp10 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 3230 0 0 {name=l415 lab=cp}
+C {lab_pin.sym} 400 3200 0 0 {name=l416 lab=gate_p}
+C {lab_pin.sym} 440 3170 0 0 {name=l417 lab=vdd}
+C {lab_pin.sym} 440 3200 0 0 {name=l418 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 3400 0 0 {name=MRn3 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 3430 0 0 {name=l419 lab=xn}
+C {lab_pin.sym} 180 3400 0 0 {name=l420 lab=gate_n}
+C {lab_pin.sym} 220 3370 0 0 {name=l421 lab=vdd}
+C {lab_pin.sym} 220 3400 0 0 {name=l422 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 3400 0 0 {name=MRn4 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 3430 0 0 {name=l423 lab=xn}
+C {lab_pin.sym} 400 3400 0 0 {name=l424 lab=gate_n}
+C {lab_pin.sym} 440 3370 0 0 {name=l425 lab=vdd}
+C {lab_pin.sym} 440 3400 0 0 {name=l426 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 3400 0 0 {name=MRn5 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 3430 0 0 {name=l427 lab=xn}
+C {lab_pin.sym} 620 3400 0 0 {name=l428 lab=gate_n}
+C {lab_pin.sym} 660 3370 0 0 {name=l429 lab=vdd}
+C {lab_pin.sym} 660 3400 0 0 {name=l430 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 3400 0 0 {name=MRn6 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 3430 0 0 {name=l431 lab=xn}
+C {lab_pin.sym} 840 3400 0 0 {name=l432 lab=gate_n}
+C {lab_pin.sym} 880 3370 0 0 {name=l433 lab=vdd}
+C {lab_pin.sym} 880 3400 0 0 {name=l434 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 3400 0 0 {name=MRn7 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 3430 0 0 {name=l435 lab=xn}
+C {lab_pin.sym} 1060 3400 0 0 {name=l436 lab=gate_n}
+C {lab_pin.sym} 1100 3370 0 0 {name=l437 lab=vdd}
+C {lab_pin.sym} 1100 3400 0 0 {name=l438 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 3400 0 0 {name=MOn4 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 3430 0 0 {name=l439 lab=cn}
+C {lab_pin.sym} 1280 3400 0 0 {name=l440 lab=gate_n}
+C {lab_pin.sym} 1320 3370 0 0 {name=l441 lab=vdd}
+C {lab_pin.sym} 1320 3400 0 0 {name=l442 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 3400 0 0 {name=MOn5 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1540 3430 0 0 {name=l443 lab=cn}
+C {lab_pin.sym} 1500 3400 0 0 {name=l444 lab=gate_n}
+C {lab_pin.sym} 1540 3370 0 0 {name=l445 lab=vdd}
+C {lab_pin.sym} 1540 3400 0 0 {name=l446 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1740 3400 0 0 {name=MOn6 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1760 3430 0 0 {name=l447 lab=cn}
+C {lab_pin.sym} 1720 3400 0 0 {name=l448 lab=gate_n}
+C {lab_pin.sym} 1760 3370 0 0 {name=l449 lab=vdd}
+C {lab_pin.sym} 1760 3400 0 0 {name=l450 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 3400 0 0 {name=MOn7 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 3430 0 0 {name=l451 lab=cn}
+C {lab_pin.sym} 1940 3400 0 0 {name=l452 lab=gate_n}
+C {lab_pin.sym} 1980 3370 0 0 {name=l453 lab=vdd}
+C {lab_pin.sym} 1980 3400 0 0 {name=l454 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2180 3400 0 0 {name=MOn8 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2200 3430 0 0 {name=l455 lab=cn}
+C {lab_pin.sym} 2160 3400 0 0 {name=l456 lab=gate_n}
+C {lab_pin.sym} 2200 3370 0 0 {name=l457 lab=vdd}
+C {lab_pin.sym} 2200 3400 0 0 {name=l458 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 3600 0 0 {name=MOn9 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 3630 0 0 {name=l459 lab=cn}
+C {lab_pin.sym} 180 3600 0 0 {name=l460 lab=gate_n}
+C {lab_pin.sym} 220 3570 0 0 {name=l461 lab=vdd}
+C {lab_pin.sym} 220 3600 0 0 {name=l462 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 3600 0 0 {name=MOn10 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 3630 0 0 {name=l463 lab=cn}
+C {lab_pin.sym} 400 3600 0 0 {name=l464 lab=gate_n}
+C {lab_pin.sym} 440 3570 0 0 {name=l465 lab=vdd}
+C {lab_pin.sym} 440 3600 0 0 {name=l466 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 3800 0 0 {name=MN30 l=36u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 3770 0 0 {name=l467 lab=yp}
+C {lab_pin.sym} 180 3800 0 0 {name=l468 lab=ib_amp}
+C {lab_pin.sym} 220 3830 0 0 {name=l469 lab=vss}
+C {lab_pin.sym} 220 3800 0 0 {name=l470 lab=vss}
+T {half unit, centres v_ocm at typical} 140 3845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 3800 0 0 {name=MN31 l=36u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 3770 0 0 {name=l471 lab=yn}
+C {lab_pin.sym} 400 3800 0 0 {name=l472 lab=ib_amp}
+C {lab_pin.sym} 440 3830 0 0 {name=l473 lab=vss}
+C {lab_pin.sym} 440 3800 0 0 {name=l474 lab=vss}
