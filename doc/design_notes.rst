@@ -448,3 +448,81 @@ Fix
    ``lock_on_stretch``; the share of each offset in the lock-on error is
    part of the corner and mismatch work still to come.
 
+
+FVF feedback PMOS in triode at slow
+-----------------------------------
+
+Symptom
+   At slow with an input common mode of 0.43 V, the FVF feedback PMOS
+   (P2) had a V_SD of 4 mV, and 61 mV at 0.35 V, while its copy (P3) sat
+   at 353 mV. The copy was then no ratio, and the gain read 42.5 dB at
+   slow against 40.7 dB at typical and 39.9 dB at fast. The noise at fast
+   was 25.5 nV/rtHz against 25.
+
+Cause
+   P2's V_SD is VDD - v_in - V_SG1, and P1 (``MFp``, ``MFn``) was drawn
+   as one finger of 160 um. The kit's PMOS model gives fingers much
+   wider than about 20 um a far higher threshold. At slow, at P1's
+   10.4 uA, the same 160/3 um device needs a V_SG of 0.67 V as one finger
+   and 0.44 V as 16 fingers of 10 um.
+
+Fix
+   P1 is 320/3 um in 32 fingers of 10 um, and P2 and P3 are built from
+   one 10/1 um unit. With P2 saturated, the gain is k R_L/R_x times the
+   FVF's follower gain, which is 0.80 to 0.90 over the corners. The
+   loop gain in differential mode is only 12 to 19 dB there, because
+   gm2 R_x equals V_ocm/(A n U_T), about 0.1, and the current sinks load
+   P1's drain. The copy ratio is therefore 10:7 (seven units in P2, ten
+   in P3) instead of 3:2, which centres the gain on 40 dB. A sink unit of
+   twice the length on each side raises P1's current by 4.5% and keeps
+   V_ocm at 0.48 V at typical. ``CCp`` and ``CCn`` grew from 30 to 36 um
+   square, which brings the FVF's common-mode phase margin at fast from
+   49.7 to 54.7 deg. The figures below come from ``signoff sim
+   signoff/foglid.toml BENCH --corner CORNER --samples 0`` on the
+   schematic, with the filter cell as the load:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Typical
+        - Slow
+        - Fast
+      * - Lowest V_SD of P1, P2 and P3 at 0.28, 0.35 and 0.43 V
+          (``ampmod_op``)
+        - 336, 406, 413 mV
+        - 386, 316, 236 mV
+        - 163, 232, 312 mV
+      * - P3 V_SD less P2 V_SD at 0.35 V
+        - 76 mV
+        - 104 mV
+        - 27 mV
+      * - Output common mode at 0.35 V
+        - 481 mV
+        - 558 mV
+        - 388 mV
+      * - Gain at 10, 20 and 30 kHz (``ampmod_ac``)
+        - 40.31 to 40.32 dB
+        - 40.48 dB
+        - 39.50 to 39.51 dB
+      * - Noise at 20 kHz (``ampmod_noise``)
+        - 18.6 nV/rtHz
+        - 18.6 nV/rtHz
+        - 19.7 nV/rtHz
+      * - FVF phase margin, differential and common mode (``fvf_loop``)
+        - 75.7, 59.0 deg
+        - 80.0, 62.1 deg
+        - 81.6, 54.7 deg
+
+   P3 stays 27 to 104 mV further from triode than P2, since its drain is
+   set by the switch's V_SG, and both are saturated, so the ratio moves
+   by under 1%. The lowest V_SD is P1's at 0.28 V and fast, where the
+   level shift is at its limit: a larger shift would take P1's drain,
+   0.25 V at slow, closer to the sinks' saturation.
+
+   With the new modulator, ``tone_path`` at slow and at fast, four
+   mismatch seeds each (``signoff sim signoff/foglid.toml tone_path
+   --corner slow -j 4``, and the same at fast), ran every run to 10.5 ms,
+   with 422 edges in each run at slow and 418 to 422 at fast. The
+   ripple behind the comparator's prefilter (``lpf_ripple``) is 0.24,
+   0.16 and 0.61 mV at typical, slow and fast.

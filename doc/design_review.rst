@@ -27,10 +27,10 @@ First review
      - serious
      - Level shift of about 0.3 V between P1's drain and the P2/P3 gates,
        input common mode 0.35 V.
-     - Bench ``ampmod_op`` prints the smaller V_SD of P1 and P2 at 0.28,
-       0.35 and 0.43 V common mode, rows ``fvf_headroom*`` of the
-       project's configuration at every corner. ``ampmod_ac`` at every
-       corner.
+     - Bench ``ampmod_op`` prints the V_SD of P1, P2 and P3 at 0.28,
+       0.35 and 0.43 V common mode, and rows ``fvf_headroom*`` of the
+       project's configuration hold the lowest at every corner.
+       ``ampmod_ac`` at every corner.
    * - R2
      - A coupling capacitor on ``ref`` adds a code-dependent lead, reach
        at fast 83 deg.
@@ -228,8 +228,12 @@ the device voltages at each Newton iterate of the stopped transients.
        has a V_SD of 61 mV while its 3:2 copy has 353 mV, so the copy is
        no ratio and the gain reaches 42.5 dB.
      - serious
-     - Both devices saturated with equal V_SD at every corner. Not done
-       yet.
-     - ``ampmod_op`` printing both V_SD at 0.28, 0.35 and 0.43 V, held by
-       rows at every corner, and ``ampmod_ac`` at every corner. Open, in
-       ``signoff/pending``.
+     - P1 drawn in fingers of 10 um, whose threshold is far lower in the
+       kit than that of one wide finger; P2 and P3 from one 10/1 um unit at
+       7:10 (design notes). P2 and P3 are saturated at every corner, P3
+       27 to 104 mV further from triode than P2.
+     - ``ampmod_op`` prints P1, P2 and P3 V_SD at 0.28, 0.35 and 0.43 V,
+       held at 100 mV by rows ``fvf_headroom_low``,
+       ``fvf_headroom_nominal`` and ``fvf_headroom_high`` at every corner
+       (lowest 163 mV, P1 at 0.28 V and fast). ``ampmod_ac`` gives 40.3,
+       40.5 and 39.5 dB at typical, slow and fast.

@@ -77,7 +77,7 @@ C {lab_pin.sym} 660 230 0 0 {name=l41 lab=yp}
 C {lab_pin.sym} 620 200 0 0 {name=l42 lab=inp}
 C {lab_pin.sym} 660 170 0 0 {name=l43 lab=xp}
 C {lab_pin.sym} 660 200 0 0 {name=l44 lab=xp}
-T {input, 1/f at 20 kHz; fingers of 10 um, since the kit's pmos threshold rises on wider fingers} 580 245 0 0 0.2 0.2 {}
+T {input, 1/f at 20 kHz, in 10 um fingers because a wide finger has a far higher threshold in the kit} 580 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 200 0 0 {name=MN6 l=18u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 170 0 0 {name=l45 lab=yp}
 C {lab_pin.sym} 840 200 0 0 {name=l46 lab=ib_amp}
@@ -176,7 +176,7 @@ C {lab_pin.sym} 660 630 0 0 {name=l113 lab=cp}
 C {lab_pin.sym} 620 600 0 0 {name=l114 lab=gate_p}
 C {lab_pin.sym} 660 570 0 0 {name=l115 lab=vdd}
 C {lab_pin.sym} 660 600 0 0 {name=l116 lab=vdd}
-T {copy, 10 units: 10:7 and r_l/r_x set the gain} 580 645 0 0 0.2 0.2 {}
+T {copy, 10 units, so 10:7 and r_l/r_x set the gain} 580 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 860 600 0 0 {name=MOp2 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 630 0 0 {name=l117 lab=cp}
 C {lab_pin.sym} 840 600 0 0 {name=l118 lab=gate_p}
@@ -683,3 +683,7 @@ C {lab_pin.sym} 440 3770 0 0 {name=l471 lab=yn}
 C {lab_pin.sym} 400 3800 0 0 {name=l472 lab=ib_amp}
 C {lab_pin.sym} 440 3830 0 0 {name=l473 lab=vss}
 C {lab_pin.sym} 440 3800 0 0 {name=l474 lab=vss}
+T {p2 and p3 units, as MRp1 and MOp1} 140 3045 0 0 0.2 0.2 {}
+T {p3 units, as MOp1} 140 3245 0 0 0.2 0.2 {}
+T {p2 and p3 units, as MRn1 and MOn1} 140 3445 0 0 0.2 0.2 {}
+T {p3 units, as MOn1} 140 3645 0 0 0.2 0.2 {}
