@@ -23,7 +23,7 @@ let results = vector(9)
 let centres = vector(3)
 let level = 0
 
-* P1 is the input device, P2 the feedback device and P3 its copy; each figure is the lower of the two halves
+* P1 input, P2 feedback, P3 copy, each figure the lower of the two halves
 foreach cm 0.28 0.35 0.43
   alter vcm dc = $cm
   tran 0.2u 150u

@@ -520,9 +520,13 @@ Fix
    level shift is at its limit: a larger shift would take P1's drain,
    0.25 V at slow, closer to the sinks' saturation.
 
-   With the new modulator, ``tone_path`` at slow and at fast, four
+   With the new modulator, ``tone_path`` at typical, slow and fast, four
    mismatch seeds each (``signoff sim signoff/foglid.toml tone_path
-   --corner slow -j 4``, and the same at fast), ran every run to 10.5 ms,
-   with 422 edges in each run at slow and 418 to 422 at fast. The
+   --corner slow -j 4``, and the same at the other corners), ran every
+   run to 10.5 ms, with 422 edges in each run at typical and slow and 418
+   to 422 at fast. Because the four seeds gave the same count at typical
+   and at slow, ``signoff sim`` reports row ``tone_path_edges`` there as
+   not measured, since the bench prints no analog quantity beside the
+   count. The
    ripple behind the comparator's prefilter (``lpf_ripple``) is 0.24,
    0.16 and 0.61 mV at typical, slow and fast.
