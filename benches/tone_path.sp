@@ -36,7 +36,7 @@ xdut vdd 0 inp inn ref vout vmid cmp band1 band0 code4 code3 code2 code1 code0 h
 .control
 set num_threads=1
 set xtrtol=7
-save v(xdut.drv_p) v(vdd)
+save v(xdut.drv_p) v(vdd) v(vout) v(vmid)
 tran $&max_step 10.5m 0 $&max_step
 
 let drv = v(xdut.drv_p)
@@ -46,5 +46,16 @@ set wr_vecnames
 wrdata edges.dat drv supply
 let stop_ms = time[length(time) - 1] * 1e3
 echo "stop_ms = $&stop_ms"
+
+* filter output at the end, an analog figure that mismatch moves beside the edge count
+let output = v(vout) - v(vmid)
+let output_v = 1e9
+meas tran output_v avg output from=10.0m to=10.5m
+if output_v > 1e6
+  echo "tone_path: a measurement failed"
+  quit 1
+end
+let output_mv = output_v * 1e3
+echo "output_mv = $&output_mv"
 .endc
 .end
