@@ -25,10 +25,11 @@ X1 vdd 0 ref tps_out fb ibias band1 band0 code4 code3 code2 code1 code0 half tps
 vinj fb tps_out dc 0 ac 1
 iinj 0 fb dc 0 ac 0
 
-* splitter input stand-in
-cload tps_out 0 1p
-rsplit tps_out split 100k
-csplit split 0 100f
+* splitter and limiter as the load
+vsel sel 0 0
+vpol pol 0 0
+xsplit vdd 0 tps_out sel split_i split_q lim_in splitter
+xlim vdd 0 lim_in pol drv_p drv_n limiter
 
 .control
 set num_threads=1

@@ -448,3 +448,306 @@ Fix
    ``lock_on_stretch``; the share of each offset in the lock-on error is
    part of the corner and mismatch work still to come.
 
+
+Shifter steps fall with the code
+--------------------------------
+
+Symptom
+   On the 20 kHz band, with the splitter and limiter as load, the phase
+   step between adjacent codes fell from 6.7 deg at code 0 to 1.6 deg at
+   code 31 at slow (5.5 to 1.7 deg at typical, 4.5 to 1.8 deg at fast).
+   With the half step, a lock near code 0 could sit 3.3 deg from the
+   zero, and one decision turned by an offset cost a whole 6.7 deg code.
+
+Cause
+   The all-pass moves by 2 arctan(wRC), and the bank added C linearly
+   with the code, so the step shrank as wRC grew. Over a reach of 110 deg
+   no linear bank does better than a step ratio of about 3.
+
+Fix
+   The bank is split into four segments. Code4 and code3 select the
+   segment, and each segment has its own base capacitor and its own unit
+   for the lower three bits and for the half step:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Codes
+        - Unit of code2 to code0
+        - Half step
+        - Base added at the first code
+      * - 0 to 7
+        - 259 fF
+        - 130 fF
+        - none
+      * - 8 to 15
+        - 297 fF
+        - 149 fF
+        - 2096 fF
+      * - 16 to 23
+        - 404 fF
+        - 202 fF
+        - 2420 fF
+      * - 24 to 31
+        - 654 fF
+        - 327 fF
+        - 3345 fF
+
+   The segments are thermometer coded (code4 or code3, code4, code4 and
+   code3), so the pieces added to the unit sit beside the pieces of the
+   segment below. Every piece has its own T switch to a segment node,
+   whose switch is gated by the segment's bits and whose tee a NOR or
+   NAND of those bits holds at vdd while off. A single NMOS with its
+   gate and source at vss leaks into a floating bottom plate at fast, so
+   every off path has a switch whose gate is below both of its
+   terminals. The bits are static during a trial, so the decoding sees
+   no tone-rate edge. The rppd bank is unchanged, and the MIM area is
+   8,440 um2 (12.7 pF), as before. The bank has 71 MOSFETs where it had
+   25.
+
+   The sizes were chosen by fitting 2 arctan(k (C + C_0)) to each run
+   of ``tps_reach``, band and corner, keeping each code's residual, and
+   searching the seven capacitor values for the smallest quantisation
+   error (the larger of the half step and the step less the half step)
+   with a largest step of at most 4.45 deg and a reach of at least
+   98 deg at fast, over RC scalings between fast and slow as well as
+   at the corners. The step is largest where the phase passes 90 deg,
+   which happens inside the top segment at typical only, so the three
+   corners alone do not bound it.
+
+   Phase at each code on the 20 kHz band at slow, from the schematic
+   (``signoff sim signoff/foglid.toml tps_reach --corner slow
+   --samples 0``, which prints the table in its log), half step off, and
+   the half step at that code:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Code
+        - Phase (deg)
+        - Step from the code below (deg)
+        - Half step (deg)
+      * - 0
+        - -4.43
+        - 
+        - 2.28
+      * - 1
+        - -8.86
+        - 4.43
+        - 2.12
+      * - 2
+        - -13.12
+        - 4.26
+        - 2.10
+      * - 3
+        - -17.34
+        - 4.22
+        - 1.94
+      * - 4
+        - -21.58
+        - 4.23
+        - 2.01
+      * - 5
+        - -25.65
+        - 4.07
+        - 1.89
+      * - 6
+        - -29.71
+        - 4.06
+        - 1.85
+      * - 7
+        - -33.55
+        - 3.84
+        - 1.96
+      * - 8
+        - -37.74
+        - 4.18
+        - 2.27
+      * - 9
+        - -42.18
+        - 4.44
+        - 2.10
+      * - 10
+        - -46.42
+        - 4.24
+        - 2.04
+      * - 11
+        - -50.50
+        - 4.08
+        - 1.93
+      * - 12
+        - -54.53
+        - 4.03
+        - 1.88
+      * - 13
+        - -58.32
+        - 3.79
+        - 1.80
+      * - 14
+        - -62.02
+        - 3.71
+        - 1.74
+      * - 15
+        - -65.53
+        - 3.51
+        - 1.73
+      * - 16
+        - -69.52
+        - 3.99
+        - 2.26
+      * - 17
+        - -73.97
+        - 4.44
+        - 2.12
+      * - 18
+        - -78.15
+        - 4.18
+        - 2.00
+      * - 19
+        - -82.10
+        - 3.95
+        - 1.79
+      * - 20
+        - -85.83
+        - 3.73
+        - 1.77
+      * - 21
+        - -89.34
+        - 3.51
+        - 1.59
+      * - 22
+        - -92.65
+        - 3.32
+        - 1.50
+      * - 23
+        - -95.70
+        - 3.05
+        - 1.49
+      * - 24
+        - -99.45
+        - 3.74
+        - 2.23
+      * - 25
+        - -103.81
+        - 4.36
+        - 2.03
+      * - 26
+        - -107.80
+        - 3.99
+        - 1.85
+      * - 27
+        - -111.43
+        - 3.64
+        - 1.70
+      * - 28
+        - -114.77
+        - 3.34
+        - 1.55
+      * - 29
+        - -117.82
+        - 3.05
+        - 1.43
+      * - 30
+        - -120.63
+        - 2.81
+        - 1.32
+      * - 31
+        - -123.22
+        - 2.59
+        - 1.21
+
+   The same bench at typical and fast (``--corner tt``, ``--corner
+   fast``) and on the other bands gives:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Largest step (deg)
+        - Smallest step (deg)
+        - Reach at 10, 20, 30 kHz (deg)
+        - Reach at 19.9, 29.9 kHz (deg)
+        - Half step over the step above
+      * - slow
+        - 4.44 (20 kHz, codes 9 and 17)
+        - 2.53
+        - 117.6, 118.8, 116.5
+        - 133.9, 138.7
+        - 0.40 to 0.52
+      * - typical
+        - 4.44 (20 kHz, code 24 to 25)
+        - 2.75
+        - 108.9, 109.9, 108.0
+        - 127.3, 134.1
+        - 0.40 to 0.51
+      * - fast
+        - 4.36 (20 kHz, code 24 to 25)
+        - 2.80
+        - 98.8, 99.6, 98.1
+        - 119.0, 127.9
+        - 0.40 to 0.51
+
+   The half step is 0.50 to 0.52 of the step above inside a segment and
+   0.40 at code 23, whose step above is the jump into the top segment.
+   The larger of the half step and the step less the half step, which
+   bounds the quantisation at the lock, is at most 2.29 deg at slow,
+   2.26 deg at typical and 2.21 deg at fast. The reach at fast is
+   98.1 deg, short of the 100 deg aimed at, because more reach there
+   would raise the largest step at slow and typical. The code-1 phase at
+   20 kHz and typical moved from -8.87 to -7.45 deg and the code-16 phase
+   from -77.7 to -60.0 deg (the same deck with the previous bank), so the
+   reset state's drive moves 1.4 deg earlier. The lock-on was not run
+   with the new bank.
+
+First segmented bank short of reach at fast
+-------------------------------------------
+
+Symptom
+   The first segmented bank, sized with an ideal arctangent and RC scaled
+   by 1.21 at slow and 0.85 at fast, reached 94.5 deg at fast on the
+   10 kHz band, under the 95 deg of row ``phase_reach``.
+
+Cause
+   Fitted to the runs, the bank's RC at slow is 1.48 times that at fast,
+   not 1.42, and the fixed capacitance on the bank node is 260 to 480 fF
+   by band, not 240 fF. The top codes at fast therefore moved less than
+   the sizing assumed.
+
+Fix
+   The capacitor values are searched on the fitted curves of each run
+   with each code's residual kept (previous note).
+
+Largest step at typical above both extremes
+-------------------------------------------
+
+Symptom
+   A bank sized on the slow and fast runs alone gave a largest step of
+   4.49 deg at typical (20 kHz, code 24 to 25), where slow and fast gave
+   4.40 and 4.41 deg.
+
+Cause
+   At a given code the step is largest for the RC that puts the phase at
+   90 deg, and at typical that point falls inside the top segment.
+
+Fix
+   The search also takes RC scalings between the corners, with the
+   residuals interpolated, and the largest step at typical is now
+   4.44 deg.
+
+Half step short at the end of a segment
+---------------------------------------
+
+Symptom
+   The half step at codes 7, 15 and 23 was 0.34 of the step above them,
+   so a lock there could sit 2.9 deg from the zero at slow where 2.2 deg
+   was expected.
+
+Cause
+   The half step follows the unit of its own segment, while the step
+   above the last code of a segment is the jump into the next one, which
+   the search on the largest step had made nearly twice that unit.
+
+Fix
+   The search minimises the larger of the half step and the step less
+   the half step, under the same limits on the largest step and the
+   reach. The ratio is now at least 0.40 and the bound 2.29 deg at slow.
