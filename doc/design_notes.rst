@@ -499,20 +499,20 @@ Fix
    whose switch is gated by the segment's bits and whose tee an inverter,
    NOR or NAND of those bits holds at vdd while off. A single NMOS with
    its gate and source at vss leaks into a floating bottom plate at fast,
-   so every off path has a switch whose gate is below both of its
-   terminals. The bits are static during a trial, so the decoding sees no
-   tone-rate edge. The rppd bank is unchanged, and the MIM area is 8,440
-   um2 (12.7 pF), as before. The bank has 71 MOSFETs where it had 25.
+   so the far side of every off switch is held at vdd, never at vss. The
+   bits are static during a trial, so the decoding sees no tone-rate edge.
+   The rppd bank is unchanged, and the MIM area is 8,440 um2 (12.7 pF),
+   about as before (8,400 um2). The bank has 71 MOSFETs where it had 25.
 
-   The sizes were chosen by fitting 2 arctan(k (C + C_0)) to each run
-   of ``tps_reach``, band and corner, keeping each code's residual, and
-   searching the seven capacitor values for the smallest quantisation
-   error (the larger of the half step and the step less the half step)
-   with a largest step of at most 4.45 deg and a reach of at least
-   98 deg at fast, over RC scalings between fast and slow as well as
-   at the corners. The step is largest where the phase passes 90 deg,
-   which happens inside the top segment at typical only, so the three
-   corners alone do not bound it.
+   The sizes were chosen by a scratch script outside the project, which
+   fitted 2 arctan(k (C + C_0)) to each run of ``tps_reach``, band and
+   corner, kept each code's residual, and searched the seven capacitor
+   values for the smallest quantisation error (the larger of the half step
+   and the step less the half step) with a largest step of at most 4.45
+   deg and a reach of at least 98 deg at fast, over RC scalings between
+   fast and slow as well as at the corners. The step is largest where the
+   phase passes 90 deg, which happens inside the top segment at typical
+   only, so the three corners alone do not bound it.
 
    Phase at each code on the 20 kHz band at slow, from the schematic
    (``signoff sim signoff/foglid.toml tps_reach --corner slow
@@ -686,20 +686,23 @@ Fix
         - 119.0, 127.9
         - 0.40 to 0.51
 
-   With the four mismatch seeds at slow (``--samples 4``) the largest
-   step is 4.40 to 4.45 deg and the smallest 2.53 to 2.58 deg, and every
-   step stays positive.
+   With the four mismatch seeds at each corner (``--samples 4``) the
+   largest step is 4.40 to 4.45 deg at slow, 4.33 to 4.44 deg at typical
+   and 4.26 to 4.36 deg at fast, the smallest is 2.53, 2.75 and 2.80 deg
+   or more, and the reach at fast is 98.1 to 99.6 deg.
 
-   The half step is 0.50 to 0.52 of the step above inside a segment and
-   0.40 at code 23, whose step above is the jump into the top segment.
-   The larger of the half step and the step less the half step, which
-   bounds the quantisation at the lock, is at most 2.29 deg at slow,
-   2.26 deg at typical and 2.21 deg at fast. The reach at fast is
-   98.1 deg, short of the 100 deg aimed at, because more reach there
-   would raise the largest step at slow and typical. The code-1 phase at
-   20 kHz and typical moved from -8.87 to -7.45 deg and the code-16 phase
-   from -77.7 to -60.0 deg (the same deck with the previous bank), so the
-   reset state's drive moves 1.4 deg earlier. The lock-on was not run
+   The half step is 0.45 to 0.52 of the step above inside a segment at
+   slow and 0.50 to 0.51 at typical and fast. At codes 7, 15 and 23, whose
+   step above is the jump into the next segment, it is 0.47, 0.43 and
+   0.40, and at code 31 it is 0.47 of the step below. The larger of the
+   half step and the step less the half step, which bounds the
+   quantisation at the lock, is at most 2.29 deg at slow, 2.26 deg at
+   typical and 2.21 deg at fast. The reach at fast is 98.1 deg, short of
+   the 100 deg aimed at, because more reach there would raise the largest
+   step at slow and typical. The code-1 phase at 20 kHz and typical moved
+   from -8.87 to -7.45 deg and the code-16 phase from -77.7 to -60.0 deg
+   (a copy of the typical run of ``tps_reach`` with the previous bank), so
+   the reset state's drive moves 1.4 deg earlier. The lock-on was not run
    with the new bank.
 
 First segmented bank short of reach at fast
