@@ -5,7 +5,7 @@
 .param freq=20k
 .param amplitude=1m
 * I+ at code 16 then drives in phase with the tone (phase_error_deg)
-.param tone_deg=-88.3
+.param tone_deg=-70.6
 
 vdd vdd 0 {vdd}
 vdd_logic vdd_logic 0 {vdd}
