@@ -481,26 +481,6 @@ Fix
    signoff/foglid.toml BENCH --corner CORNER --samples 0`` on the
    schematic, with the filter cell as the load:
 
-Shifter steps fall with the code
---------------------------------
-
-Symptom
-   On the 20 kHz band, with the splitter and limiter as load, the phase
-   step between adjacent codes fell from 6.7 deg at code 0 to 1.6 deg at
-   code 31 at slow (5.5 to 1.7 deg at typical, 4.5 to 1.8 deg at fast).
-   With the half step, a lock near code 0 could sit 3.3 deg from the
-   zero, and one decision turned by an offset cost a whole 6.7 deg code.
-
-Cause
-   The all-pass moves by 2 arctan(wRC), and the bank added C linearly
-   with the code, so the step shrank as wRC grew. Over a reach of 110 deg
-   no linear bank does better than a step ratio of about 3.
-
-Fix
-   The bank is split into four segments. Code4 and code3 select the
-   segment, and each segment has its own base capacitor and its own unit
-   for the lower three bits and for the half step:
-
    .. list-table::
       :header-rows: 1
 
@@ -545,56 +525,34 @@ Fix
    --corner slow -j 4``, and the same at the other corners), ran every
    run to 10.5 ms, with 422 edges in each run at typical and slow and 418
    to 422 at fast. Because the four seeds gave the same count at typical
-   and at slow, ``signoff sim`` reports row ``tone_path_edges`` there as
-   not measured, since the bench prints no analog quantity beside the
-   count. The
+   and at slow, ``signoff sim`` reported row ``tone_path_edges`` there as
+   not measured, with nothing to show that mismatch acts, so the bench
+   now prints the filter output (``output_mv``) beside the count. The
    ripple behind the comparator's prefilter (``lpf_ripple``) is 0.24,
    0.16 and 0.61 mV at typical, slow and fast.
 
-Lock-on start phase at slow and fast
-------------------------------------
+Shifter steps fall with the code
+--------------------------------
 
 Symptom
-   With the tone's phase fixed against ``ref`` (``tone_deg`` 218.2), the
-   lock-on runs printed ``start_deg`` -122.3 at typical, -99.1 at slow
-   and -159.2 at fast, so rows ``lock_slow``, ``lock_fast`` and
-   ``lock_on`` were judged from 261 and 201 deg there instead of 238 deg.
+   On the 20 kHz band, with the splitter and limiter as load, the phase
+   step between adjacent codes fell from 6.7 deg at code 0 to 1.6 deg at
+   code 31 at slow (5.5 to 1.7 deg at typical, 4.5 to 1.8 deg at fast).
+   With the half step, a lock near code 0 could sit 3.3 deg from the
+   zero, and one decision turned by an offset cost a whole 6.7 deg code.
 
 Cause
-   The reset state's drive phase is the phase of the shifter at code 1,
-   the splitter's I output and the limiter, and each of these moves with
-   the corner and the mismatch draw.
+   The all-pass moves by 2 arctan(wRC), and the bank added C linearly
+   with the code, so the step shrank as wRC grew. Over a reach of 110 deg
+   no linear bank does better than a step ratio of about 3.
 
 Fix
-   ``lockon`` reads the reset state's drive before the tone starts and
-   sets the tone's phase from it within the same run. The transient is
-   stopped at 1.45 ms, the centres of ten low intervals of ``drv_p``
-   from 0.9 ms give the drive's phase, the tone's phase source is
-   altered and the transient resumes. The tone starts at 1.5 ms and the
-   first clock edge follows 0.5 ms later, so the sequence keeps its
-   timing against the tone. Row ``start_phase`` holds ``start_deg``,
-   which the post script reads after the tone has started, at
-   -122 +/- 1 deg at every corner and seed. The first run at typical
-   (``signoff sim signoff/foglid.toml lockon --corner tt --samples 0``)
-   read -121.97 deg.
+   The bank is split into four segments. Code4 and code3 select the
+   segment, and each segment has its own base capacitor and its own unit
+   for the lower three bits and for the half step:
 
-A second transient hangs the logic's co-simulation
---------------------------------------------------
-
-Symptom
-   A deck that ran a short transient, then ``alterparam``, ``reset`` and
-   the lock-on transient never finished the second transient: ngspice
-   waited with no CPU time used.
-
-Cause
-   d_cosim loads Icarus once for the run, and Icarus cannot start its
-   simulation again at time zero in the same process.
-
-Fix
-   The lock-on reads its start phase inside one transient, with
-   ``stop when``, ``alter`` and ``resume`` (a small deck with the logic
-   alone checked that the logic's outputs and the altered source both
-   carry on after ``resume``).
+   .. list-table::
+      :header-rows: 1
 
       * - Codes
         - Unit of code2 to code0
@@ -914,3 +872,48 @@ Fix
    a piece, about 70 more MOSFETs) would isolate the pieces of an off
    segment. The error is below a sixth of the step at those codes, and
    ``tps_reach`` judges the bank in its AC operating point.
+
+Lock-on start phase at slow and fast
+------------------------------------
+
+Symptom
+   With the tone's phase fixed against ``ref`` (``tone_deg`` 218.2), the
+   lock-on runs printed ``start_deg`` -122.3 at typical, -99.1 at slow
+   and -159.2 at fast, so rows ``lock_slow``, ``lock_fast`` and
+   ``lock_on`` were judged from 261 and 201 deg there instead of 238 deg.
+
+Cause
+   The reset state's drive phase is the phase of the shifter at code 1,
+   the splitter's I output and the limiter, and each of these moves with
+   the corner and the mismatch draw.
+
+Fix
+   ``lockon`` reads the reset state's drive before the tone starts and
+   sets the tone's phase from it within the same run. The transient is
+   stopped at 1.45 ms, the centres of ten low intervals of ``drv_p``
+   from 0.9 ms give the drive's phase, the tone's phase source is
+   altered and the transient resumes. The tone starts at 1.5 ms and the
+   first clock edge follows 0.5 ms later, so the sequence keeps its
+   timing against the tone. Row ``start_phase`` holds ``start_deg``,
+   which the post script reads after the tone has started, at
+   -122 +/- 1 deg at every corner and seed. The first run at typical
+   (``signoff sim signoff/foglid.toml lockon --corner tt --samples 0``)
+   read -121.97 deg.
+
+A second transient hangs the logic's co-simulation
+--------------------------------------------------
+
+Symptom
+   A deck that ran a short transient, then ``alterparam``, ``reset`` and
+   the lock-on transient never finished the second transient: ngspice
+   waited with no CPU time used.
+
+Cause
+   d_cosim loads Icarus once for the run, and Icarus cannot start its
+   simulation again at time zero in the same process.
+
+Fix
+   The lock-on reads its start phase inside one transient, with
+   ``stop when``, ``alter`` and ``resume`` (a small deck with the logic
+   alone checked that the logic's outputs and the altered source both
+   carry on after ``resume``).
