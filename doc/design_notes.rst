@@ -445,6 +445,143 @@ Cause
 
 Fix
    None yet. The miss stands in ``signoff/pending`` under
-   ``lock_on_stretch``; the share of each offset in the lock-on error is
-   part of the corner and mismatch work still to come.
+   ``lock_on_stretch``. The offsets behind it are broken down in the next
+   note, which also reduces the filter op-amp's share; the lock-on at
+   slow with the four seeds has not been run again since.
 
+
+Filter output offset with the drive running
+-------------------------------------------
+
+Symptom
+   ``output_offset`` (the whole circuit with no tone, the drive running
+   at code 16 on I+, vout - vmid averaged over the last 20 tone periods
+   of a 6 ms run) read -6.02, -2.75, 6.34 and 9.85 mV with mismatch seeds
+   1 to 4 at typical, -5.98, -2.28, 7.57 and 11.83 mV at slow and -6.04,
+   -3.33, 6.88 and 9.86 mV at fast, against 3 mV. The run without
+   mismatch read -1.17 mV at typical.
+
+Cause
+   Each share was taken from a copy of the seed's run in which the kit's
+   mismatch wrappers still drew every device's random numbers but scaled
+   one group's to zero, so every other device kept its draw. A share is
+   the seed's offset less the offset with that group nulled, in mV at
+   vout (schematic, whole circuit, 6 ms each):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Seed
+        - Offset
+        - Filter op-amp
+        - Reference path (drive)
+        - R_L
+        - Rest, with the op-amp's systematic offset
+      * - typical
+        - 1, 2, 3, 4
+        - -6.02, -2.75, 6.34, 9.85
+        - -3.03, -2.07, 4.23, 5.87
+        - -0.10, 0.11, 2.61, 3.90
+        - -1.26, 0.65, 0.33, 0.27
+        - -1.64, -1.45, -0.82, -0.20
+      * - slow
+        - 1, 2, 3, 4
+        - -5.98, -2.28, 7.57, 11.83
+        - -3.01, -2.19, 4.30, 6.05
+        - -0.32, 0.73, 3.40, 6.05
+        - -1.59, 0.83, 0.40, 0.33
+        - -1.07, -1.65, -0.53, -0.60
+      * - fast
+        - 1, 2, 3, 4
+        - -6.04, -3.33, 6.88, 9.86
+        - -3.14, -1.95, 4.27, 5.69
+        - -0.02, -0.44, 3.05, 3.37
+        - -1.00, 0.53, 0.27, 0.21
+        - -1.88, -1.47, -0.72, 0.60
+
+   The filter op-amp's input offset reaches vout times the noise gain of
+   3. Its input pair had 80 um2 and its PMOS mirror 8 um2, with the
+   mirror's gm 0.39 of the pair's, and a DC run of the filter alone over
+   40 seeds gave 1.95 mV sigma at vout. The nominal -1.17 mV is the
+   op-amp's own systematic offset, because its second stage ran at a
+   lower current density than the mirror.
+
+   The reference path's share is a product. The FVF's own mismatch is
+   chopped by the switches into a square wave at outp - outn, and the two
+   drive chains differ in duty with the limiter's mismatch. At slow,
+   seed 3 holds ``drv_n`` low for 62% of the period and ``drv_p`` for
+   50%, both for 13%, and while both are low each cascode source feeds
+   both outputs, so the square wave leaves a mean. At typical, nulling
+   the FVF's mismatch instead removes 2.86 and 4.79 mV from seeds 3 and
+   4, close to the reference path's share, while the switches, the P3
+   copies, the bias cell and the filter's resistors move no seed by more
+   than 0.4 mV. R_L (3,358 um2 each) gives -1.6 to +0.8 mV, as design
+   review R5 expected.
+
+Fix
+   The op-amp's pair is 320/4 um (1,280 um2) and its mirror 12/6 um
+   (72 um2 at the landed W/L, so the mirror's V_SG and the pair's
+   headroom stay as they were).
+   The larger mirror's pole came near the crossover (pm_lpf 53 deg at
+   typical with a mirror of 16/8 um), so the Miller capacitor is 4.7 pF
+   instead of 1.9 pF. M6 is a tenth wider than the mirror's density,
+   which centres the systematic offset. The filter alone then gives
+   0.55 mV sigma at vout over the same 40 seeds and a systematic offset
+   of 0.03, -0.23 and 0.56 mV at typical, slow and fast. ``lpf_loop``
+   gives 70.4, 74.1 and 65.6 deg of phase margin.
+
+   ``output_offset`` now reads -2.55, -0.05, 4.53 and 6.84 mV at
+   typical, -2.57, 0.48, 5.75 and 8.73 mV at slow and -2.28, -0.46, 5.27
+   and 7.20 mV at fast (``signoff sim signoff/foglid.toml output_offset
+   --corner tt``, ``slow`` and ``fast``, on the schematic). Seeds 3 and 4
+   still miss the row at every corner, with 2.6 to 6.1 mV of the drive
+   and FVF product alone, which the filter cannot tell from a tone. The
+   row stands in ``signoff/pending``. The remedy lies in the limiter's
+   chains (equal duty) or in the FVF's matching. The vmid divider was left
+   as it is, because vout - vmid does not see its error, and so were the
+   filter's resistors (0.18 mV sigma in the same DC run).
+
+Phase margin read 360 deg off
+-----------------------------
+
+Symptom
+   With the comparator's own cell in place of the RC stand-in on ``vout``
+   and ``vmid``, ``lpf_loop`` printed a phase margin of 439.8 deg at
+   typical.
+
+Cause
+   The loop gain rises between 1 and 3 kHz (57.6 dB at 1 kHz, against
+   54.0 dB with the stand-in) and its phase passes +180 deg there, so the
+   unwrapped phase at the crossover was 259.8 deg instead of -100.2 deg.
+   A margin of 439.8 deg passes any lower limit.
+
+Fix
+   The bench brings the margin into -180 to 180 deg. It then reads 79.8,
+   83.0 and 75.3 deg at typical, slow and fast with the landed op-amp
+   (``signoff sim`` of ``lpf_loop``, schematic).
+
+Larger comparator devices stopped its bench
+-------------------------------------------
+
+Symptom
+   With four times the area on the comparator's input pair, loads,
+   cross-coupled pair and output mirror (W and L doubled), its offset
+   with mismatch at typical fell to 0.31, -0.42, 0.04 and -0.03 mV for
+   seeds 1 to 4 (from 0.59, -0.83, 0.09 and -0.04 mV), and a
+   cross-coupled ratio of 1.17 kept the hysteresis at 4.2 to 5.3 mV. But
+   one to two of the 15 ``comparator_dc`` runs of each such variant
+   (three corners, nominal and four seeds) stopped with "timestep too
+   small" at the rising trip point. Twice the widths at the landed
+   lengths did the same.
+
+Cause
+   Not traced. The landed sizes finished all 15 runs.
+
+Fix
+   The comparator keeps its sizes, so its offset with mismatch stays at
+   0.59, -0.83, 0.09 and -0.04 mV at typical, 0.62, -0.82, 0.08 and
+   -0.03 mV at slow and 0.60, -0.86, 0.11 and -0.03 mV at fast, with a
+   hysteresis of 4.32 to 5.67 mV (``signoff sim`` of ``comparator_dc``
+   with four samples, schematic). It adds at the decision, about
+   0.2 deg at 4.4 mV/deg.

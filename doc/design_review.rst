@@ -68,7 +68,11 @@ First review
        77 um2.
      - serious
      - Each R_L at least 3,200 um2, common-centroid.
-     - Needs the mismatch samples, pending. The area is in the schematic.
+     - ``output_offset`` runs the whole circuit with the drive running
+       and no tone at every corner with the four mismatch seeds. R_L
+       (3,358 um2 each) moves vout - vmid by -1.6 to +0.8 mV there
+       (design notes), and row ``output_offset`` holds the whole offset
+       at 3 mV. Open, in ``signoff/pending``.
    * - R6
      - rppd strip capacitance on the bank node cuts the reach at fast to
        93.1 deg.
@@ -95,8 +99,11 @@ First review
        2.7 deg at fast.
      - serious
      - Matched RC prefilter of about 2 kHz on both comparator inputs.
-     - ``cmp_ripple`` prints the ripple after the prefilter. The run with
-       the four mismatch seeds at fast is pending.
+     - ``cmp_ripple`` holds the comparator's output through the
+       triangle. ``output_offset`` prints the ripple behind the
+       prefilter with the switches running, at every corner with the four
+       mismatch seeds: at most 0.62 mV (fast), and row
+       ``output_offset_ripple`` holds it at 2 mV.
    * - R10
      - ``output_mv`` read 2.5 ms after the final switch is 4% short at
        slow.
