@@ -520,27 +520,37 @@ Cause
    review R5 expected.
 
 Fix
-   The op-amp's pair is 320/4 um (1,280 um2) and its mirror 12/6 um
-   (72 um2 at the landed W/L, so the mirror's V_SG and the pair's
-   headroom stay as they were).
-   The larger mirror's pole came near the crossover (pm_lpf 53 deg at
-   typical with a mirror of 16/8 um), so the Miller capacitor is 4.7 pF
-   instead of 1.9 pF. M6 is a tenth wider than the mirror's density,
-   which centres the systematic offset. The filter alone then gives
-   0.55 mV sigma at vout over the same 40 seeds and a systematic offset
-   of 0.03, -0.23 and 0.56 mV at typical, slow and fast. ``lpf_loop``
-   gives 70.4, 74.1 and 65.6 deg of phase margin.
+   The op-amp's pair is 160/8 um (1,280 um2) and its mirror 12/6 um
+   (72 um2), both at the landed W/L, so the pair's V_GS and the mirror's
+   V_SG stay as they were. The larger mirror's pole came near the
+   crossover (pm_lpf 53 deg at typical with a mirror of 16/8 um), so the
+   Miller capacitor is 4.7 pF instead of 1.9 pF. M6 is a tenth wider than
+   the mirror's density, which centres the systematic offset. A pair of
+   320/4 um gave the same offset, but its lower V_GS lifted the tail. At
+   slow, with the modulator's present output common mode of 0.67 V, the
+   pair then had 72 mV of V_DS at +254 mV of output (92 mV with 160/8 um,
+   from a DC run of the filter), and that output fell 0.35% short. The
+   filter alone now gives 0.56 mV sigma at vout over the same 40 seeds and
+   a systematic offset of -0.08, -0.27 and 0.25 mV at typical, slow and
+   fast. ``lpf_loop`` gives 69.0, 72.9 and 63.5 deg of phase margin, and
+   ``lpf_ripple`` 0.26, 0.23 and 0.64 mV behind the prefilter.
 
-   ``output_offset`` now reads -2.55, -0.05, 4.53 and 6.84 mV at
-   typical, -2.57, 0.48, 5.75 and 8.73 mV at slow and -2.28, -0.46, 5.27
-   and 7.20 mV at fast (``signoff sim signoff/foglid.toml output_offset
-   --corner tt``, ``slow`` and ``fast``, on the schematic). Seeds 3 and 4
-   still miss the row at every corner, with 2.6 to 6.1 mV of the drive
-   and FVF product alone, which the filter cannot tell from a tone. The
-   row stands in ``signoff/pending``. The remedy lies in the limiter's
-   chains (equal duty) or in the FVF's matching. The vmid divider was left
-   as it is, because vout - vmid does not see its error, and so were the
-   filter's resistors (0.18 mV sigma in the same DC run).
+   ``output_offset`` now reads -2.66, -0.17, 4.42 and 6.75 mV at
+   typical, -2.69, 0.38, 5.65 and 8.61 mV at slow and -2.47, -0.71, 5.07
+   and 7.07 mV at fast (``signoff sim signoff/foglid.toml output_offset
+   --corner tt``, ``slow`` and ``fast``, on the schematic), and its ripple
+   at most 0.62 mV. Seeds 3 and 4 still miss the row at every corner, with
+   2.6 to 6.1 mV of the drive and FVF product alone, which the filter
+   cannot tell from a tone. The row stands in ``signoff/pending``. The
+   remedy lies in the limiter's chains (equal duty) or in the FVF's
+   matching. The vmid divider was left as it is, because vout - vmid does
+   not see its error, and so were the filter's resistors (0.18 mV sigma in
+   the same DC run).
+
+   The reading starts 5 ms after power-up. A copy of the slow run with
+   seed 4 (on the 320/4 um pair) that also measured earlier windows gave
+   means of 9.61, 8.92 and 8.73 mV over 3 to 4, 4 to 5 and 5 to 6 ms, so
+   about 0.07 mV of settling remains in the reading.
 
 Phase margin read 360 deg off
 -----------------------------

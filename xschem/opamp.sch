@@ -22,18 +22,18 @@ C {lab_pin.sym} 180 400 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 220 430 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 220 400 0 0 {name=l8 lab=vss}
 T {tail, long for output resistance} 240 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=M1 l=4u w=320u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=M1 l=8u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 170 0 0 {name=l9 lab=first}
 C {lab_pin.sym} 80 200 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 120 230 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 120 200 0 0 {name=l12 lab=vss}
-T {weak inversion for the low input common mode, 1280 um2 for offset} 140 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M2 l=4u w=320u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak inversion at the landed density for headroom, 1280 um2 for offset} 140 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M2 l=8u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=l13 lab=mirror}
 C {lab_pin.sym} 280 200 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 320 230 0 0 {name=l15 lab=tail}
 C {lab_pin.sym} 320 200 0 0 {name=l16 lab=vss}
-T {mirror, long for matching; W/L of 2 keeps the pair in saturation at slow} 140 -70 0 0 0.2 0.2 {}
+T {mirror, long for matching, W/L of 2 for the pair headroom at slow} 140 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=M3 l=6u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 30 0 0 {name=l17 lab=first}
 C {lab_pin.sym} 80 0 0 0 {name=l18 lab=mirror}
