@@ -26,6 +26,14 @@ xcmp vdd 0 vout vmid cmp ib_cmp comparator
 set num_threads=1
 op
 print v(vout) v(x1.sum_p) v(vmid) i(vdd)
+
+* a DC solution can leave the self-biased bias cell off (40 to 58 uA when on)
+let supply_ua = -1e6 * i(vdd)
+if supply_ua < 20
+  echo "lpf_loop: bias cell did not start"
+  quit 1
+end
+
 ac dec 40 1 100meg
 let tv = -v(vout)/v(fb)
 alter vinj acmag = 0
