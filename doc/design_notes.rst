@@ -534,6 +534,8 @@ Fix
    a systematic offset of -0.08, -0.27 and 0.25 mV at typical, slow and
    fast. ``lpf_loop`` gives 69.0, 72.9 and 63.5 deg of phase margin, and
    ``lpf_ripple`` 0.26, 0.23 and 0.64 mV behind the prefilter.
+   ``tone_path`` finished all 12 runs on it (three corners, four seeds
+   each) with 419 to 422 edges.
 
    ``output_offset`` now reads -2.66, -0.17, 4.42 and 6.75 mV at
    typical, -2.69, 0.38, 5.65 and 8.61 mV at slow and -2.47, -0.71, 5.07
