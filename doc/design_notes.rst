@@ -1065,3 +1065,51 @@ Fix
    hysteresis of 4.32 to 5.67 mV (``signoff sim`` of ``comparator_dc``
    with four samples, schematic). It adds at the decision, about
    0.2 deg at 4.4 mV/deg.
+
+Largest step of the whole-circuit decks after the redraws
+---------------------------------------------------------
+
+Symptom
+   With the largest step of 0.2 us, chosen before the modulator's
+   capacitors, a lock-on run took 16 to 24 min of wall time in CI and CI
+   42 to 53 min, against its aim of 30 min.
+
+Cause
+   On the design before the modulator's redraw, 0.5 us read 1.781 deg at
+   typical against 1.778 deg at 0.2 us, in 6.4 min against 10.8 min of
+   wall time (``signoff sim signoff/foglid.toml lockon --corner tt
+   --samples 0``, with and without ``--at max_step=0.5u``). On the
+   redrawn modulator, segmented shifter bank and filter op-amp, the 15
+   lock-on runs of row ``lock_on`` (``signoff sim signoff/foglid.toml
+   lockon``, with ``--at max_step=0.5u`` for the first row, six to eight
+   side by side with other runs) gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Largest step
+        - Finished
+        - Stopped ("timestep too small")
+        - Residual phase of the finished runs
+        - Wall time a run
+      * - 0.5 us
+        - 12 of 15
+        - typical seed 3 at 22.05 ms (``xbuf_cmp.net1``, at the final
+          switch), slow seed 1 at 6.29 ms and fast seed 4 at 7.00 ms
+          (``inp``)
+        - 1.41 to 1.77 deg at typical, 3.40 to 3.80 deg at slow, 1.54 to
+          1.77 deg at fast
+        - 7 to 12 min
+      * - 0.2 us
+        - 15 of 15
+        - none
+        - 1.36 to 1.67 deg at typical, 3.35 to 3.67 deg at slow, 1.43 to 1.88 deg at fast
+        - 13 to 21 min
+
+   Survival stays a draw at each edge (see the note on the method and
+   largest step), and every new device changes the draws.
+
+Fix
+   The decks keep 0.2 us, the largest step at which all 15 lock-on runs
+   finish. CI stays over its aim of 30 min; its wall time is in the
+   README.

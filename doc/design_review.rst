@@ -269,22 +269,26 @@ that the project does not run.
        7.41 deg from the tone, 0.59 deg under the limit. The filter
        output's untrimmed offset is -5 to +10 mV over the seeds.
      - serious
-     - A segmented bank that keeps the phase per code close to uniform,
-       and a filter op-amp whose offset is small against the hysteresis.
-       The systematic part of the residual is analysed in the corners
-       report.
+     - The shifter's bank is split into four segments, each with its own
+       unit, base and half step, so that the largest step is 4.44 deg at
+       every corner. The filter op-amp's pair and mirror are larger, which
+       brings its share of the offset from 1.95 to 0.56 mV sigma. The
+       FVF's offset chopped by drive chains of unequal duty remains, and
+       the modulator's lag of 2.2 to 2.6 deg behind the drive stays in the
+       residual (corners report).
      - ``tps_reach`` prints the largest and smallest step on each band,
-       held by rows ``phase_step_max`` and ``phase_step_min`` at every
-       corner. ``output_offset`` prints the filter output with the drive
-       running and no tone, held by row ``output_offset`` at every corner
-       with the four seeds. ``lock_on`` and ``lock_on_stretch`` at slow
-       with the four seeds.
+       held by rows ``tps_step_max`` and ``tps_step_min`` at every corner.
+       ``output_offset`` prints the filter output with the drive running
+       and no tone, held by row ``output_offset`` at every corner with the
+       four seeds (not met, in ``signoff/pending``). ``lock_on`` and
+       ``lock_on_stretch`` at slow with the four seeds.
    * - R17
      - The largest step of the whole-circuit decks (0.2 us), chosen
        before the modulator's capacitors, leaves a lock-on run at 16 to
        24 min and CI at 42 to 53 min.
      - moderate
-     - The step is chosen again over the 15 lock-on runs.
+     - The step was chosen again over the 15 lock-on runs. With 0.5 us
+       three of them stopped, so the decks keep 0.2 us.
      - The table in the design notes (runs finished, figures, wall time)
        and the CI wall time in the README.
    * - R18
