@@ -270,8 +270,8 @@ that the project does not run.
        output's untrimmed offset is -5 to +10 mV over the seeds.
      - serious
      - The shifter's bank is split into four segments, each with its own
-       unit, base and half step, so that the largest step is 4.44 deg at
-       every corner. The filter op-amp's pair and mirror are larger, which
+       unit, base and half step, so that the largest step is at most
+       4.45 deg at every corner. The filter op-amp's pair and mirror are larger, which
        brings its share of the offset from 1.95 to 0.56 mV sigma. The
        FVF's offset chopped by drive chains of unequal duty remains, and
        the modulator's lag of 2.2 to 2.6 deg behind the drive stays in the

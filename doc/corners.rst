@@ -1,0 +1,303 @@
+Corners and mismatch
+====================
+
+Foglid is judged at three corners of process, supply and temperature:
+typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and
+capacitors at their worst-case high) and fast (ff, 1.32 V, 85 C, best
+case). The lock-on, the tone path and the filter output's offset also run
+with four fixed mismatch seeds at each corner. Every figure here is from
+the schematic (xschem netlists with estimated wire loads, no extraction)
+and names the run that made it.
+
+Lock-on
+-------
+
+Each lock-on run reads the reset state's drive before the tone starts and
+sets the tone 238 deg ahead of it, so every run starts from the
+specification's case (``start_deg`` -121.99 to -122.12 deg). The figures
+are from the lock-on runs of the last ``.ci/run`` (bench ``lockon``,
+largest step 0.2 us); the tone reading is vout - vmid 5 ms after the
+tone drops to 100 uV, whose nominal value is 13.2 mV with this gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Run
+     - Code
+     - Residual phase
+     - Locked output
+     - Tone reading
+   * - typical
+     - nominal
+     - 10
+     - 1.427 deg
+     - 262.3 mV
+     - 13.12 mV
+   * - typical
+     - seeds 1 to 4
+     - 10
+     - 1.551, 1.673, 1.414, 1.360 deg
+     - 261.2, 264.9, 260.5, 262.0 mV
+     - 11.59, 14.64, 12.17, 14.22 mV
+   * - slow
+     - nominal
+     - 9
+     - 3.453 deg
+     - 265.1 mV
+     - 13.60 mV
+   * - slow
+     - seeds 1 to 4
+     - 9
+     - 3.518, 3.673, 3.402, 3.349 deg
+     - 263.7, 268.0, 263.5, 264.2 mV
+     - 12.15, 14.95, 12.69, 14.48 mV
+   * - fast
+     - nominal
+     - 12
+     - 1.626 deg
+     - 238.5 mV
+     - 12.09 mV
+   * - fast
+     - seeds 1 to 4
+     - 12
+     - 1.686, 1.880, 1.612, 1.431 deg
+     - 237.3, 239.3, 234.6, 238.5 mV
+     - 10.57, 13.82, 10.07, 12.76 mV
+
+Every seed ends on the nominal run's code, so no offset turned a decision.
+Rows ``lock_on`` (8 deg) and the stretch row ``lock_on_stretch`` (5 deg)
+are met at every corner; the largest residual, 3.67 deg at slow, leaves
+4.3 deg to the limit. The tone reading moves with the seeds by the filter
+output's offset (next sections), up to 2.0 mV or 17% of the 100 uV
+reading.
+
+A start-phase sweep of the lock-on at typical (``make lockon-sweep``, 15
+to 345 deg in steps of 30 deg) has not been run on this design.
+
+Residual phase
+--------------
+
+The search ends on the code whose trial leaves the filter output on the
+other side of zero, the half step is then switched on, and the lock takes
+the splitter output 90 deg away. The residual phase between the drive and
+the tone therefore holds the terms below. The filter output's slope near
+the search zero is G (2 A v_in / pi) per radian, 4.6 mV/deg at typical and
+slow and 4.2 mV/deg at fast. Figures whose run is a bench name alone come from the
+last ``.ci/run``; the comparator's offsets with mismatch come from
+``signoff sim signoff/foglid.toml comparator_dc --samples 4`` at each
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Typical
+     - Slow
+     - Fast
+     - Run
+   * - Lag of the demodulated tone behind the drive's low centre
+     - 2.36 deg
+     - 2.20 deg
+     - 2.57 deg
+     - ``held_drive`` at three tone phases 90 deg apart
+   * - Modulator phase at 20 kHz, switches held
+     - -2.89 deg
+     - -3.42 deg
+     - -2.73 deg
+     - ``ampmod_ac``
+   * - Quantisation with the half step, at most
+     - 2.26 deg
+     - 2.29 deg
+     - 2.21 deg
+     - ``tps_reach``
+   * - Comparator offset with mismatch, seeds 1 to 4
+     - -0.83 to 0.59 mV
+     - -0.82 to 0.62 mV
+     - -0.86 to 0.60 mV
+     - ``comparator_dc --samples 4``
+   * - Comparator hysteresis
+     - 5.06 mV
+     - 4.68 mV
+     - 5.54 mV
+     - ``comparator_dc``
+   * - Limiter delay, 32 mV against 140 mV
+     - 40.7 ns (0.29 deg)
+     - 47.5 ns (0.34 deg)
+     - 36.4 ns (0.26 deg)
+     - ``limiter_delay``
+
+The largest term is systematic. The search finds the drive phase at which
+the demodulated tone is zero, so the lock aligns the drive with the
+amplified tone, which lags the input by the modulator's phase. Its value
+was taken from three ``held_drive`` runs at each corner with the tone at
+the in-phase setting and 90 deg either side (``signoff sim
+signoff/foglid.toml held_drive --corner tt,slow,fast --samples 0 --at
+tone_deg=-88.3,1.7,-178.3``, on this modulator with the previous shifter
+bank and filter op-amp, neither of which enters the result). A fit of V0 cos(phase - lag)
+plus an offset to the three outputs gives the lag in the table, with V0
+of 262, 266 and 238 mV. It differs from the modulator's own phase at
+20 kHz by up to 1.2 deg (at slow), which the switches' commutation
+against the centre of the drive's low interval would explain; that was
+not analysed further. The modulator's
+bandwidth (575, 475 and 620 kHz at typical, slow and fast) sets it: the
+5 pF on each output and the FVF's compensation capacitors, both needed
+(for the Newton iterates at the switch edges and for the FVF's phase
+margin), so the lag is not taken out here. A lead of the same size at the
+lock, or a lag common to the search and not to the lock, would remove it;
+neither is built.
+
+The quantisation term is bounded by the segmented bank: the largest step
+between adjacent codes is at most 4.45 deg and the half step sits between 0.40
+and 0.52 of the step above (design notes). The offsets enter through the
+decisions: an offset at the comparator moves the search zero by the
+offset over the slope, and a trial whose output lies inside the
+hysteresis keeps the previous decision.
+
+Offsets
+-------
+
+No trim is provided, so every offset below is untrimmed. Bench
+``output_offset`` runs the whole circuit with no tone and the drive
+running at code 16 on I+, and reads vout - vmid over the last 20 tone
+periods of 6 ms. Row ``output_offset`` holds it at 3 mV with the four
+seeds at every corner. The last ``.ci/run`` read -1.71, 2.85, -1.48 and 0.36 mV for
+seeds 1 to 4 at typical, -1.80, 2.82, -2.13 and -0.74 mV at slow and
+-1.53, 3.24, -0.80 and 1.06 mV at fast, with at most 0.89 mV of ripple
+behind the comparator's prefilter. The row is missed by seed 2 at fast,
+by 0.24 mV, and stands in ``signoff/pending``.
+
+The redrawn modulator and shifter bank hold more devices, so each seed
+draws differently from before and the seeds below are other samples. The
+shares were taken on the previous filter op-amp and modulator, from
+copies of each seed's ``output_offset`` run in which the kit's mismatch
+parameters of one group of devices were scaled to zero while every other
+device kept its draw. A share is the seed's offset less the offset with
+that group nulled, in mV at vout:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Seed
+     - Offset
+     - Filter op-amp
+     - Reference path (drive)
+     - R_L
+     - Rest
+   * - typical
+     - 1, 2, 3, 4
+     - -6.02, -2.75, 6.34, 9.85
+     - -3.03, -2.07, 4.23, 5.87
+     - -0.10, 0.11, 2.61, 3.90
+     - -1.26, 0.65, 0.33, 0.27
+     - -1.64, -1.45, -0.82, -0.20
+   * - slow
+     - 1, 2, 3, 4
+     - -5.98, -2.28, 7.57, 11.83
+     - -3.01, -2.19, 4.30, 6.05
+     - -0.32, 0.73, 3.40, 6.05
+     - -1.59, 0.83, 0.40, 0.33
+     - -1.07, -1.65, -0.53, -0.60
+   * - fast
+     - 1, 2, 3, 4
+     - -6.04, -3.33, 6.88, 9.86
+     - -3.14, -1.95, 4.27, 5.69
+     - -0.02, -0.44, 3.05, 3.37
+     - -1.00, 0.53, 0.27, 0.21
+     - -1.88, -1.47, -0.72, 0.60
+
+The filter op-amp's input offset reaches vout times the filter's noise
+gain of 3. Its input pair is now 160/8 um and its mirror 12/6 um, which
+brings the filter alone from 1.95 to 0.56 mV sigma at vout (a DC run of
+the filter over 40 seeds) and its systematic offset under 0.3 mV. R_L
+(3,358 um2 each) gives -1.6 to +0.8 mV, as design review R5 expected,
+and scales with the modulator's output common mode. The vmid divider
+does not enter vout - vmid, and the filter's resistors give 0.18 mV
+sigma.
+
+The reference path's share is a product of two mismatches. The FVF's
+own offset is chopped by the switches into a square wave at the
+modulator's outputs, and the limiter's two drive chains differ in duty
+under mismatch: at slow, seed 3 held ``drv_n`` low for 62% of the period
+and ``drv_p`` for 50%, both for 13%. While both drives are low each
+cascode source feeds both outputs, so the square wave leaves a mean.
+Nulling the FVF's mismatch instead removed 2.86 and 4.79 mV from seeds 3
+and 4 at typical. Equal-duty drive chains, or a better matched FVF, would
+remove it; neither is built, and the row stands in ``signoff/pending``.
+
+At the search decisions the comparator's own offset adds to the filter
+output's. The comparator with four times its device area halved its
+mismatch offset, but one or two of the 15 ``comparator_dc`` runs of each
+such variant stopped with a too-small time step at the trip point, so the
+comparator was left as it is (design notes).
+
+Crossings
+---------
+
+Each block's short benches ran once, outside CI, at three crossings that
+the specification's ranges allow beyond the three corners (``make
+crossings``, the configuration ``benches/crossings.toml``, on the
+schematic; ``startup`` with a largest step of 0.5 us):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 1.08 V, 0 C, passives best case
+     - ff, 1.08 V, 85 C, passives best case
+     - ff, 1.32 V, 85 C, passives worst case
+   * - Gain (``ampmod_ac``)
+     - 40.12 dB
+     - 39.44 dB
+     - 39.49 dB
+   * - Noise at 20 kHz (``ampmod_noise``)
+     - 15.6 nV/rtHz
+     - 19.5 nV/rtHz
+     - 25.3 nV/rtHz, over the limit of 25
+   * - Lowest V_SD of P1, P2, P3 at 0.28, 0.35, 0.43 V (``ampmod_op``)
+     - 361, 291, 211 mV
+     - 251, 321, 374 mV
+     - 165, 235, 315 mV
+   * - FVF phase margin, common mode (``fvf_loop``)
+     - 59.1 deg
+     - 55.8 deg
+     - 60.1 deg
+   * - Filter phase margin (``lpf_loop``)
+     - 68.3 deg
+     - 62.9 deg
+     - 68.3 deg
+   * - Shifter reach, lowest band (``tps_reach``)
+     - 97.4 deg
+     - 98.1 deg
+     - 117.0 deg
+   * - Largest step (``tps_reach``)
+     - 4.35 deg
+     - 4.36 deg
+     - 4.40 deg
+   * - Shifter phase margin (``tps_loop``)
+     - 85.0 deg
+     - 83.0 deg
+     - 89.1 deg
+   * - Comparator hysteresis, offset (``comparator_dc``)
+     - 4.53, -0.001 mV
+     - 4.79, -0.006 mV
+     - 5.38, 0.000 mV
+   * - Limiter skew (``limiter_delay``)
+     - 42.9 ns
+     - 41.3 ns
+     - 34.3 ns
+   * - Ripple behind the prefilter (``lpf_ripple``)
+     - 0.43 mV
+     - 0.60 mV
+     - 0.18 mV
+   * - Bias and limiter start-up (``startup``)
+     - 8.9, 100.4 us
+     - 6.2, 97.8 us
+     - 4.4, 155.2 us
+
+Every block works at the crossings. The noise misses its limit by 1% at
+fast and hot with the passives at their worst case; its cause was not
+analysed, and the case stands in ``signoff/pending``. The
+modulator's bandwidth falls to 342 kHz there, so its phase at 20 kHz is
+4.7 deg.

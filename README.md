@@ -24,54 +24,60 @@ demodulator switches, so the tone is amplified and demodulated in one stage.
 Every figure below is from the schematic (xschem netlists with estimated
 wire loads, no extraction) at typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V,
 0 C) and fast (ff, 1.32 V, 85 C), and is taken from the last `.ci/run` on a
-clean clone, whose `signoff run` simulated every bench at the three corners
-and the lock-on with four mismatch seeds at each. The rows that are not met,
-and the parts not built yet, are listed in `signoff/pending`.
+clean clone, whose `signoff run` simulated every bench at the three corners,
+and the lock-on, the tone path and the output offset with four mismatch
+seeds at each. The rows that are not met, and the parts not built yet, are
+listed in `signoff/pending`.
 
 | Row | Figure at typical | Limit | Bench | Other corners |
 |---|---|---|---|---|
-| Lock-on residual phase (lock_tt) | 1.505 deg | within +/-8 deg | `lockon` | 0.65 deg (slow), 0.36 deg (fast) |
-| Lock-on residual phase, four mismatch seeds (lock_on) | 1.601 to 1.979 deg | within +/-8 deg | `lockon` | 0.702 to 7.411 deg (slow: seeds 3 and 4 end at code 3, the others at code 2), 0.380 to 3.590 deg (fast) |
-| Filter output after lock-on | 274.0 mV | 212 to 303 mV | `lockon` | 333.4 mV (slow, over the limit; 326.0 to 340.8 mV with the mismatch seeds), 246.8 mV (fast) |
-| Tone after the drop to 100 uV | 12.66 mV | (12.7 mV nominal, no row) | `lockon` | |
+| Lock-on residual phase (lock_tt) | 1.427 deg | within +/-8 deg | `lockon` | 3.453 deg (slow), 1.626 deg (fast) |
+| Lock-on residual phase, four mismatch seeds (lock_on) | 1.360 to 1.673 deg | within +/-8 deg (stretch 5 deg) | `lockon` | 3.349 to 3.673 deg (slow), 1.431 to 1.880 deg (fast); every seed ends on the nominal run's code (10, 9, 12) |
+| Start phase, reset state's drive against the tone (start_phase) | -122.02 deg | -122 +/- 1 deg | `lockon` | -121.99 to -122.12 deg over every corner and seed |
+| Filter output after lock-on (locked_output) | 262.3 mV | 212 to 303 mV | `lockon` | 265.1 mV (slow), 238.5 mV (fast); 234.6 to 268.0 mV with the seeds |
+| Tone after the drop to 100 uV | 13.12 mV | (13.2 mV nominal at this gain, no row) | `lockon` | 13.60 mV (slow), 12.09 mV (fast); 10.07 to 14.95 mV with the seeds |
 | Analog power | 204.2 uW | at most 450 uW | `lockon` | |
-| Drive edges in 10 ms, both polarities | 421 to 422 | at least 400 | `tone_path` | 419 to 422 at slow, 421 to 422 at fast, four mismatch seeds each |
-| Filter output with the drive held in phase | 273.9 mV, `cmp` high | 212 to 303 mV | `held_drive` | typical only |
-| Modulator gain, switches held | 40.7 dB | 38.5 to 41.5 dB | `ampmod_ac` | 42.5 dB (slow), 39.9 dB (fast) |
-| Input-referred noise at 20 kHz | 24.3 nV/rtHz | at most 25 | `ampmod_noise` | 23.9 (slow), 25.5 (fast) |
-| Shifter reach, code 31 against 0 | 108.6 deg | at least 95 deg | `tps_reach` | 117.3 deg (slow), 98.6 deg (fast) |
-| Shifter reach at the upper band edges | 128.2 deg | at least 95 deg | `tps_reach` | 135.0 deg (slow), 119.8 deg (fast) |
-| Filter op-amp phase margin | 78.1 deg | at least 55 deg | `lpf_loop` | 82.5 deg (slow), 72.8 deg (fast) |
-| Shifter op-amp phase margin | 83.1 deg | at least 55 deg | `tps_loop` | 86.5 deg (slow), 78.6 deg (fast) |
-| FVF loop phase margin, lower of differential and common mode | 55.3 deg | at least 45 deg | `fvf_loop` | 66.6 deg (slow), 51.4 deg (fast) |
+| Drive edges in 10 ms, both polarities | 421 to 422 | at least 400 | `tone_path` | 421 to 422 (slow), 422 (fast), four mismatch seeds each |
+| Filter output offset, drive running and no tone (output_offset) | -1.71, 2.85, -1.48, 0.36 mV | within +/-3 mV | `output_offset` | -1.80 to 2.82 mV (slow); -1.53, 3.24, -0.80, 1.06 mV (fast, seed 2 over the limit); four seeds each |
+| Ripple behind the comparator's prefilter, drive running and no tone | 0.05 to 0.32 mV | at most 2 mV | `output_offset` | 0.03 to 0.16 mV (slow), 0.12 to 0.89 mV (fast) |
+| Filter output with the drive held in phase | 262.3 mV, `cmp` high | 212 to 303 mV | `held_drive` | typical only |
+| Modulator gain, switches held | 40.3 dB | 38.5 to 41.5 dB | `ampmod_ac` | 40.5 dB (slow), 39.5 dB (fast) |
+| Input-referred noise at 20 kHz | 18.6 nV/rtHz | at most 25 | `ampmod_noise` | 18.6 (slow), 19.7 (fast) |
+| P1, P2 and P3 V_SD, lowest, at 0.28, 0.35 and 0.43 V input common mode | 336, 406, 413 mV | at least 100 mV | `ampmod_op` | 386, 316, 236 mV (slow), 163, 232, 312 mV (fast) |
+| Shifter reach, code 31 against 0 | 108.0 deg | at least 95 deg | `tps_reach` | 116.5 deg (slow), 98.1 deg (fast) |
+| Shifter reach at the upper band edges | 127.3 deg | at least 95 deg | `tps_reach` | 133.9 deg (slow), 119.0 deg (fast) |
+| Largest and smallest phase step between adjacent codes | 4.44, 2.75 deg | at most 5, at least 0.5 deg | `tps_reach` | 4.45, 2.53 deg (slow), 4.36, 2.80 deg (fast) |
+| Filter op-amp phase margin | 69.0 deg | at least 55 deg | `lpf_loop` | 72.9 deg (slow), 63.5 deg (fast) |
+| Shifter op-amp phase margin | 87.8 deg | at least 55 deg | `tps_loop` | 90.9 deg (slow), 83.7 deg (fast) |
+| FVF loop phase margin, lower of differential and common mode | 59.1 deg | at least 45 deg | `fvf_loop` | 62.1 deg (slow), 54.7 deg (fast) |
 | Bias start-up from the start of the supply ramp | 6.5 us | at most 250 us | `startup` | 8.1 us (slow), 5.1 us (fast) |
 | Limiter start-up from the start of the supply ramp | 153 us | at most 250 us | `startup` | 207 us (slow), 98 us (fast) |
-| P1 and P2 V_SD at 0.28 and 0.43 V input common mode | 308 and 158 mV | at least 100 mV | `ampmod_op` | 131 and 4 mV (slow), 413 and 352 mV (fast) |
 | Limiter delay skew of the drive's centre, 32 against 140 mV | 40.7 ns | within +/-69 ns | `limiter_delay` | 47.5 ns (slow), 36.4 ns (fast) |
 | Comparator hysteresis and offset | 5.06 mV, -0.018 mV | 3 to 7 mV, within +/-1 mV | `comparator_dc` | 4.68 mV (slow), 5.54 mV (fast) |
-| Ripple behind the comparator's prefilter, 2 mV in quadrature | 0.25 mV | at most 2 mV | `lpf_ripple` | 0.23 mV (slow), 0.63 mV (fast) |
+| Ripple behind the comparator's prefilter, 2 mV in quadrature | 0.24 mV | at most 2 mV | `lpf_ripple` | 0.16 mV (slow), 0.61 mV (fast) |
 
-Of the whole-circuit runs of that `.ci/run`, 15 of 15 lock-on runs (three
-corners, each nominal and with four mismatch seeds), 12 of 12 `tone_path`
-runs (three corners, four mismatch seeds each), 1 of 1 `held_drive` run and
-3 of 3 `startup` runs reached their end; none was retried, and none printed
-a co-simulation error. The modulator's cascode sources and outputs now carry
-MIM capacitors, which keep Newton's iterates near the rails at each switch
-edge; before them one lock-on run at slow stopped at 22.69 ms (design
-notes). Those capacitors are kit devices with their own mismatch draws,
-which changes every later draw of a seed, so the mismatch figures come from
-new samples. At slow, seeds 3 and 4 end one code higher than the nominal
-run, 7.41 deg from the tone: within the limit of 8 deg, over the 5 deg of
-the stretch row lock_on_stretch (listed in `signoff/pending`); the offsets
-behind that are still to be analysed (design notes). The filter output at
-slow is over its limit because the gain is 42.5 dB there (the FVF feedback
-PMOS in triode, design review R15). The model, the logic's bench and flow,
-and the drawn core are not built yet.
+Of the whole-circuit runs of that `.ci/run`, 15 of 15 lock-on runs
+(three corners, each nominal and with four mismatch seeds), 12 of 12 `tone_path` runs, 12 of
+12 `output_offset` runs (three corners, four seeds each), 1 of 1
+`held_drive` run and 3 of 3 `startup` runs reached their end; none was
+retried, and none printed a co-simulation error. Each lock-on run
+starts with the reset state's drive 238 deg behind the tone, read within
+the run before the tone starts (design review R18), and every seed at a
+corner ends on the same code as the nominal run. The residual phase is
+mostly systematic: the lock aligns the drive with the amplified tone,
+which lags the input by 2.2 to 2.6 deg, and the half step leaves up to
+2.3 deg of quantisation (`doc/corners.rst`). The filter output's offset
+with the drive running misses its 3 mV row with one seed (3.24 mV at
+fast, seed 2); its largest share was the FVF's offset chopped by drive
+chains of unequal duty. The
+model, the logic's bench and flow, and the drawn core are not built yet.
 
 ## Use
 
-    make lockon    # whole circuit, lock-on at typical, prints its figures
-    make test      # own tests, then signoff run on each configuration, then the pending list
+    make lockon        # whole circuit, lock-on at typical, prints its figures
+    make test          # own tests, then signoff run on each configuration, then the pending list
+    make lockon-sweep  # lock-on at typical from twelve start phases (outside CI)
+    make crossings     # each block's short benches at the crossings of the ranges (outside CI)
 
 `make` builds the netlists from `xschem/` into `build/` and the alignment
 logic for Icarus. The project needs ngspice 45 with its XSPICE code models
@@ -83,37 +89,34 @@ installed on the machine: only its last line, `SIGNOFF PASS`, is a sign-off.
 ## Run times
 
 The whole-circuit decks share `benches/transient.inc`: gear, reltol 1e-3 and
-a largest step of 0.2 us, chosen by the number of `tone_path` runs that
-finish over the corners and seeds (design notes). A lock-on run of 30 ms
-took 18 to 24 min of wall time on one thread in the last `.ci/run` (17.7
-to 22.7 min at fast, 19.5 to 24.1 min at slow, 18.8 to 23.7 min at
-typical), read from the times of each run's deck and log, over the 2.5 min
-target of the plan. A `tone_path` run took 5 to 8 min, `held_drive` 3 min
-and a `startup` run under 1 min. That `.ci/run`, on a fresh clone with an
-empty HOME and 8 cores, took 53 min of wall time (3181 s), over the 30 min
-that CI aims at. It ended in SIGNOFF OPEN: all that failed is listed in
-`signoff/pending`. It had no copy of the lock beside it, so its lock check
-was N/A; the `.ci/run` before it, with the lock beside it, passed the lock
-check, ended in SIGNOFF OPEN in 50 min and gave the same figures (identical
-values). A `.ci/run` before those two, on the modulator's capacitors alone,
-gave the same figures too and ended in SIGNOFF FAIL for one reason alone:
-three pending rows (model_tt, model_slow and model_fast, stretch rows that
-signoff prints as not measured) had no failure under them. They were then
-removed from `signoff/pending`; the `model` entry there still lists the
-model.
+a largest step of 0.2 us. With 0.5 us three of the 15 lock-on runs stopped
+on this design, so the step stays at 0.2 us (design notes). In the last
+`.ci/run` a lock-on run of 31.5 ms took 12 to 18 min of wall time on one
+thread, eight side by side (12 to 13 min at fast, 12 to 17 min at slow, 13
+to 15 min at typical), read from the times of each run's deck and log, over
+the 2.5 min target of the plan. A `tone_path` run took 3.5 to 4.6 min, an
+`output_offset` run 2 to 3 min, `held_drive` 2 min and a `startup` run
+under 0.5 min. That `.ci/run`, on a fresh clone with an empty HOME, 8 cores
+and the lock beside it, took 39 min of wall time (2342 s), over the 30 min
+that CI aims at. It passed the lock check and ended in SIGNOFF OPEN: all
+that failed is listed in `signoff/pending`.
 
 ## Runs outside CI
 
-These runs were made once on the same design and decks as the last
-`.ci/run`, on the schematic (no extraction), except where a row says
-otherwise, and their results are recorded here.
+These runs were made once on the schematic (no extraction), outside CI,
+and their results are recorded here.
 
 | Run | Result |
 |---|---|
-| `make lockon-phases`: lock-on at typical with the first clock edge at 0.5 and 0.5125 ms (design review R3) | both end at code 7, with residual phases of 1.505 and 1.508 deg; 17 min each, side by side |
-| `make lockon-read`: the locked output at slow 2.5 and 4 ms after the final switch (design review R10) | 317.7 and 333.4 mV, read from the slow lock-on run of the `.ci/run`, which is the same deck at the same corner |
-| Lock-on at typical with the kit's tolerances (gear, reltol 1e-4, default vntol and abstol) against the chosen setting | 1.544 deg against 1.505 deg, 0.04 deg apart; code 7 and 274.0 mV in both. The run with the kit's tolerances took 26 min of wall time, beside the `make lockon-phases` runs |
-| Lock-on at fast with mismatch seed 4, by hand from the deck that `signoff run` writes, to check the co-simulation's output delay (design notes) | reached 30 ms without a co-simulation error; code 19, 0.617 deg by `tools/phase.tcl`. Run on the design before the modulator's capacitors |
+| `make crossings`: each block's short benches at ss, 1.08 V, 0 C with best-case passives, at ff, 1.08 V, 85 C, and at ff, 1.32 V, 85 C with worst-case passives | every block works; the noise reads 25.27 nV/rtHz at the last crossing against 25 (listed in `signoff/pending`); the table is in `doc/corners.rst`. `startup` ran with a largest step of 0.5 us |
+| `held_drive` at three tone phases 90 deg apart at each corner, on this modulator with the previous shifter bank and filter op-amp | the demodulated tone lags the drive's low centre by 2.36, 2.20 and 2.57 deg at typical, slow and fast (`doc/corners.rst`) |
+| The 15 lock-on runs of row `lock_on` with a largest step of 0.5 us | 12 of 15 reached their end, so the decks keep 0.2 us (design notes) |
+
+The runs of design review R3 (`make lockon-phases`, the first clock edge
+moved by a quarter of the tone period) and R10 (`make lockon-read`) and the
+lock-on with the kit's tolerances were made on the design before the
+modulator's and the shifter's redraw and have not been run again. The
+start-phase sweep (`make lockon-sweep`) has not been run.
 
 ## Ports
 
@@ -179,7 +182,19 @@ The chains have no stacked gate, latch or delay loop, which keeps the Newton
 iterations of long transients bounded at each tone-rate edge (see the design
 notes). The pair's offset and the drivers' trip point move the duty cycle,
 not the centre of the drive's low interval, which is what the phase error is
-read on.
+read on. A difference in duty between the two chains does leave a mean of
+the chopped FVF offset at the filter output (`doc/corners.rst`).
+
+## Shifter
+
+The all-pass moves by 2 arctan(wRC), so a bank that adds capacitance
+linearly with the code gives steps that shrink as the code grows. The
+bank is therefore split into four segments of eight codes. Code4 and
+code3 select the segment, and each segment has its own base capacitor,
+its own unit for the lower three bits and its own half step, all of
+cap_cmim. The largest step between adjacent codes is 4.45 deg at slow,
+4.44 deg at typical and 4.36 deg at fast, and the half step is 0.40 to
+0.52 of the step above it (design notes). The band's resistor is an rppd strip switched at the bank end.
 
 ## Files
 
@@ -195,4 +210,5 @@ read on.
 | `tools/wrdata.tcl` | reading of ngspice's wrdata output, shared by both |
 | `tests/` | tests of the measurement and the logic, planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review and the design notes |
+| `benches/crossings.toml` | the crossings of process, supply, temperature and passives, for `make crossings` |
+| `doc/` | the design review, the design notes and the corners report (`corners.rst`) |
