@@ -72,8 +72,36 @@ are met at every corner; the largest residual, 3.67 deg at slow, leaves
 output's offset (next sections), up to 2.0 mV or 17% of the 100 uV
 reading.
 
-A start-phase sweep of the lock-on at typical (``make lockon-sweep``, 15
-to 345 deg in steps of 30 deg) has not been run on this design.
+A start-phase sweep of the lock-on at typical, without mismatch (``make
+lockon-sweep``, which runs ``lockon`` with ``--at start_phase=15,45,...,345``),
+gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start (deg behind the tone)
+     - Code
+     - Residual phase
+     - Locked output
+   * - 15, 105, 195, 285
+     - 23
+     - 4.145, 3.905, 3.911, 4.126 deg
+     - 262.1 to 262.2 mV
+   * - 45, 135, 225, 315
+     - 14
+     - 2.407, 2.178, 2.186, 2.383 deg
+     - 262.3 mV
+   * - 75, 165, 255, 345
+     - 6
+     - 4.504, 4.275, 4.290, 4.491 deg
+     - 262.1 mV
+
+Every run reached its end and locked within 4.5 deg, under the stretch
+row's 5 deg. The quadrant tests send start phases 90 deg apart to the
+same search code, so the residual repeats with a period of 90 deg. At
+each code it is the modulator's lag of 2.4 deg plus the quantisation
+error at that code, which the half step keeps within about +/-2.3 deg. The settling case of design review R7 (the search zero at code
+16 on Q, at slow) is not built yet.
 
 Residual phase
 --------------

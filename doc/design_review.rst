@@ -48,8 +48,8 @@ First review
        6.5 mV peak to peak, which a single 300 Hz pole cannot bring under
        2 mV, so row ``cmp_input_ripple`` holds the comparator's filtered
        inputs under 2 mV (0.25 mV at typical). ``make lockon-phases`` runs
-       the lock-on at typical with the first clock edge at 0.5 and
-       0.5125 ms, a quarter of the tone period apart; its result is in the
+       the lock-on at typical with the first clock edge at 2.0 and
+       2.0125 ms, a quarter of the tone period apart; its result is in the
        README (Runs outside CI).
    * - R4
      - One odd inversion in the sign chain locks on I+ 179 deg off with
@@ -109,8 +109,8 @@ First review
        slow.
      - minor
      - The lock is read 4 ms after the final switch.
-     - ``lockon`` reads ``output_mv`` from 24.0 to 24.5 ms, 4 ms after the
-       final edge at 20.5 ms, and ``early_mv`` from 22.5 to 23.0 ms, 2.5 ms
+     - ``lockon`` reads ``output_mv`` from 25.5 to 26.0 ms, 4 ms after the
+       final edge at 22.0 ms, and ``early_mv`` from 24.0 to 24.5 ms, 2.5 ms
        after it. ``make lockon-read`` runs it at slow.
    * - R11
      - The filter op-amp's input common mode falls below the NMOS pair's

@@ -111,12 +111,12 @@ and their results are recorded here.
 | `make crossings`: each block's short benches at ss, 1.08 V, 0 C with best-case passives, at ff, 1.08 V, 85 C, and at ff, 1.32 V, 85 C with worst-case passives | every block works; the noise reads 25.27 nV/rtHz at the last crossing against 25 (listed in `signoff/pending`); the table is in `doc/corners.rst`. `startup` ran with a largest step of 0.5 us |
 | `held_drive` at three tone phases 90 deg apart at each corner, on this modulator with the previous shifter bank and filter op-amp | the demodulated tone lags the drive's low centre by 2.36, 2.20 and 2.57 deg at typical, slow and fast (`doc/corners.rst`) |
 | The 15 lock-on runs of row `lock_on` with a largest step of 0.5 us | 12 of 15 reached their end, so the decks keep 0.2 us (design notes) |
+| `make lockon-sweep`: lock-on at typical from 15 to 345 deg behind the tone in steps of 30 deg | 12 of 12 reached their end; residual phase 2.18 to 4.50 deg, codes 23, 14 and 6 repeating every 90 deg (`doc/corners.rst`); 12 to 13 min each, seven side by side |
+| Lock-on at typical with the first clock edge at 2.0125 ms, a quarter of the tone period after the CI run's 2.0 ms (design review R3, `make lockon-phases`) | code 10 and 1.427 deg, as in the CI run |
+| The locked output at slow 2.5 and 4 ms after the final switch (design review R10) | 252.8 and 265.1 mV (`early_mv` and `output_mv` of the CI's slow lock-on run) |
 
-The runs of design review R3 (`make lockon-phases`, the first clock edge
-moved by a quarter of the tone period) and R10 (`make lockon-read`) and the
-lock-on with the kit's tolerances were made on the design before the
-modulator's and the shifter's redraw and have not been run again. The
-start-phase sweep (`make lockon-sweep`) has not been run.
+The lock-on with the kit's tolerances (reltol 1e-4) was made on the design
+before the modulator's and the shifter's redraw and has not been run again.
 
 ## Ports
 
