@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 
-.PHONY: all netlists rtl lockon lockon-phases lockon-read lockon-sweep crossings test clean
+.PHONY: all netlists rtl lockon lockon-phases lockon-read lockon-sweep lockon-settling crossings test clean
 
 all: netlists rtl
 
@@ -38,6 +38,11 @@ lockon-read: all
 lockon-sweep: all
 	signoff sim signoff/foglid.toml lockon --corner tt --samples 0 \
 	  --at start_phase=15,45,75,105,135,165,195,225,255,285,315,345 --out build/signoff/lockon-sweep
+
+# design review R7 at slow: the search runs on Q+ with its zero at code 16, so
+# the first trial follows the largest step of the search
+lockon-settling: all
+	signoff sim signoff/foglid.toml lockon --corner slow --samples 0 --at $$(cat tests/cases/lockon_settling.at) --out build/signoff/lockon-settling
 
 # each block's short benches at the crossings of process, supply, temperature and passives
 CROSSINGS := slow_fast_passives,fast_low_supply,fast_slow_passives

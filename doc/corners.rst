@@ -100,8 +100,18 @@ Every run reached its end and locked within 4.5 deg, under the stretch
 row's 5 deg. The quadrant tests send start phases 90 deg apart to the
 same search code, so the residual repeats with a period of 90 deg. At
 each code it is the modulator's lag of 2.4 deg plus the quantisation
-error at that code, which the half step keeps within about +/-2.3 deg. The settling case of design review R7 (the search zero at code
-16 on Q, at slow) is not built yet.
+error at that code, which the half step keeps within about +/-2.3 deg.
+
+The settling case of design review R7 is a lock-on at slow from 120 deg
+(``make lockon-settling``, start phase in
+``tests/cases/lockon_settling.at``). By the sign table its quadrant tests
+read (0, 1) there, so the search runs on Q+, and its zero lies at code
+16, the first trial, which follows the largest step of the search. It locks at code 16 with
+2.952 deg and 265.0 mV. Runs from 30, 36, 42 and 126 deg, made to find
+that case, locked at codes 16, 14, 12 and 14 with 2.901, 1.178, -0.306
+and 1.220 deg. The run from 132 deg stopped at 17.0003 ms with "timestep
+too small" (node ``inp``), 0.3 us after the seventh clock edge, when the
+logic's outputs switch (design notes).
 
 Residual phase
 --------------

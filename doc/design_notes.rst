@@ -1113,3 +1113,26 @@ Fix
    The decks keep 0.2 us, the largest step at which all 15 lock-on runs
    finish. CI stays over its aim of 30 min; its wall time is in the
    README.
+
+A lock-on run at slow stops after a clock edge
+----------------------------------------------
+
+Symptom
+   Outside CI, a lock-on at slow from 132 deg behind the tone (``signoff
+   sim signoff/foglid.toml lockon --corner slow --samples 0 --at
+   start_phase=132``) stopped at 17.0003 ms with "timestep too small"
+   (node ``inp``). The runs from 30, 36, 42, 120 and 126 deg, side by side
+   with it, reached their end. With a largest step of 0.5 us, the typical
+   run with mismatch seed 3 had stopped in the same way at 22.05 ms.
+
+Cause
+   Not traced. Both stops came soon after a clock edge, 0.3 us and 53 us
+   after it. The first falls where the logic's outputs switch the
+   shifter's code bits, whose segment decoding added gates to the bank;
+   the second named the comparator's buffer.
+
+Fix
+   None yet. The 15 lock-on runs of CI, the start-phase sweep at typical
+   and the other runs above reach their end, and the stop stands in
+   ``signoff/pending``.
+

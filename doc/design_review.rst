@@ -85,8 +85,11 @@ First review
        2.25 deg.
      - serious
      - The first trial gets two clock periods.
-     - The model's start-phase sweep at slow is not built yet (pending).
-       The logic holds the first trial for two periods.
+     - ``make lockon-settling`` runs the lock-on at slow from 120 deg
+       (``tests/cases/lockon_settling.at``), where the search runs on Q+
+       with its zero at code 16, the first trial: it locks at code 16 with
+       2.95 deg. The model's start-phase sweep at slow is not built yet
+       (pending). The logic holds the first trial for two periods.
    * - R8
      - 15 lock-on runs overrun the CI time on 2 cores.
      - serious

@@ -112,6 +112,7 @@ and their results are recorded here.
 | `held_drive` at three tone phases 90 deg apart at each corner, on this modulator with the previous shifter bank and filter op-amp | the demodulated tone lags the drive's low centre by 2.36, 2.20 and 2.57 deg at typical, slow and fast (`doc/corners.rst`) |
 | The 15 lock-on runs of row `lock_on` with a largest step of 0.5 us | 12 of 15 reached their end, so the decks keep 0.2 us (design notes) |
 | `make lockon-sweep`: lock-on at typical from 15 to 345 deg behind the tone in steps of 30 deg | 12 of 12 reached their end; residual phase 2.18 to 4.50 deg, codes 23, 14 and 6 repeating every 90 deg (`doc/corners.rst`); 12 to 13 min each, seven side by side |
+| `make lockon-settling`: lock-on at slow from 120 deg, the search on Q+ with its zero at code 16 (design review R7) | code 16, 2.952 deg, 265.0 mV. Of the runs from 30, 36, 42, 126 and 132 deg made to find that case, the one from 132 deg stopped at 17.0 ms with "timestep too small" (listed in `signoff/pending`) |
 | Lock-on at typical with the first clock edge at 2.0125 ms, a quarter of the tone period after the CI run's 2.0 ms (design review R3, `make lockon-phases`) | code 10 and 1.427 deg, as in the CI run |
 | The locked output at slow 2.5 and 4 ms after the final switch (design review R10) | 252.8 and 265.1 mV (`early_mv` and `output_mv` of the CI's slow lock-on run) |
 
