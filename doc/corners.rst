@@ -261,8 +261,18 @@ under mismatch: at slow, seed 3 held ``drv_n`` low for 62% of the period
 and ``drv_p`` for 50%, both for 13%. While both drives are low each
 cascode source feeds both outputs, so the square wave leaves a mean.
 Nulling the FVF's mismatch instead removed 2.86 and 4.79 mV from seeds 3
-and 4 at typical. Equal-duty drive chains, or a better matched FVF, would
-remove it; neither is built, and the row stands in ``signoff/pending``.
+and 4 at typical. On the landed design, seed 2 at fast held ``drv_p`` low
+for 51.2% of the period and ``drv_n`` for 62.8%, and outp - outn read
+-6.12 and +6.69 mV while one drive alone was low, a mean of 1.26 mV and
+3.24 mV at vout. The chains differ because the limiter's pair has a
+resistor tail: its input-side drain swung 165 mV peak to peak and the
+other 33 mV, so the chain fed from the quiet drain turns a small trip
+offset into a large change of duty. A limiter with a current-source tail
+and equal chains met the row at every corner with the four seeds (-2.29
+to 1.87 mV), but the overlap of its drives needed a replica offset that
+made one lock-on run's operating point fail, and it was not landed
+(design notes, drive chains of unequal duty). After three recorded
+attempts the row stands in ``signoff/pending`` with 3.24 mV.
 
 At the search decisions the comparator's own offset adds to the filter
 output's. The comparator with four times its device area halved its

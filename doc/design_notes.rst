@@ -1022,6 +1022,86 @@ Fix
    means of 9.61, 8.92 and 8.73 mV over 3 to 4, 4 to 5 and 5 to 6 ms, so
    about 0.07 mV of settling remains in the reading.
 
+Drive chains of unequal duty
+----------------------------
+
+Symptom
+   After the filter op-amp's redraw, ``output_offset`` read -1.53, 3.24,
+   -0.80 and 1.06 mV at fast with mismatch seeds 1 to 4 (the last
+   ``.ci/run``), so seed 2 misses the 3 mV row.
+
+Cause
+   A copy of that seed's run with the drives and the limiter's nodes saved
+   read, over the last millisecond: ``drv_p`` low for 51.2% of the period,
+   ``drv_n`` for 62.8%, both for 14.0%, so ``drv_p`` alone for 37.2% and
+   ``drv_n`` alone for 48.8%. outp - outn read -6.12 mV while ``drv_p``
+   alone was low and +6.69 mV while ``drv_n`` alone was, a chopped FVF
+   offset whose mean, 1.26 mV, the filter passes as 3.24 mV at vout.
+
+   The two chains are unequal by construction. The pair's tail is a
+   resistor (67 k), and only the input side's gate moves, so much of its
+   signal current goes into the tail and the other drain barely swings:
+   in that run ``d_p`` swung 165 mV peak to peak and ``d_n`` 33 mV. The
+   chain fed from the quiet drain turns a trip point a few mV off its
+   replica into a large change of duty, and its slow edges also make most
+   of the overlap of the two drives. A scratch deck of the splitter and
+   limiter alone at 20 kHz (the splitter driven at 0.1 V, 94 to 147 mV
+   peak to peak at the limiter's input), with four seeds, gave at typical
+   ``drv_p`` low for 47.7 to 52.3% and ``drv_n`` for 53.8 to 64.9%, and an
+   overlap of 1.5 to 17.2% (0.25 to 17.1% at slow, 4.2 to 22.7% at fast).
+
+Attempts
+   1. A limiter with equal chains: the tail a current source (three
+      2/8 um NMOS from a 2/8 um diode fed with 1 uA through 700 k from
+      the supply), the pair's common mode at 0.6 of the supply for the
+      source's headroom, and 50 k of degeneration a side, so that each
+      drain's gain stays near 1. The drains then swung 125 and 114 mV
+      peak to peak at typical in the scratch deck, and the two duties
+      matched (48.6 to 52.0% and 48.5 to 51.6% with the four seeds at
+      typical), but the overlap fell to 0 to 2.0%: several seeds turned
+      one switch off before the other on, which leaves ``cp`` or ``cn``
+      without a path. With the replica's NMOS 8% wider (1.08 um), its
+      point sits a few mV under the inverters' trip, each drive is low a
+      little over half the period, and the overlap was 3.6 to 14% at that
+      input and 6.5 to 27% with 32 mV at the limiter, over the four
+      seeds at every corner. On the whole circuit this limiter gave
+      ``output_offset`` -2.27, 1.36, 0.78 and 0.33 mV at typical, -2.20,
+      1.06, 0.58 and 0.45 mV at slow and -2.29, 1.87, 1.17 and 0.18 mV
+      at fast, at most 0.87 mV of ripple, 12 of 12 ``tone_path`` runs
+      with 420 to 422 edges, a limiter skew of 40.2, 51.9 and -44.9 ns
+      and a limiter start-up of 152, 107 and 97 us at typical, slow and
+      fast (``signoff sim`` of each bench, schematic). But only 12 of the
+      15 lock-on runs finished: at slow with seed 1 the operating point
+      failed (gmin and source stepping failed, "Too many iterations
+      without convergence"), and the nominal run at slow and seed 4 at
+      typical stopped at 17.0003 and 22.0003 ms, 0.3 us after a clock
+      edge. The finished runs read 1.624 and 1.837 deg at typical and
+      fast, 1.71 to 2.09 deg with the seeds at fast.
+   2. The same operating point, on its own (``op`` in a copy of the
+      seed's deck), converged with the replica at 1 um and with the
+      landed limiter, and failed with 1.08 um, so the offset of the
+      replica is what the operating point cannot find.
+   3. The replica at 1.04 um: that operating point failed as well, and
+      the scratch deck gave an overlap of 0 to 5.0% at slow.
+
+   Three attempts are recorded and the limiter stays as it was. The row
+   stands in ``signoff/pending`` with its best landed figure, 3.24 mV.
+   A limiter whose chains are equal needs its overlap from a part that
+   does not move the operating point of the chains' first inverters
+   (a lower trip point of the drivers alone, with an NMOS of 4 or 8 um
+   in place of 2 um, still left an overlap of 0 at typical and slow in
+   the scratch deck); none is built.
+
+   The two stops after a clock edge were traced with the diagnosis aid
+   of the shared notes (never part of the project): at slow, the first
+   time points whose iterates passed 50 V held the shifter bank's
+   segment switches and decoder (``xb1``, devices 55 to 71); at typical,
+   the shifter op-amp. The limiter's second chain and its pair's source
+   passed 50 V at the same edges, and at the survived edge of 14.5 ms as
+   well. The bank's segment decoder is the same in the landed design, so
+   the landed lock-on from 132 deg at slow that stopped at 17.0003 ms
+   most likely stopped there too; that run was not traced.
+
 Phase margin read 360 deg off
 -----------------------------
 

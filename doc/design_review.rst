@@ -276,7 +276,9 @@ that the project does not run.
        unit, base and half step, so that the largest step is at most
        4.45 deg at every corner. The filter op-amp's pair and mirror are larger, which
        brings its share of the offset from 1.95 to 0.56 mV sigma. The
-       FVF's offset chopped by drive chains of unequal duty remains, and
+       FVF's offset chopped by drive chains of unequal duty remains (a
+       limiter with equal chains met the offset row but lost its
+       operating point at one seed and was not landed; design notes), and
        the modulator's lag of 2.2 to 2.6 deg behind the drive stays in the
        residual (corners report).
      - ``tps_reach`` prints the largest and smallest step on each band,

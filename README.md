@@ -69,7 +69,8 @@ which lags the input by 2.2 to 2.6 deg, and the half step leaves up to
 2.3 deg of quantisation (`doc/corners.rst`). The filter output's offset
 with the drive running misses its 3 mV row with one seed (3.24 mV at
 fast, seed 2); its largest share was the FVF's offset chopped by drive
-chains of unequal duty. The
+chains of unequal duty, and after three recorded attempts it stays listed
+with that figure. The
 model, the logic's bench and flow, and the drawn core are not built yet.
 
 ## Use
@@ -184,7 +185,12 @@ iterations of long transients bounded at each tone-rate edge (see the design
 notes). The pair's offset and the drivers' trip point move the duty cycle,
 not the centre of the drive's low interval, which is what the phase error is
 read on. A difference in duty between the two chains does leave a mean of
-the chopped FVF offset at the filter output (`doc/corners.rst`).
+the chopped FVF offset at the filter output (`doc/corners.rst`). The
+pair's tail is a resistor, so the drain on the input's side swings about
+five times the other, and the chain fed from the quieter drain sets most
+of that difference and most of the overlap of the two drives. A
+current-source tail that equalises the chains was tried and not landed
+(design notes).
 
 ## Shifter
 
