@@ -1027,8 +1027,10 @@ Drive chains of unequal duty
 
 Symptom
    After the filter op-amp's redraw, ``output_offset`` read -1.53, 3.24,
-   -0.80 and 1.06 mV at fast with mismatch seeds 1 to 4 (the last
-   ``.ci/run``), so seed 2 misses the 3 mV row.
+   -0.80 and 1.06 mV at fast with mismatch seeds 1 to 4 (the ``.ci/run``
+   of the previous session, and the same again from ``signoff sim
+   signoff/foglid.toml output_offset --corner fast``, schematic), so seed
+   2 misses the 3 mV row.
 
 Cause
    A copy of that seed's run with the drives and the limiter's nodes saved
@@ -1079,13 +1081,14 @@ Attempts
       fast, 1.71 to 2.09 deg with the seeds at fast.
    2. The same operating point, on its own (``op`` in a copy of the
       seed's deck), converged with the replica at 1 um and with the
-      landed limiter, and failed with 1.08 um, so the offset of the
-      replica is what the operating point cannot find.
+      landed limiter, and failed with 1.08 um, so at that seed the
+      replica's offset is what made the operating point fail.
    3. The replica at 1.04 um: that operating point failed as well, and
       the scratch deck gave an overlap of 0 to 5.0% at slow.
 
-   Three attempts are recorded and the limiter stays as it was. The row
-   stands in ``signoff/pending`` with its best landed figure, 3.24 mV.
+Fix
+   None landed. Three attempts are recorded and the limiter stays as it
+   was. The row stands in ``signoff/pending`` with its best landed figure, 3.24 mV.
    A limiter whose chains are equal needs its overlap from a part that
    does not move the operating point of the chains' first inverters
    (a lower trip point of the drivers alone, with an NMOS of 4 or 8 um
