@@ -1028,7 +1028,7 @@ Drive chains of unequal duty
 Symptom
    After the filter op-amp's redraw, ``output_offset`` read -1.53, 3.24,
    -0.80 and 1.06 mV at fast with mismatch seeds 1 to 4 (the ``.ci/run``
-   of the previous session, and the same again from ``signoff sim
+   on 8e85f66, and the same again from ``signoff sim
    signoff/foglid.toml output_offset --corner fast``, schematic), so seed
    2 misses the 3 mV row.
 

@@ -24,7 +24,9 @@ demodulator switches, so the tone is amplified and demodulated in one stage.
 Every figure below is from the schematic (xschem netlists with estimated
 wire loads, no extraction) at typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V,
 0 C) and fast (ff, 1.32 V, 85 C), and is taken from the last `.ci/run` on a
-clean clone, whose `signoff run` simulated every bench at the three corners,
+clean clone (of commit 3c65982; its lock-on, tone-path, offset,
+locked-output and power figures match the earlier run's to the printed
+digit, the other rows were not compared), whose `signoff run` simulated every bench at the three corners,
 and the lock-on, the tone path and the output offset with four mismatch
 seeds at each. The rows that are not met, and the parts not built yet, are
 listed in `signoff/pending`.
@@ -60,7 +62,10 @@ Of the whole-circuit runs of that `.ci/run`, 15 of 15 lock-on runs
 (three corners, each nominal and with four mismatch seeds), 12 of 12 `tone_path` runs, 12 of
 12 `output_offset` runs (three corners, four seeds each), 1 of 1
 `held_drive` run and 3 of 3 `startup` runs reached their end; none was
-retried, and none printed a co-simulation error. Each lock-on run
+retried, and none printed a co-simulation error. For `lockon`,
+`tone_path` and `output_offset` signoff notes that an operating point
+converged only by ngspice's transient fallback, so a node may start
+unsettled; which node needed the fallback was not analysed. Each lock-on run
 starts with the reset state's drive 238 deg behind the tone, read within
 the run before the tone starts (design review R18), and every seed at a
 corner ends on the same code as the nominal run. The residual phase is
@@ -97,10 +102,12 @@ thread, eight side by side (12 to 13 min at fast, 12 to 17 min at slow, 13
 to 15 min at typical), read from the times of each run's deck and log, over
 the 2.5 min target of the plan. A `tone_path` run took 3.5 to 4.6 min, an
 `output_offset` run 2 to 3 min, `held_drive` 2 min and a `startup` run
-under 0.5 min. That `.ci/run`, on a fresh clone with an empty HOME, 8 cores
-and the lock beside it, took 39 min of wall time (2342 s), over the 30 min
-that CI aims at. It passed the lock check and ended in SIGNOFF OPEN: all
-that failed is listed in `signoff/pending`.
+under 0.5 min (those times are from the earlier `.ci/run` on 2e52f8e). The
+last `.ci/run`, on a fresh clone in a temporary folder with an empty HOME
+and 8 cores, took 43 min of wall time (2580 s), over the 30 min that CI
+aims at, a miss of that aim. No lock stood beside that clone, so its lock
+check printed N/A; the earlier run, with the lock beside it, passed it. It
+ended in SIGNOFF OPEN: all that failed is listed in `signoff/pending`.
 
 ## Runs outside CI
 
