@@ -97,16 +97,14 @@ installed on the machine: only its last line, `SIGNOFF PASS`, is a sign-off.
 The whole-circuit decks share `benches/transient.inc`: gear, reltol 1e-3 and
 a largest step of 0.2 us. With 0.5 us three of the 15 lock-on runs stopped
 on this design, so the step stays at 0.2 us (design notes). In the last
-`.ci/run` a lock-on run of 31.5 ms took 12 to 18 min of wall time on one
-thread, eight side by side (12 to 13 min at fast, 12 to 17 min at slow, 13
-to 15 min at typical), read from the times of each run's deck and log, over
-the 2.5 min target of the plan. A `tone_path` run took 3.5 to 4.6 min, an
-`output_offset` run 2 to 3 min, `held_drive` 2 min and a `startup` run
-under 0.5 min (those times are from the earlier `.ci/run` on 2e52f8e). The
-last `.ci/run`, on a fresh clone in a temporary folder with an empty HOME
-and 8 cores, took 43 min of wall time (2580 s), over the 30 min that CI
-aims at, a miss of that aim. No lock stood beside that clone, so its lock
-check printed N/A; the earlier run, with the lock beside it, passed it. It
+`.ci/run` a lock-on run of 31.5 ms took 14 to 18 min of wall time on one
+thread, eight side by side (14 to 15 min at fast, 15 to 18 min at slow, 15
+to 17 min at typical), read from the times of each run's deck and log, over
+the 2.5 min target of the plan. A `tone_path` run took 4.7 to 5.9 min, an
+`output_offset` run 2.8 to 4.1 min, `held_drive` 2.4 min and a `startup`
+run under 0.6 min. The last `.ci/run`, on a fresh clone with an empty HOME
+and 8 cores and the lock beside it, took 46 min of wall time (2736 s), over
+the 30 min that CI aims at, a miss of that aim. Its lock check passed. It
 ended in SIGNOFF OPEN: all that failed is listed in `signoff/pending`.
 
 ## Runs outside CI
