@@ -1088,7 +1088,8 @@ Attempts
 
 Fix
    None landed. Three attempts are recorded and the limiter stays as it
-   was. The row stands in ``signoff/pending`` with its best landed figure, 3.24 mV.
+   was. The row stands in ``signoff/pending`` with its best landed
+   figure, 3.24 mV.
    A limiter whose chains are equal needs its overlap from a part that
    does not move the operating point of the chains' first inverters
    (a lower trip point of the drivers alone, with an NMOS of 4 or 8 um

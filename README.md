@@ -24,9 +24,10 @@ demodulator switches, so the tone is amplified and demodulated in one stage.
 Every figure below is from the schematic (xschem netlists with estimated
 wire loads, no extraction) at typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V,
 0 C) and fast (ff, 1.32 V, 85 C), and is taken from the last `.ci/run` on a
-clean clone (of commit 3c65982; its lock-on, tone-path, offset,
-locked-output and power figures match the earlier run's to the printed
-digit, the other rows were not compared), whose `signoff run` simulated every bench at the three corners,
+clean clone (of commit 81f3401; its lock-on, tone-path, offset,
+locked-output and power figures match the run before it, on 3c65982, to
+the printed digit; the other rows were not compared), whose `signoff run`
+simulated every bench at the three corners,
 and the lock-on, the tone path and the output offset with four mismatch
 seeds at each. The rows that are not met, and the parts not built yet, are
 listed in `signoff/pending`.
