@@ -24,9 +24,9 @@ demodulator switches, so the tone is amplified and demodulated in one stage.
 Every figure below is from the schematic (xschem netlists with estimated
 wire loads, no extraction) at typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V,
 0 C) and fast (ff, 1.32 V, 85 C), and is taken from the last `.ci/run` on a
-clean clone (of commit 81f3401; its lock-on, tone-path, offset,
-locked-output and power figures match the run before it, on 3c65982, to
-the printed digit; the other rows were not compared), whose `signoff run`
+clean clone (of commit 0a5de32; its lock-on, offset, locked-output and
+power figures match the runs before it, on 81f3401 and 3c65982, to the
+printed digit; the other rows were not compared), whose `signoff run`
 simulated every bench at the three corners,
 and the lock-on, the tone path and the output offset with four mismatch
 seeds at each. The rows that are not met, and the parts not built yet, are
@@ -98,14 +98,16 @@ installed on the machine: only its last line, `SIGNOFF PASS`, is a sign-off.
 The whole-circuit decks share `benches/transient.inc`: gear, reltol 1e-3 and
 a largest step of 0.2 us. With 0.5 us three of the 15 lock-on runs stopped
 on this design, so the step stays at 0.2 us (design notes). In the last
-`.ci/run` a lock-on run of 31.5 ms took 14 to 18 min of wall time on one
-thread, eight side by side (14 to 15 min at fast, 15 to 18 min at slow, 15
+`.ci/run` a lock-on run of 31.5 ms took 13 to 18 min of wall time on one
+thread, eight side by side (13 to 14 min at fast, 14 to 18 min at slow, 14
 to 17 min at typical), read from the times of each run's deck and log, over
-the 2.5 min target of the plan. A `tone_path` run took 4.7 to 5.9 min, an
-`output_offset` run 2.8 to 4.1 min, `held_drive` 2.4 min and a `startup`
-run under 0.6 min. The last `.ci/run`, on a fresh clone with an empty HOME
-and 8 cores and the lock beside it, took 46 min of wall time (2736 s), over
-the 30 min that CI aims at, a miss of that aim. Its lock check passed. It
+the 2.5 min target of the plan. A `tone_path` run took 4.2 to 5.5 min, an
+`output_offset` run 2.5 to 3.5 min, `held_drive` 2.1 min and a `startup`
+run under 0.5 min. The last `.ci/run`, on a fresh clone in a temporary
+folder with an empty HOME and 8 cores, took 43 min of wall time (2579 s),
+over the 30 min that CI aims at, a miss of that aim. No lock stood beside
+that clone, so its lock check printed N/A; the run before it, on 81f3401
+with the lock beside it, passed that check. It
 ended in SIGNOFF OPEN: all that failed is listed in `signoff/pending`.
 
 ## Runs outside CI
