@@ -4,9 +4,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 
-.PHONY: all netlists rtl lockon lockon-phases lockon-read lockon-sweep lockon-settling crossings test clean
+.PHONY: all netlists rtl layout lockon lockon-phases lockon-read lockon-sweep lockon-settling crossings test clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -16,6 +16,14 @@ build/%.spice: xschem/%.sch
 	cd xschem && PDK=ihp-sg13g2 xschem -n -s -q -x -r --rcfile $(XSCHEMRC) -o $(CURDIR)/build \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' $*.sch > $(CURDIR)/build/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { echo "netlist of $* is incomplete"; rm -f $@; exit 1; }
+
+layout: build/ampmod.gds
+
+# Magic leaves EXTBlock and nSD out of an rhigh, so they are added to the GDS
+build/ampmod.gds: layout/ampmod.tcl layout/rhigh_layers.py
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ampmod.tcl > build/ampmod.magic.log 2>&1
+	$(PYTHON_EXE) layout/rhigh_layers.py $@
 
 rtl: build/align.vvp
 

@@ -187,10 +187,10 @@ C {lab_pin.sym} 1100 630 0 0 {name=l121 lab=cp}
 C {lab_pin.sym} 1060 600 0 0 {name=l122 lab=gate_p}
 C {lab_pin.sym} 1100 570 0 0 {name=l123 lab=vdd}
 C {lab_pin.sym} 1100 600 0 0 {name=l124 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1300 600 0 0 {name=CCp model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 600 0 0 {name=CCp1 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 570 0 0 {name=l125 lab=yp}
 C {lab_pin.sym} 1300 630 0 0 {name=l126 lab=vss}
-T {loop dominant pole, sized for the common-mode margin at fast} 1240 645 0 0 0.2 0.2 {}
+T {loop dominant pole, sized for the common-mode margin at fast; 36 um square drawn as four 18 um units} 1240 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1520 600 0 0 {name=RXp1 w=13e-6 l=12.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1520 570 0 0 {name=l127 lab=xp}
 C {lab_pin.sym} 1520 630 0 0 {name=l128 lab=xm}
@@ -319,10 +319,10 @@ C {lab_pin.sym} 660 1230 0 0 {name=l215 lab=cn}
 C {lab_pin.sym} 620 1200 0 0 {name=l216 lab=gate_n}
 C {lab_pin.sym} 660 1170 0 0 {name=l217 lab=vdd}
 C {lab_pin.sym} 660 1200 0 0 {name=l218 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 860 1200 0 0 {name=CCn model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 860 1200 0 0 {name=CCn1 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 860 1170 0 0 {name=l219 lab=yn}
 C {lab_pin.sym} 860 1230 0 0 {name=l220 lab=vss}
-T {loop dominant pole} 800 1245 0 0 0.2 0.2 {}
+T {loop dominant pole, as CCp} 800 1245 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1080 1200 0 0 {name=RXn1 w=13e-6 l=12.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 1170 0 0 {name=l221 lab=xn}
 C {lab_pin.sym} 1080 1230 0 0 {name=l222 lab=xm}
@@ -485,57 +485,6 @@ C {lab_pin.sym} 640 2230 0 0 {name=l326 lab=rn20}
 C {sg13g2_pr/rhigh.sym} 860 2200 0 0 {name=RLn21 w=13e-6 l=12.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 860 2170 0 0 {name=l327 lab=rn20}
 C {lab_pin.sym} 860 2230 0 0 {name=l328 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1080 2200 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1080 2170 0 0 {name=l329 lab=xp}
-C {lab_pin.sym} 1080 2230 0 0 {name=l330 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 2200 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1300 2170 0 0 {name=l331 lab=xn}
-C {lab_pin.sym} 1300 2230 0 0 {name=l332 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1520 2200 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1520 2170 0 0 {name=l333 lab=yp}
-C {lab_pin.sym} 1520 2230 0 0 {name=l334 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1740 2200 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1740 2170 0 0 {name=l335 lab=yn}
-C {lab_pin.sym} 1740 2230 0 0 {name=l336 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1960 2200 0 0 {name=CW5 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1960 2170 0 0 {name=l337 lab=gate_p}
-C {lab_pin.sym} 1960 2230 0 0 {name=l338 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2180 2200 0 0 {name=CW6 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2180 2170 0 0 {name=l339 lab=gate_n}
-C {lab_pin.sym} 2180 2230 0 0 {name=l340 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 2400 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 200 2370 0 0 {name=l341 lab=cp}
-C {lab_pin.sym} 200 2430 0 0 {name=l342 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 420 2400 0 0 {name=CW8 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 420 2370 0 0 {name=l343 lab=cn}
-C {lab_pin.sym} 420 2430 0 0 {name=l344 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 640 2400 0 0 {name=CW9 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 640 2370 0 0 {name=l345 lab=outp}
-C {lab_pin.sym} 640 2430 0 0 {name=l346 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 860 2400 0 0 {name=CW10 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 860 2370 0 0 {name=l347 lab=outn}
-C {lab_pin.sym} 860 2430 0 0 {name=l348 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1080 2400 0 0 {name=CW11 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1080 2370 0 0 {name=l349 lab=xm}
-C {lab_pin.sym} 1080 2430 0 0 {name=l350 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 2400 0 0 {name=CW12 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1300 2370 0 0 {name=l351 lab=ib_amp}
-C {lab_pin.sym} 1300 2430 0 0 {name=l352 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1520 2400 0 0 {name=CW13 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1520 2370 0 0 {name=l353 lab=shift_p}
-C {lab_pin.sym} 1520 2430 0 0 {name=l354 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1740 2400 0 0 {name=CW14 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1740 2370 0 0 {name=l355 lab=shift_n}
-C {lab_pin.sym} 1740 2430 0 0 {name=l356 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1960 2400 0 0 {name=CW15 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1960 2370 0 0 {name=l357 lab=sd}
-C {lab_pin.sym} 1960 2430 0 0 {name=l358 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2180 2400 0 0 {name=CW16 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2180 2370 0 0 {name=l359 lab=sg}
-C {lab_pin.sym} 2180 2430 0 0 {name=l360 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 2600 0 0 {name=CW17 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 200 2570 0 0 {name=l361 lab=da}
-C {lab_pin.sym} 200 2630 0 0 {name=l362 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 200 2800 0 0 {name=CHp model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 2770 0 0 {name=l363 lab=cp}
 C {lab_pin.sym} 200 2830 0 0 {name=l364 lab=vdd}
@@ -544,11 +493,11 @@ C {sg13g2_pr/cap_cmim.sym} 420 2800 0 0 {name=CHn model=cap_cmim w=25.8e-6 l=25.
 C {lab_pin.sym} 420 2770 0 0 {name=l365 lab=cn}
 C {lab_pin.sym} 420 2830 0 0 {name=l366 lab=vdd}
 T {1 pF: as CHp, for cn} 360 2875 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 2800 0 0 {name=COp model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 2800 0 0 {name=COp1 model=cap_cmim w=28.85e-6 l=28.85e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 2770 0 0 {name=l367 lab=outp}
 C {lab_pin.sym} 640 2830 0 0 {name=l368 lab=vss}
-T {5 pF: with R_L (27 kOhm) a 1.2 MHz pole; keeps switch spikes from the filter and each iterate of outp near the rails} 580 2845 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 860 2800 0 0 {name=COn model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+T {5 pF: with R_L (27 kOhm) a 1.2 MHz pole; keeps switch spikes from the filter and each iterate of outp near the rails; 57.7 um square drawn as four 28.85 um units} 580 2845 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 860 2800 0 0 {name=COn1 model=cap_cmim w=28.85e-6 l=28.85e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 860 2770 0 0 {name=l369 lab=outn}
 C {lab_pin.sym} 860 2830 0 0 {name=l370 lab=vss}
 T {5 pF: as COp, for outn} 800 2875 0 0 0.2 0.2 {}
@@ -687,3 +636,40 @@ T {p2 and p3 units, as MRp1 and MOp1} 140 3045 0 0 0.2 0.2 {}
 T {p3 units, as MOp1} 140 3245 0 0 0.2 0.2 {}
 T {p2 and p3 units, as MRn1 and MOn1} 140 3445 0 0 0.2 0.2 {}
 T {p3 units, as MOn1} 140 3645 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 4000 0 0 {name=CCp2 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 3970 0 0 {name=l601 lab=yp}
+C {lab_pin.sym} 200 4030 0 0 {name=l602 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 420 4000 0 0 {name=CCp3 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 3970 0 0 {name=l603 lab=yp}
+C {lab_pin.sym} 420 4030 0 0 {name=l604 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 640 4000 0 0 {name=CCp4 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 640 3970 0 0 {name=l605 lab=yp}
+C {lab_pin.sym} 640 4030 0 0 {name=l606 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 200 4200 0 0 {name=CCn2 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 4170 0 0 {name=l607 lab=yn}
+C {lab_pin.sym} 200 4230 0 0 {name=l608 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 420 4200 0 0 {name=CCn3 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 4170 0 0 {name=l609 lab=yn}
+C {lab_pin.sym} 420 4230 0 0 {name=l610 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 640 4200 0 0 {name=CCn4 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 640 4170 0 0 {name=l611 lab=yn}
+C {lab_pin.sym} 640 4230 0 0 {name=l612 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 200 4400 0 0 {name=COp2 model=cap_cmim w=28.85e-6 l=28.85e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 4370 0 0 {name=l613 lab=outp}
+C {lab_pin.sym} 200 4430 0 0 {name=l614 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 420 4400 0 0 {name=COp3 model=cap_cmim w=28.85e-6 l=28.85e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 4370 0 0 {name=l615 lab=outp}
+C {lab_pin.sym} 420 4430 0 0 {name=l616 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 640 4400 0 0 {name=COp4 model=cap_cmim w=28.85e-6 l=28.85e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 640 4370 0 0 {name=l617 lab=outp}
+C {lab_pin.sym} 640 4430 0 0 {name=l618 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 200 4600 0 0 {name=COn2 model=cap_cmim w=28.85e-6 l=28.85e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 4570 0 0 {name=l619 lab=outn}
+C {lab_pin.sym} 200 4630 0 0 {name=l620 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 420 4600 0 0 {name=COn3 model=cap_cmim w=28.85e-6 l=28.85e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 4570 0 0 {name=l621 lab=outn}
+C {lab_pin.sym} 420 4630 0 0 {name=l622 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 640 4600 0 0 {name=COn4 model=cap_cmim w=28.85e-6 l=28.85e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 640 4570 0 0 {name=l623 lab=outn}
+C {lab_pin.sym} 640 4630 0 0 {name=l624 lab=vss}
+T {units of CCp, CCn, COp and COn} 140 4645 0 0 0.2 0.2 {}
