@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 
-.PHONY: all netlists rtl layout lockon lockon-phases lockon-read lockon-sweep lockon-settling crossings test clean
+.PHONY: all netlists rtl layout picture lockon lockon-phases lockon-read lockon-sweep lockon-settling crossings test clean
 
 all: netlists rtl layout
 
@@ -24,6 +24,11 @@ build/ampmod.gds: layout/ampmod.tcl layout/rhigh_layers.py
 	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ampmod.tcl > build/ampmod.magic.log 2>&1
 	$(PYTHON_EXE) layout/rhigh_layers.py $@
+
+picture: doc/ampmod.png
+
+doc/ampmod.png: build/ampmod.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
 
 rtl: build/align.vvp
 
