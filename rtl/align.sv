@@ -8,7 +8,12 @@ module align (
     output logic       half,
     output logic       sel,
     output logic       pol,
-    output logic       locked
+    output logic       locked,
+    output logic [3:1] segment_on,
+    output logic [3:1] code2_on,
+    output logic [3:1] code1_on,
+    output logic [3:1] code0_on,
+    output logic [3:1] half_on
 );
 
     typedef enum logic [2:0] {
@@ -90,5 +95,15 @@ module align (
             endcase
         end
     end
+
+    // bank pieces of segments 1 to 3
+    // The pieces are decoded here rather than in the bank, so that each is one
+    // switch to vss with a driven tee. Decoding gates in the bank stalled long
+    // transients.
+    assign segment_on = {code[4] & code[3], code[4], code[4] | code[3]};
+    assign code2_on   = segment_on & {3{code[2]}};
+    assign code1_on   = segment_on & {3{code[1]}};
+    assign code0_on   = segment_on & {3{code[0]}};
+    assign half_on    = segment_on & {3{half}};
 
 endmodule

@@ -12,13 +12,18 @@ module align_tb;
     logic       cmp = 1'b0;
     logic [4:0] code;
     logic       half, sel, pol, locked;
+    logic [3:1] segment_on, code2_on, code1_on, code0_on, half_on;
 
     real start_deg;
     integer failures = 0;
     integer cases = 0;
+    integer piece_errors = 0;
+    integer piece_checks = 0;
 
     align dut (.clk(clk), .rst_n(rst_n), .cmp(cmp), .code(code), .half(half),
-               .sel(sel), .pol(pol), .locked(locked));
+               .sel(sel), .pol(pol), .locked(locked), .segment_on(segment_on),
+               .code2_on(code2_on), .code1_on(code1_on), .code0_on(code0_on),
+               .half_on(half_on));
 
     always #(PERIOD_NS / 2.0) clk = ~clk;
 
@@ -44,6 +49,20 @@ module align_tb;
     always @(code or half or sel or pol or start_deg) begin
         lag_now = lag_deg(code, half, sel, pol);
         cmp <= #(SETTLE_NS) ($cos(lag_now * 3.14159265358979 / 180.0) > 0.0);
+    end
+
+    // bank pieces against the code and half, in every state between edges
+    always @(negedge clk) begin
+        logic [3:1] segments;
+        segments = {code >= 5'd24, code >= 5'd16, code >= 5'd8};
+        piece_checks = piece_checks + 1;
+        if (segment_on !== segments || code2_on !== (segments & {3{code[2]}}) ||
+            code1_on !== (segments & {3{code[1]}}) || code0_on !== (segments & {3{code[0]}}) ||
+            half_on !== (segments & {3{half}})) begin
+            piece_errors = piece_errors + 1;
+            $display("bank pieces wrong at code %0d half %0d: %b %b %b %b %b", code, half,
+                     segment_on, code2_on, code1_on, code0_on, half_on);
+        end
     end
 
     task automatic check_lock(input string name);
@@ -93,6 +112,14 @@ module align_tb;
         repeat (9) @(posedge clk);
         #1;
         check_lock("short reset 0.1 ms before an edge");
+
+        cases = cases + 1;
+        if (piece_errors != 0) begin
+            failures = failures + 1;
+            $display("FAIL  bank pieces: %0d of %0d states wrong", piece_errors, piece_checks);
+        end else begin
+            $display("pass  bank pieces: %0d states", piece_checks);
+        end
 
         $display("align_tb: %0d cases, %0d failed", cases, failures);
         $finish;

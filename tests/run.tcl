@@ -171,7 +171,7 @@ if {[catch {exec iverilog -g2012 -o $bench [file join $root rtl align.sv] [file 
             check "align $name" [expr {$verdict eq "pass"}] $line
         }
     }
-    check align_tb_cases [expr {$seen == 6 && [string match "*6 cases, * failed*" $output]}] "saw $seen cases"
+    check align_tb_cases [expr {$seen == 7 && [string match "*7 cases, * failed*" $output]}] "saw $seen cases"
 }
 
 puts ""
