@@ -47,12 +47,22 @@ xbuf_cmp cmp_buf cmp vdd_logic 0 sg13g2_buf_1
 * alignment logic, RTL in Icarus
 aadc [clk rst_n cmp_buf] [clk_d rst_d cmp_d] to_logic
 .model to_logic adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=1n fall_delay=1n
-alogic [clk_d rst_d cmp_d] [c4 c3 c2 c1 c0 h s p l] align
+alogic [clk_d rst_d cmp_d] [c4 c3 c2 c1 c0 h s p l
++ seg3_on_d seg2_on_d seg1_on_d seg3_code2_on_d seg2_code2_on_d seg1_code2_on_d
++ seg3_code1_on_d seg2_code1_on_d seg1_code1_on_d seg3_code0_on_d seg2_code0_on_d seg1_code0_on_d
++ seg3_half_on_d seg2_half_on_d seg1_half_on_d] align
 * d_cosim cannot take back a step that Icarus has run past; with its output
 * delay longer than the largest step it never cuts an accepted step short,
 * so the logic's outputs follow the clock edge by 0.25 us, not 1 ns
 .model align d_cosim simulation="ivlng" sim_args=["$ROOT/build/align.vvp"] delay={1.25 * max_step}
-adac [c4 c3 c2 c1 c0 h s p l] [code4_l code3_l code2_l code1_l code0_l half_l sel_l pol_l locked] from_logic
+adac [c4 c3 c2 c1 c0 h s p l
++ seg3_on_d seg2_on_d seg1_on_d seg3_code2_on_d seg2_code2_on_d seg1_code2_on_d
++ seg3_code1_on_d seg2_code1_on_d seg1_code1_on_d seg3_code0_on_d seg2_code0_on_d seg1_code0_on_d
++ seg3_half_on_d seg2_half_on_d seg1_half_on_d]
++ [code4_l code3_l code2_l code1_l code0_l half_l sel_l pol_l locked
++ seg3_on_l seg2_on_l seg1_on_l seg3_code2_on_l seg2_code2_on_l seg1_code2_on_l
++ seg3_code1_on_l seg2_code1_on_l seg1_code1_on_l seg3_code0_on_l seg2_code0_on_l seg1_code0_on_l
++ seg3_half_on_l seg2_half_on_l seg1_half_on_l] from_logic
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 xbuf_c4 code4 code4_l vdd_logic 0 sg13g2_buf_1
 xbuf_c3 code3 code3_l vdd_logic 0 sg13g2_buf_1
@@ -63,7 +73,27 @@ xbuf_h half half_l vdd_logic 0 sg13g2_buf_1
 xbuf_s sel sel_l vdd_logic 0 sg13g2_buf_1
 xbuf_p pol pol_l vdd_logic 0 sg13g2_buf_1
 
-xdut vdd 0 inp inn ref vout vmid cmp band1 band0 code4 code3 code2 code1 code0 half sel pol foglid
+* bank pieces of segments 1 to 3
+xbuf_seg1_on seg1_on seg1_on_l vdd_logic 0 sg13g2_buf_1
+xbuf_seg1_code2_on seg1_code2_on seg1_code2_on_l vdd_logic 0 sg13g2_buf_1
+xbuf_seg1_code1_on seg1_code1_on seg1_code1_on_l vdd_logic 0 sg13g2_buf_1
+xbuf_seg1_code0_on seg1_code0_on seg1_code0_on_l vdd_logic 0 sg13g2_buf_1
+xbuf_seg1_half_on seg1_half_on seg1_half_on_l vdd_logic 0 sg13g2_buf_1
+xbuf_seg2_on seg2_on seg2_on_l vdd_logic 0 sg13g2_buf_1
+xbuf_seg2_code2_on seg2_code2_on seg2_code2_on_l vdd_logic 0 sg13g2_buf_1
+xbuf_seg2_code1_on seg2_code1_on seg2_code1_on_l vdd_logic 0 sg13g2_buf_1
+xbuf_seg2_code0_on seg2_code0_on seg2_code0_on_l vdd_logic 0 sg13g2_buf_1
+xbuf_seg2_half_on seg2_half_on seg2_half_on_l vdd_logic 0 sg13g2_buf_1
+xbuf_seg3_on seg3_on seg3_on_l vdd_logic 0 sg13g2_buf_1
+xbuf_seg3_code2_on seg3_code2_on seg3_code2_on_l vdd_logic 0 sg13g2_buf_1
+xbuf_seg3_code1_on seg3_code1_on seg3_code1_on_l vdd_logic 0 sg13g2_buf_1
+xbuf_seg3_code0_on seg3_code0_on seg3_code0_on_l vdd_logic 0 sg13g2_buf_1
+xbuf_seg3_half_on seg3_half_on seg3_half_on_l vdd_logic 0 sg13g2_buf_1
+
+xdut vdd 0 inp inn ref vout vmid cmp band1 band0 code2 code1 code0 half sel pol
++ seg1_on seg1_code2_on seg1_code1_on seg1_code0_on seg1_half_on
++ seg2_on seg2_code2_on seg2_code1_on seg2_code0_on seg2_half_on
++ seg3_on seg3_code2_on seg3_code1_on seg3_code0_on seg3_half_on foglid
 
 .control
 set num_threads=1

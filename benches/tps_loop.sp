@@ -18,8 +18,12 @@ vcode2 code2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
 vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vcode0 code0 0 {vdd*(code - 2*floor(code/2))}
 vhalf half 0 0
+.include benches/pieces.inc
 
-X1 vdd 0 ref tps_out fb ibias band1 band0 code4 code3 code2 code1 code0 half tps_core
+X1 vdd 0 ref tps_out fb ibias band1 band0 code2 code1 code0 half
++ seg1_on seg1_code2_on seg1_code1_on seg1_code0_on seg1_half_on
++ seg2_on seg2_code2_on seg2_code1_on seg2_code0_on seg2_half_on
++ seg3_on seg3_code2_on seg3_code1_on seg3_code0_on seg3_half_on tps_core
 
 * loop opened between the op-amp output and the feedback resistor
 vinj fb tps_out dc 0 ac 1

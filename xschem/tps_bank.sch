@@ -10,12 +10,25 @@ C {ipin.sym} -600 -940 0 0 {name=p3 lab=in}
 C {iopin.sym} -600 -920 0 0 {name=p4 lab=bank}
 C {ipin.sym} -600 -900 0 0 {name=p5 lab=band1}
 C {ipin.sym} -600 -880 0 0 {name=p6 lab=band0}
-C {ipin.sym} -600 -860 0 0 {name=p7 lab=code4}
-C {ipin.sym} -600 -840 0 0 {name=p8 lab=code3}
 C {ipin.sym} -600 -820 0 0 {name=p9 lab=code2}
 C {ipin.sym} -600 -800 0 0 {name=p10 lab=code1}
 C {ipin.sym} -600 -780 0 0 {name=p11 lab=code0}
 C {ipin.sym} -600 -760 0 0 {name=p12 lab=half}
+C {ipin.sym} -600 -740 0 0 {name=p13 lab=seg1_on}
+C {ipin.sym} -600 -720 0 0 {name=p14 lab=seg1_code2_on}
+C {ipin.sym} -600 -700 0 0 {name=p15 lab=seg1_code1_on}
+C {ipin.sym} -600 -680 0 0 {name=p16 lab=seg1_code0_on}
+C {ipin.sym} -600 -660 0 0 {name=p17 lab=seg1_half_on}
+C {ipin.sym} -600 -640 0 0 {name=p18 lab=seg2_on}
+C {ipin.sym} -600 -620 0 0 {name=p19 lab=seg2_code2_on}
+C {ipin.sym} -600 -600 0 0 {name=p20 lab=seg2_code1_on}
+C {ipin.sym} -600 -580 0 0 {name=p21 lab=seg2_code0_on}
+C {ipin.sym} -600 -560 0 0 {name=p22 lab=seg2_half_on}
+C {ipin.sym} -600 -540 0 0 {name=p23 lab=seg3_on}
+C {ipin.sym} -600 -520 0 0 {name=p24 lab=seg3_code2_on}
+C {ipin.sym} -600 -500 0 0 {name=p25 lab=seg3_code1_on}
+C {ipin.sym} -600 -480 0 0 {name=p26 lab=seg3_code0_on}
+C {ipin.sym} -600 -460 0 0 {name=p27 lab=seg3_half_on}
 C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=R1 w=0.5e-6 l=940.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -430 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 0 -370 0 0 {name=l2 lab=low_1}
@@ -206,18 +219,18 @@ C {lab_pin.sym} 0 1330 0 0 {name=l128 lab=seg1_code0}
 T {38 fF added to the unit of codes 8 to 15} 40 1230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 1300 0 0 {name=M21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 1270 0 0 {name=l129 lab=seg1_code0}
-C {lab_pin.sym} -320 1300 0 0 {name=l130 lab=code0}
+C {lab_pin.sym} -320 1300 0 0 {name=l130 lab=seg1_code0_on}
 C {lab_pin.sym} -280 1330 0 0 {name=l131 lab=seg1_code0_tee}
 C {lab_pin.sym} -280 1300 0 0 {name=l132 lab=vss}
-T {as segment 0, landing on the segment node} -260 1230 0 0 0.2 0.2 {}
+T {as segment 0, decoded by the logic} -260 1230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 1400 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 1370 0 0 {name=l133 lab=seg1_code0_tee}
-C {lab_pin.sym} -220 1400 0 0 {name=l134 lab=code0}
-C {lab_pin.sym} -180 1430 0 0 {name=l135 lab=seg1}
+C {lab_pin.sym} -220 1400 0 0 {name=l134 lab=seg1_code0_on}
+C {lab_pin.sym} -180 1430 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} -180 1400 0 0 {name=l136 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 1300 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 1330 0 0 {name=l137 lab=seg1_code0_tee}
-C {lab_pin.sym} -120 1300 0 0 {name=l138 lab=code0}
+C {lab_pin.sym} -120 1300 0 0 {name=l138 lab=seg1_code0_on}
 C {lab_pin.sym} -80 1270 0 0 {name=l139 lab=vdd}
 C {lab_pin.sym} -80 1300 0 0 {name=l140 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 0 1500 0 0 {name=C19 model=cap_cmim w=4.98e-6 l=4.98e-6 m=1 spiceprefix=X}
@@ -228,18 +241,18 @@ C {lab_pin.sym} 100 1470 0 0 {name=l143 lab=bank}
 C {lab_pin.sym} 100 1530 0 0 {name=l144 lab=seg1_code1}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 1500 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 1470 0 0 {name=l145 lab=seg1_code1}
-C {lab_pin.sym} -320 1500 0 0 {name=l146 lab=code1}
+C {lab_pin.sym} -320 1500 0 0 {name=l146 lab=seg1_code1_on}
 C {lab_pin.sym} -280 1530 0 0 {name=l147 lab=seg1_code1_tee}
 C {lab_pin.sym} -280 1500 0 0 {name=l148 lab=vss}
 T {w with the piece} -260 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 1600 0 0 {name=M25 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 1570 0 0 {name=l149 lab=seg1_code1_tee}
-C {lab_pin.sym} -220 1600 0 0 {name=l150 lab=code1}
-C {lab_pin.sym} -180 1630 0 0 {name=l151 lab=seg1}
+C {lab_pin.sym} -220 1600 0 0 {name=l150 lab=seg1_code1_on}
+C {lab_pin.sym} -180 1630 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} -180 1600 0 0 {name=l152 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 1500 0 0 {name=M26 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 1530 0 0 {name=l153 lab=seg1_code1_tee}
-C {lab_pin.sym} -120 1500 0 0 {name=l154 lab=code1}
+C {lab_pin.sym} -120 1500 0 0 {name=l154 lab=seg1_code1_on}
 C {lab_pin.sym} -80 1470 0 0 {name=l155 lab=vdd}
 C {lab_pin.sym} -80 1500 0 0 {name=l156 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 0 1700 0 0 {name=C21 model=cap_cmim w=4.98e-6 l=4.98e-6 m=1 spiceprefix=X}
@@ -256,18 +269,18 @@ C {lab_pin.sym} 300 1670 0 0 {name=l163 lab=bank}
 C {lab_pin.sym} 300 1730 0 0 {name=l164 lab=seg1_code2}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 1700 0 0 {name=M27 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 1670 0 0 {name=l165 lab=seg1_code2}
-C {lab_pin.sym} -320 1700 0 0 {name=l166 lab=code2}
+C {lab_pin.sym} -320 1700 0 0 {name=l166 lab=seg1_code2_on}
 C {lab_pin.sym} -280 1730 0 0 {name=l167 lab=seg1_code2_tee}
 C {lab_pin.sym} -280 1700 0 0 {name=l168 lab=vss}
 T {w with the piece} -260 1630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 1800 0 0 {name=M28 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 1770 0 0 {name=l169 lab=seg1_code2_tee}
-C {lab_pin.sym} -220 1800 0 0 {name=l170 lab=code2}
-C {lab_pin.sym} -180 1830 0 0 {name=l171 lab=seg1}
+C {lab_pin.sym} -220 1800 0 0 {name=l170 lab=seg1_code2_on}
+C {lab_pin.sym} -180 1830 0 0 {name=l171 lab=vss}
 C {lab_pin.sym} -180 1800 0 0 {name=l172 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 1700 0 0 {name=M29 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 1730 0 0 {name=l173 lab=seg1_code2_tee}
-C {lab_pin.sym} -120 1700 0 0 {name=l174 lab=code2}
+C {lab_pin.sym} -120 1700 0 0 {name=l174 lab=seg1_code2_on}
 C {lab_pin.sym} -80 1670 0 0 {name=l175 lab=vdd}
 C {lab_pin.sym} -80 1700 0 0 {name=l176 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 0 1900 0 0 {name=C25 model=cap_cmim w=3.51e-6 l=3.51e-6 m=1 spiceprefix=X}
@@ -276,52 +289,37 @@ C {lab_pin.sym} 0 1930 0 0 {name=l178 lab=seg1_half}
 T {added to the half step} 40 1830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 1900 0 0 {name=M30 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 1870 0 0 {name=l179 lab=seg1_half}
-C {lab_pin.sym} -320 1900 0 0 {name=l180 lab=half}
+C {lab_pin.sym} -320 1900 0 0 {name=l180 lab=seg1_half_on}
 C {lab_pin.sym} -280 1930 0 0 {name=l181 lab=seg1_half_tee}
 C {lab_pin.sym} -280 1900 0 0 {name=l182 lab=vss}
 T {w with the piece} -260 1830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 2000 0 0 {name=M31 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 1970 0 0 {name=l183 lab=seg1_half_tee}
-C {lab_pin.sym} -220 2000 0 0 {name=l184 lab=half}
-C {lab_pin.sym} -180 2030 0 0 {name=l185 lab=seg1}
+C {lab_pin.sym} -220 2000 0 0 {name=l184 lab=seg1_half_on}
+C {lab_pin.sym} -180 2030 0 0 {name=l185 lab=vss}
 C {lab_pin.sym} -180 2000 0 0 {name=l186 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 1900 0 0 {name=M32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 1930 0 0 {name=l187 lab=seg1_half_tee}
-C {lab_pin.sym} -120 1900 0 0 {name=l188 lab=half}
+C {lab_pin.sym} -120 1900 0 0 {name=l188 lab=seg1_half_on}
 C {lab_pin.sym} -80 1870 0 0 {name=l189 lab=vdd}
 C {lab_pin.sym} -80 1900 0 0 {name=l190 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 2100 0 0 {name=M33 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 2070 0 0 {name=l191 lab=seg1}
-C {lab_pin.sym} -320 2100 0 0 {name=l192 lab=code4}
+C {lab_pin.sym} -320 2100 0 0 {name=l192 lab=seg1_on}
 C {lab_pin.sym} -280 2130 0 0 {name=l193 lab=seg1_tee}
 C {lab_pin.sym} -280 2100 0 0 {name=l194 lab=vss}
-T {segment switch for either bit, r_on c under 1e-3 rad} -260 2030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 2300 0 0 {name=M34 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -280 2270 0 0 {name=l195 lab=seg1}
-C {lab_pin.sym} -320 2300 0 0 {name=l196 lab=code3}
-C {lab_pin.sym} -280 2330 0 0 {name=l197 lab=seg1_tee}
-C {lab_pin.sym} -280 2300 0 0 {name=l198 lab=vss}
-T {nor holds the tee high} -1000 2030 0 0 0.2 0.2 {}
+T {segment switch, r_on c under 1e-3 rad} -260 2030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 2200 0 0 {name=M35 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 2170 0 0 {name=l199 lab=seg1_tee}
-C {lab_pin.sym} -220 2200 0 0 {name=l200 lab=code4}
+C {lab_pin.sym} -220 2200 0 0 {name=l200 lab=seg1_on}
 C {lab_pin.sym} -180 2230 0 0 {name=l201 lab=vss}
 C {lab_pin.sym} -180 2200 0 0 {name=l202 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 2400 0 0 {name=M36 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 2370 0 0 {name=l203 lab=seg1_tee}
-C {lab_pin.sym} -220 2400 0 0 {name=l204 lab=code3}
-C {lab_pin.sym} -180 2430 0 0 {name=l205 lab=vss}
-C {lab_pin.sym} -180 2400 0 0 {name=l206 lab=vss}
+T {holds the tee only} -60 2030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 2100 0 0 {name=M37 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -80 2130 0 0 {name=l207 lab=seg1_nor}
-C {lab_pin.sym} -120 2100 0 0 {name=l208 lab=code4}
+C {lab_pin.sym} -80 2130 0 0 {name=l207 lab=seg1_tee}
+C {lab_pin.sym} -120 2100 0 0 {name=l208 lab=seg1_on}
 C {lab_pin.sym} -80 2070 0 0 {name=l209 lab=vdd}
 C {lab_pin.sym} -80 2100 0 0 {name=l210 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 2300 0 0 {name=M38 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -80 2330 0 0 {name=l211 lab=seg1_tee}
-C {lab_pin.sym} -120 2300 0 0 {name=l212 lab=code3}
-C {lab_pin.sym} -80 2270 0 0 {name=l213 lab=seg1_nor}
-C {lab_pin.sym} -80 2300 0 0 {name=l214 lab=vdd}
 T {codes 16 and up (code4)} -600 2630 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2700 0 0 {name=C26 model=cap_cmim w=13.09e-6 l=13.09e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2670 0 0 {name=l215 lab=bank}
@@ -361,18 +359,18 @@ C {lab_pin.sym} 0 2930 0 0 {name=l236 lab=seg2_code0}
 T {107 fF added to the unit of codes 16 to 23} 40 2830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 2900 0 0 {name=M39 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 2870 0 0 {name=l237 lab=seg2_code0}
-C {lab_pin.sym} -320 2900 0 0 {name=l238 lab=code0}
+C {lab_pin.sym} -320 2900 0 0 {name=l238 lab=seg2_code0_on}
 C {lab_pin.sym} -280 2930 0 0 {name=l239 lab=seg2_code0_tee}
 C {lab_pin.sym} -280 2900 0 0 {name=l240 lab=vss}
-T {as segment 0, landing on the segment node} -260 2830 0 0 0.2 0.2 {}
+T {as segment 0, decoded by the logic} -260 2830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 3000 0 0 {name=M40 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 2970 0 0 {name=l241 lab=seg2_code0_tee}
-C {lab_pin.sym} -220 3000 0 0 {name=l242 lab=code0}
-C {lab_pin.sym} -180 3030 0 0 {name=l243 lab=seg2}
+C {lab_pin.sym} -220 3000 0 0 {name=l242 lab=seg2_code0_on}
+C {lab_pin.sym} -180 3030 0 0 {name=l243 lab=vss}
 C {lab_pin.sym} -180 3000 0 0 {name=l244 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 2900 0 0 {name=M41 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 2930 0 0 {name=l245 lab=seg2_code0_tee}
-C {lab_pin.sym} -120 2900 0 0 {name=l246 lab=code0}
+C {lab_pin.sym} -120 2900 0 0 {name=l246 lab=seg2_code0_on}
 C {lab_pin.sym} -80 2870 0 0 {name=l247 lab=vdd}
 C {lab_pin.sym} -80 2900 0 0 {name=l248 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 0 3100 0 0 {name=C37 model=cap_cmim w=8.39e-6 l=8.39e-6 m=1 spiceprefix=X}
@@ -383,18 +381,18 @@ C {lab_pin.sym} 100 3070 0 0 {name=l251 lab=bank}
 C {lab_pin.sym} 100 3130 0 0 {name=l252 lab=seg2_code1}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 3100 0 0 {name=M42 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 3070 0 0 {name=l253 lab=seg2_code1}
-C {lab_pin.sym} -320 3100 0 0 {name=l254 lab=code1}
+C {lab_pin.sym} -320 3100 0 0 {name=l254 lab=seg2_code1_on}
 C {lab_pin.sym} -280 3130 0 0 {name=l255 lab=seg2_code1_tee}
 C {lab_pin.sym} -280 3100 0 0 {name=l256 lab=vss}
 T {w with the piece} -260 3030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 3200 0 0 {name=M43 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 3170 0 0 {name=l257 lab=seg2_code1_tee}
-C {lab_pin.sym} -220 3200 0 0 {name=l258 lab=code1}
-C {lab_pin.sym} -180 3230 0 0 {name=l259 lab=seg2}
+C {lab_pin.sym} -220 3200 0 0 {name=l258 lab=seg2_code1_on}
+C {lab_pin.sym} -180 3230 0 0 {name=l259 lab=vss}
 C {lab_pin.sym} -180 3200 0 0 {name=l260 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 3100 0 0 {name=M44 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 3130 0 0 {name=l261 lab=seg2_code1_tee}
-C {lab_pin.sym} -120 3100 0 0 {name=l262 lab=code1}
+C {lab_pin.sym} -120 3100 0 0 {name=l262 lab=seg2_code1_on}
 C {lab_pin.sym} -80 3070 0 0 {name=l263 lab=vdd}
 C {lab_pin.sym} -80 3100 0 0 {name=l264 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 0 3300 0 0 {name=C39 model=cap_cmim w=8.39e-6 l=8.39e-6 m=1 spiceprefix=X}
@@ -411,18 +409,18 @@ C {lab_pin.sym} 300 3270 0 0 {name=l271 lab=bank}
 C {lab_pin.sym} 300 3330 0 0 {name=l272 lab=seg2_code2}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 3300 0 0 {name=M45 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 3270 0 0 {name=l273 lab=seg2_code2}
-C {lab_pin.sym} -320 3300 0 0 {name=l274 lab=code2}
+C {lab_pin.sym} -320 3300 0 0 {name=l274 lab=seg2_code2_on}
 C {lab_pin.sym} -280 3330 0 0 {name=l275 lab=seg2_code2_tee}
 C {lab_pin.sym} -280 3300 0 0 {name=l276 lab=vss}
 T {w with the piece} -260 3230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 3400 0 0 {name=M46 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 3370 0 0 {name=l277 lab=seg2_code2_tee}
-C {lab_pin.sym} -220 3400 0 0 {name=l278 lab=code2}
-C {lab_pin.sym} -180 3430 0 0 {name=l279 lab=seg2}
+C {lab_pin.sym} -220 3400 0 0 {name=l278 lab=seg2_code2_on}
+C {lab_pin.sym} -180 3430 0 0 {name=l279 lab=vss}
 C {lab_pin.sym} -180 3400 0 0 {name=l280 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 3300 0 0 {name=M47 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 3330 0 0 {name=l281 lab=seg2_code2_tee}
-C {lab_pin.sym} -120 3300 0 0 {name=l282 lab=code2}
+C {lab_pin.sym} -120 3300 0 0 {name=l282 lab=seg2_code2_on}
 C {lab_pin.sym} -80 3270 0 0 {name=l283 lab=vdd}
 C {lab_pin.sym} -80 3300 0 0 {name=l284 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 0 3500 0 0 {name=C43 model=cap_cmim w=5.92e-6 l=5.92e-6 m=1 spiceprefix=X}
@@ -431,34 +429,34 @@ C {lab_pin.sym} 0 3530 0 0 {name=l286 lab=seg2_half}
 T {added to the half step} 40 3430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 3500 0 0 {name=M48 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 3470 0 0 {name=l287 lab=seg2_half}
-C {lab_pin.sym} -320 3500 0 0 {name=l288 lab=half}
+C {lab_pin.sym} -320 3500 0 0 {name=l288 lab=seg2_half_on}
 C {lab_pin.sym} -280 3530 0 0 {name=l289 lab=seg2_half_tee}
 C {lab_pin.sym} -280 3500 0 0 {name=l290 lab=vss}
 T {w with the piece} -260 3430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 3600 0 0 {name=M49 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 3570 0 0 {name=l291 lab=seg2_half_tee}
-C {lab_pin.sym} -220 3600 0 0 {name=l292 lab=half}
-C {lab_pin.sym} -180 3630 0 0 {name=l293 lab=seg2}
+C {lab_pin.sym} -220 3600 0 0 {name=l292 lab=seg2_half_on}
+C {lab_pin.sym} -180 3630 0 0 {name=l293 lab=vss}
 C {lab_pin.sym} -180 3600 0 0 {name=l294 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 3500 0 0 {name=M50 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 3530 0 0 {name=l295 lab=seg2_half_tee}
-C {lab_pin.sym} -120 3500 0 0 {name=l296 lab=half}
+C {lab_pin.sym} -120 3500 0 0 {name=l296 lab=seg2_half_on}
 C {lab_pin.sym} -80 3470 0 0 {name=l297 lab=vdd}
 C {lab_pin.sym} -80 3500 0 0 {name=l298 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 3700 0 0 {name=M51 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 3670 0 0 {name=l299 lab=seg2}
-C {lab_pin.sym} -320 3700 0 0 {name=l300 lab=code4}
+C {lab_pin.sym} -320 3700 0 0 {name=l300 lab=seg2_on}
 C {lab_pin.sym} -280 3730 0 0 {name=l301 lab=seg2_tee}
 C {lab_pin.sym} -280 3700 0 0 {name=l302 lab=vss}
 T {segment switch, r_on c under 1e-3 rad with the whole segment on} -260 3630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 3800 0 0 {name=M52 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 3770 0 0 {name=l303 lab=seg2_tee}
-C {lab_pin.sym} -220 3800 0 0 {name=l304 lab=code4}
+C {lab_pin.sym} -220 3800 0 0 {name=l304 lab=seg2_on}
 C {lab_pin.sym} -180 3830 0 0 {name=l305 lab=vss}
 C {lab_pin.sym} -180 3800 0 0 {name=l306 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 3700 0 0 {name=M53 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 3730 0 0 {name=l307 lab=seg2_tee}
-C {lab_pin.sym} -120 3700 0 0 {name=l308 lab=code4}
+C {lab_pin.sym} -120 3700 0 0 {name=l308 lab=seg2_on}
 C {lab_pin.sym} -80 3670 0 0 {name=l309 lab=vdd}
 C {lab_pin.sym} -80 3700 0 0 {name=l310 lab=vdd}
 T {codes 24 and up (code4 and code3)} -600 4030 0 0 0.2 0.2 {}
@@ -509,18 +507,18 @@ C {lab_pin.sym} 0 4330 0 0 {name=l338 lab=seg3_code0}
 T {250 fF added to the unit of codes 24 to 31} 40 4230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 4300 0 0 {name=M54 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 4270 0 0 {name=l339 lab=seg3_code0}
-C {lab_pin.sym} -320 4300 0 0 {name=l340 lab=code0}
+C {lab_pin.sym} -320 4300 0 0 {name=l340 lab=seg3_code0_on}
 C {lab_pin.sym} -280 4330 0 0 {name=l341 lab=seg3_code0_tee}
 C {lab_pin.sym} -280 4300 0 0 {name=l342 lab=vss}
-T {as segment 0, landing on the segment node} -260 4230 0 0 0.2 0.2 {}
+T {as segment 0, decoded by the logic} -260 4230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 4400 0 0 {name=M55 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 4370 0 0 {name=l343 lab=seg3_code0_tee}
-C {lab_pin.sym} -220 4400 0 0 {name=l344 lab=code0}
-C {lab_pin.sym} -180 4430 0 0 {name=l345 lab=seg3}
+C {lab_pin.sym} -220 4400 0 0 {name=l344 lab=seg3_code0_on}
+C {lab_pin.sym} -180 4430 0 0 {name=l345 lab=vss}
 C {lab_pin.sym} -180 4400 0 0 {name=l346 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 4300 0 0 {name=M56 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 4330 0 0 {name=l347 lab=seg3_code0_tee}
-C {lab_pin.sym} -120 4300 0 0 {name=l348 lab=code0}
+C {lab_pin.sym} -120 4300 0 0 {name=l348 lab=seg3_code0_on}
 C {lab_pin.sym} -80 4270 0 0 {name=l349 lab=vdd}
 C {lab_pin.sym} -80 4300 0 0 {name=l350 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 0 4500 0 0 {name=C58 model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
@@ -531,18 +529,18 @@ C {lab_pin.sym} 100 4470 0 0 {name=l353 lab=bank}
 C {lab_pin.sym} 100 4530 0 0 {name=l354 lab=seg3_code1}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 4500 0 0 {name=M57 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 4470 0 0 {name=l355 lab=seg3_code1}
-C {lab_pin.sym} -320 4500 0 0 {name=l356 lab=code1}
+C {lab_pin.sym} -320 4500 0 0 {name=l356 lab=seg3_code1_on}
 C {lab_pin.sym} -280 4530 0 0 {name=l357 lab=seg3_code1_tee}
 C {lab_pin.sym} -280 4500 0 0 {name=l358 lab=vss}
 T {w with the piece} -260 4430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 4600 0 0 {name=M58 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 4570 0 0 {name=l359 lab=seg3_code1_tee}
-C {lab_pin.sym} -220 4600 0 0 {name=l360 lab=code1}
-C {lab_pin.sym} -180 4630 0 0 {name=l361 lab=seg3}
+C {lab_pin.sym} -220 4600 0 0 {name=l360 lab=seg3_code1_on}
+C {lab_pin.sym} -180 4630 0 0 {name=l361 lab=vss}
 C {lab_pin.sym} -180 4600 0 0 {name=l362 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 4500 0 0 {name=M59 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 4530 0 0 {name=l363 lab=seg3_code1_tee}
-C {lab_pin.sym} -120 4500 0 0 {name=l364 lab=code1}
+C {lab_pin.sym} -120 4500 0 0 {name=l364 lab=seg3_code1_on}
 C {lab_pin.sym} -80 4470 0 0 {name=l365 lab=vdd}
 C {lab_pin.sym} -80 4500 0 0 {name=l366 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 0 4700 0 0 {name=C60 model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
@@ -559,18 +557,18 @@ C {lab_pin.sym} 300 4670 0 0 {name=l373 lab=bank}
 C {lab_pin.sym} 300 4730 0 0 {name=l374 lab=seg3_code2}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 4700 0 0 {name=M60 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 4670 0 0 {name=l375 lab=seg3_code2}
-C {lab_pin.sym} -320 4700 0 0 {name=l376 lab=code2}
+C {lab_pin.sym} -320 4700 0 0 {name=l376 lab=seg3_code2_on}
 C {lab_pin.sym} -280 4730 0 0 {name=l377 lab=seg3_code2_tee}
 C {lab_pin.sym} -280 4700 0 0 {name=l378 lab=vss}
 T {w with the piece} -260 4630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 4800 0 0 {name=M61 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 4770 0 0 {name=l379 lab=seg3_code2_tee}
-C {lab_pin.sym} -220 4800 0 0 {name=l380 lab=code2}
-C {lab_pin.sym} -180 4830 0 0 {name=l381 lab=seg3}
+C {lab_pin.sym} -220 4800 0 0 {name=l380 lab=seg3_code2_on}
+C {lab_pin.sym} -180 4830 0 0 {name=l381 lab=vss}
 C {lab_pin.sym} -180 4800 0 0 {name=l382 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 4700 0 0 {name=M62 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 4730 0 0 {name=l383 lab=seg3_code2_tee}
-C {lab_pin.sym} -120 4700 0 0 {name=l384 lab=code2}
+C {lab_pin.sym} -120 4700 0 0 {name=l384 lab=seg3_code2_on}
 C {lab_pin.sym} -80 4670 0 0 {name=l385 lab=vdd}
 C {lab_pin.sym} -80 4700 0 0 {name=l386 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 0 4900 0 0 {name=C64 model=cap_cmim w=9.08e-6 l=9.08e-6 m=1 spiceprefix=X}
@@ -579,52 +577,37 @@ C {lab_pin.sym} 0 4930 0 0 {name=l388 lab=seg3_half}
 T {added to the half step} 40 4830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 4900 0 0 {name=M63 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 4870 0 0 {name=l389 lab=seg3_half}
-C {lab_pin.sym} -320 4900 0 0 {name=l390 lab=half}
+C {lab_pin.sym} -320 4900 0 0 {name=l390 lab=seg3_half_on}
 C {lab_pin.sym} -280 4930 0 0 {name=l391 lab=seg3_half_tee}
 C {lab_pin.sym} -280 4900 0 0 {name=l392 lab=vss}
 T {w with the piece} -260 4830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 5000 0 0 {name=M64 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 4970 0 0 {name=l393 lab=seg3_half_tee}
-C {lab_pin.sym} -220 5000 0 0 {name=l394 lab=half}
-C {lab_pin.sym} -180 5030 0 0 {name=l395 lab=seg3}
+C {lab_pin.sym} -220 5000 0 0 {name=l394 lab=seg3_half_on}
+C {lab_pin.sym} -180 5030 0 0 {name=l395 lab=vss}
 C {lab_pin.sym} -180 5000 0 0 {name=l396 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 4900 0 0 {name=M65 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 4930 0 0 {name=l397 lab=seg3_half_tee}
-C {lab_pin.sym} -120 4900 0 0 {name=l398 lab=half}
+C {lab_pin.sym} -120 4900 0 0 {name=l398 lab=seg3_half_on}
 C {lab_pin.sym} -80 4870 0 0 {name=l399 lab=vdd}
 C {lab_pin.sym} -80 4900 0 0 {name=l400 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 5100 0 0 {name=M66 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 5070 0 0 {name=l401 lab=seg3}
-C {lab_pin.sym} -320 5100 0 0 {name=l402 lab=code4}
-C {lab_pin.sym} -280 5130 0 0 {name=l403 lab=seg3_mid}
+C {lab_pin.sym} -320 5100 0 0 {name=l402 lab=seg3_on}
+C {lab_pin.sym} -280 5130 0 0 {name=l403 lab=seg3_tee}
 C {lab_pin.sym} -280 5100 0 0 {name=l404 lab=vss}
-T {segment switch, both bits in series at twice the width} -260 5030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 5300 0 0 {name=M67 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -280 5270 0 0 {name=l405 lab=seg3_mid}
-C {lab_pin.sym} -320 5300 0 0 {name=l406 lab=code3}
-C {lab_pin.sym} -280 5330 0 0 {name=l407 lab=seg3_tee}
-C {lab_pin.sym} -280 5300 0 0 {name=l408 lab=vss}
-T {nand holds the tee high} -1000 5030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 5200 0 0 {name=M68 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 5170 0 0 {name=l409 lab=seg3_tee}
-C {lab_pin.sym} -220 5200 0 0 {name=l410 lab=code4}
-C {lab_pin.sym} -180 5230 0 0 {name=l411 lab=seg3_nand}
-C {lab_pin.sym} -180 5200 0 0 {name=l412 lab=vss}
+T {segment switch, the largest segment, r_on c under 1e-3 rad} -260 5030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 5400 0 0 {name=M69 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 5370 0 0 {name=l413 lab=seg3_nand}
-C {lab_pin.sym} -220 5400 0 0 {name=l414 lab=code3}
+C {lab_pin.sym} -180 5370 0 0 {name=l413 lab=seg3_tee}
+C {lab_pin.sym} -220 5400 0 0 {name=l414 lab=seg3_on}
 C {lab_pin.sym} -180 5430 0 0 {name=l415 lab=vss}
 C {lab_pin.sym} -180 5400 0 0 {name=l416 lab=vss}
+T {holds the tee only} -60 5030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 5100 0 0 {name=M70 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 5130 0 0 {name=l417 lab=seg3_tee}
-C {lab_pin.sym} -120 5100 0 0 {name=l418 lab=code4}
+C {lab_pin.sym} -120 5100 0 0 {name=l418 lab=seg3_on}
 C {lab_pin.sym} -80 5070 0 0 {name=l419 lab=vdd}
 C {lab_pin.sym} -80 5100 0 0 {name=l420 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 5300 0 0 {name=M71 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -80 5330 0 0 {name=l421 lab=seg3_tee}
-C {lab_pin.sym} -120 5300 0 0 {name=l422 lab=code3}
-C {lab_pin.sym} -80 5270 0 0 {name=l423 lab=vdd}
-C {lab_pin.sym} -80 5300 0 0 {name=l424 lab=vdd}
 C {sg13g2_pr/cap_cpara.sym} 2000 -1500 0 0 {name=CW1 model=cparasitic C=60f spiceprefix=X}
 C {lab_pin.sym} 2000 -1530 0 0 {name=l425 lab=bank}
 C {lab_pin.sym} 2000 -1470 0 0 {name=l426 lab=vss}
