@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 
-.PHONY: all netlists rtl lockon lockon-phases lockon-read lockon-sweep lockon-settling crossings test clean
+.PHONY: all netlists rtl lockon lockon-phases lockon-read lockon-sweep lockon-settling lockon-bank crossings test clean
 
 all: netlists rtl
 
@@ -43,6 +43,11 @@ lockon-sweep: all
 # the first trial follows the largest step of the search
 lockon-settling: all
 	signoff sim signoff/foglid.toml lockon --corner slow --samples 0 --at $$(cat tests/cases/lockon_settling.at) --out build/signoff/lockon-settling
+
+# design review R19 at slow: from 132 deg, which stopped at a code edge while
+# the bank's segment nodes had no driven level
+lockon-bank: all
+	signoff sim signoff/foglid.toml lockon --corner slow --samples 0 --at $$(cat tests/cases/lockon_bank.at) --out build/signoff/lockon-bank
 
 # each block's short benches at the crossings of process, supply, temperature and passives
 CROSSINGS := slow_fast_passives,fast_low_supply,fast_slow_passives
