@@ -47,10 +47,12 @@ lockon-phases: all
 lockon-read: all
 	signoff sim signoff/foglid.toml lockon --corner slow --samples 0 --out build/signoff/lockon-read
 
-# the lock at typical from twelve start phases, 15 to 345 deg behind the tone
+# the lock from twelve start phases, 15 to 345 deg behind the tone, at one
+# corner (make lockon-sweep CORNER=slow)
+CORNER ?= tt
 lockon-sweep: all
-	signoff sim signoff/foglid.toml lockon --corner tt --samples 0 \
-	  --at start_phase=15,45,75,105,135,165,195,225,255,285,315,345 --out build/signoff/lockon-sweep
+	signoff sim signoff/foglid.toml lockon --corner $(CORNER) --samples 0 \
+	  --at start_phase=15,45,75,105,135,165,195,225,255,285,315,345 --out build/signoff/lockon-sweep-$(CORNER)
 
 # design review R7 at slow: the search runs on Q+ with its zero at code 16, so
 # the first trial follows the largest step of the search

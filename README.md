@@ -83,7 +83,7 @@ model, the logic's bench and flow, and the drawn core are not built yet.
 
     make lockon        # whole circuit, lock-on at typical, prints its figures
     make test          # own tests, then signoff run on each configuration, then the pending list
-    make lockon-sweep  # lock-on at typical from twelve start phases (outside CI)
+    make lockon-sweep CORNER=slow  # lock-on at one corner (default tt) from twelve start phases (outside CI)
     make crossings     # each block's short benches at the crossings of the ranges (outside CI)
 
 `make` builds the netlists from `xschem/` into `build/` and the alignment
