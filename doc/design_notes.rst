@@ -868,10 +868,10 @@ Cause
    4.5 deg.
 
 Fix
-   None yet. Gating each piece's own switch with its segment bits (a NAND
-   a piece, about 70 more MOSFETs) would isolate the pieces of an off
-   segment. The error is below a sixth of the step at those codes, and
-   ``tps_reach`` judges the bank in its AC operating point.
+   None at the time. Gating each piece's own switch with its segment bits
+   (a NAND a piece, about 70 more MOSFETs) would have isolated the pieces
+   of an off segment. The bank was later redrawn so that no segment node
+   floats; see the note on segment nodes without a driven level.
 
 Lock-on start phase at slow and fast
 ------------------------------------
@@ -1210,13 +1210,244 @@ Symptom
    run with mismatch seed 3 had stopped in the same way at 22.05 ms.
 
 Cause
-   Not traced. Both stops came soon after a clock edge, 0.3 us and 53 us
-   after it. The first falls where the logic's outputs switch the
-   shifter's code bits, whose segment decoding added gates to the bank;
-   the second named the comparator's buffer.
+   Not traced at the time. Both stops came soon after a clock edge,
+   0.3 us and 53 us after it. The first falls where the logic's outputs
+   switch the shifter's code bits, whose segment decoding added gates to
+   the bank; the second named the comparator's buffer. The trace came
+   later (design review R19); see the note on segment nodes without a
+   driven level.
 
 Fix
-   None yet. The 15 lock-on runs of CI, the start-phase sweep at typical
-   and the other runs above reach their end, and the stop stands in
-   ``signoff/pending``.
+   At the time none: the 15 lock-on runs of CI, the start-phase sweep at
+   typical and the other runs above reached their end, and the stop stood
+   in ``signoff/pending``. The bank's redraw in the note on segment nodes
+   without a driven level is the fix.
 
+
+Segment nodes without a driven level
+------------------------------------
+
+Symptom
+   Two open items on the shifter bank: a segment that switched off kept
+   up to 0.63 deg more lag than ``tps_reach`` shows for longer than a
+   trial (slow), and the lock-on at slow from 132 deg stopped at
+   17.0003 ms, 0.3 us after the clock edge that switches the code bits.
+
+Cause
+   In the bank as it was, a segment node (``seg1`` to ``seg3``) reached
+   the rest of the circuit only through its two segment switches, off
+   while the segment was off, and through the switches of the pieces whose
+   bits were on. The node, the tees of those pieces and ``seg3_mid``
+   (between two series switches) then had only transistor channels for
+   their DC paths. The trace of the stopped run (design review R19, made
+   with the Newton-trace aid on the design before this change) put the
+   bank's tees at 50 to 104 V, ``seg2`` and ``seg3`` at 3.2 to 4.5 V and
+   ``seg3_mid`` at 74 to 99 V in the first iterates after the code edges
+   at 14.5 ms and 17.0 ms, then NaN in the bank's switches.
+
+Fix
+   The logic decodes the pieces from segment and bit (``segment_on``,
+   ``code2_on``, ``code1_on``, ``code0_on`` and ``half_on`` of
+   ``rtl/align.sv``, three lines each), so every piece of segments 1 to 3
+   is one T-switch to vss with its own enable, as segment 0's pieces are.
+   A tee is then always driven to vdd or vss; only an off piece's bottom
+   plate floats, as it must, since any DC level there would be an AC
+   ground that puts the piece in. The AC benches drive the same 15 lines
+   from code levels (``benches/pieces.inc``). After the change:
+
+   - ``tps_sequence`` (the codes 1, 16, 8, 12, 14, 15, 31, 7, 23, 24 held
+     0.6 ms each as a transient, against the same codes as an AC
+     analysis in one deck) reads a largest difference of 0.052 deg at
+     slow (``signoff sim signoff/foglid.toml tps_sequence --corner slow
+     --samples 0``), against 0.63 deg before; @@TPSSEQ
+   - ``make lockon-bank`` (slow, 132 deg, ``tests/cases/lockon_bank.at``)
+     @@BANK
+   - ``make lockon-sweep CORNER=slow`` @@SWEEP
+
+The gain fault missed the drawn core
+------------------------------------
+
+Symptom
+   Once ampmod had its layout, the planted fault that lengthens one R_x
+   unit in ``xschem/ampmod.sch`` reached no simulated netlist: the rows
+   simulate the extracted GDS, which the patch never touches (design
+   review R20).
+
+Cause
+   A drawn block's rows see only what its layout script draws.
+
+Fix
+   Both faults of the core patch ``layout/ampmod.tcl`` and sit in
+   ``signoff/ampmod.toml``: a missing via on a load string, caught by LVS
+   (an open in R_L), and the last degeneration unit of the inp side drawn
+   1.3 um wide instead of 13 um, aimed at the gain of the extracted core
+   (37.96 dB at fast against 38.5, with its wire resistance; LVS refuses
+   it too). Every inner net that a bench probes is labelled in the top
+   cell, so a layout fault leaves the probes in place.
+
+Drawing the ampmod core
+-----------------------
+
+Symptom
+   The first versions of ``layout/ampmod.tcl`` failed DRC or LVS.
+
+Cause and fix
+   The failures met while the script was written, each with what the
+   script now does:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Failure
+        - What the script does now
+      * - the two R_L strings crossed where a string changes rows
+        - the p string changes rows on Metal2 and the n string on Metal4
+      * - widths off the grid, from Tcl's integer division of a width by
+          two
+        - halves are taken as ``$w / 2.0`` and every corner is written
+          with three decimals
+      * - two instances of one name (MD1 to MD4)
+        - every instance has its own name
+      * - the feedback and copy PMOS rows not joined to vdd
+        - a Metal3 vdd track over each row, down to its sources and wells
+      * - via3 under Magic's least size on a narrow track
+        - a pad of at least 0.6 um under each via3
+      * - via5 of 0.42 um, under the least size
+        - 0.8 um
+      * - Metal2 spacing at the joined gates of a generated device
+        - the script draws the gate joins itself
+      * - Metal2 under its least area at the switches' gate pads
+        - gate pads grown to the least Metal2 area
+      * - Metal3 spacing at the shift diode
+        - the diode's tracks run from 2 um left of its centre to the
+          spines
+
+   DRC, LVS and extraction of the core now pass in ``signoff run
+   signoff/ampmod.toml`` (156 devices and 13 ports match).
+
+Extracted loads of the ampmod core
+----------------------------------
+
+Symptom
+   The schematic's estimated wire loads (17 ``cparasitic`` devices of 5 to
+   30 fF) were far below what Magic extracts from the drawn core.
+
+Cause
+   Wide R_x and R_L straps, the input pair's wide source tracks and the
+   Metal2 over the devices. Capacitance to ground and to other nets,
+   summed on each node, from ``signoff extract signoff/foglid.toml
+   ampmod`` (capacitance only):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Node
+        - Schematic estimate
+        - Extracted
+        - Largest term
+      * - xp, xn
+        - 20, 20 fF
+        - 477, 511 fF
+        - xp to inp 186 fF, xn to inn 169 fF
+      * - yp, yn
+        - 5, 5 fF
+        - 610, 595 fF
+        - yp to yn 150 fF, yp to ib_amp 132 fF
+      * - cp, cn
+        - 20, 20 fF
+        - 221, 198 fF
+        -
+      * - outp, outn
+        - 30, 30 fF
+        - 162, 163 fF
+        -
+
+Fix
+   None needed; the estimates are gone from the schematic and every row
+   simulates the extracted core. What they moved, schematic against
+   extracted: @@EXTRACTED
+
+N-well capacitance of the input pair
+------------------------------------
+
+Symptom
+   Magic's IHP rules extract no n-well capacitance, and each input PMOS's
+   well sits on its source, xp or xn (design review R22), so that
+   capacitance is in no simulation.
+
+Cause
+   Each half has four wells of 28.98 by 12.1 um (one for each unit of the
+   common-centroid pair): 1,402.7 um2 and 328.6 um of edge. The kit's
+   n-well to substrate junction (the area and corner diodes of its
+   ``ddnwpsub``: 70.13 aF/um2 with mj 0.3874 and vj 0.3357 V, 471.3 aF/um
+   with mjsw 0.2843 and 0.6372 V, and 14.4 um of corner a well) gives, at
+   xp's 0.627 V at fast (``ampmod_ac``'s operating point), 46.6 aF/um2 and
+   388 aF/um: 65 fF of area, 128 fF of edge and 10 fF of corners, about
+   203 fF on each of xp and xn.
+
+Fix
+   None needed. Copies of ``fvf_loop`` and ``ampmod_ac`` with 203 fF from
+   each of xp and xn to ground, run with ``signoff sim`` at fast on the
+   extracted core of commit 32d74dd, outside the project:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run at fast
+        - Without the wells
+        - With 203 fF on xp and xn
+      * - ``fvf_loop`` common mode
+        - 59.81 deg
+        - 58.12 deg
+      * - ``fvf_loop`` differential
+        - 80.73 deg
+        - 80.73 deg
+      * - ``ampmod_ac`` gain at 10 kHz
+        - 39.506 dB
+        - 39.506 dB
+      * - ``ampmod_ac`` phase at 20 kHz
+        - -3.274 deg
+        - -3.274 deg
+
+   The wells cost 1.7 deg of the common-mode margin (limit 45 deg) and
+   nothing of the gain, so the rows do not carry them.
+
+Wire resistance of R_x and R_L
+------------------------------
+
+Symptom
+   With capacitance only extracted, the wire in series with R_x (about
+   209 ohm a half at fast) and R_L is in no simulation; by hand 10 ohm in
+   series with R_x costs 0.4 dB of the gain at fast.
+
+Cause
+   The connections are drawn wide (Metal2 and Metal3 straps, rows of
+   vias), but a via of this kit is 9 ohm, and the straps run the length of
+   the R_x row.
+
+Fix
+   ``signoff/ampmod.toml`` extracts the core with wire resistance
+   (``parasitics = "rc"``: 3,525 resistors and 5,416 fF of wiring), so its
+   gain row, with the bias current and filter load of ``ampmod_core``,
+   is judged with it. ``signoff run signoff/ampmod.toml``:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Capacitance only
+        - With wire resistance
+      * - tt
+        - 40.31 dB
+        - 40.06 dB
+      * - slow
+        - 40.25 dB
+        - 40.03 dB
+      * - fast
+        - 39.15 dB
+        - 38.86 dB
+
+   The wiring costs 0.22 to 0.29 dB. The whole-circuit configuration keeps
+   capacitance only, since its lock-on runs already take 13 to 18 min:
+   its gain row (``ampmod_ac``) reads about 0.3 dB more than the core
+   with its wiring would, @@GAINFAST at fast against 38.5.

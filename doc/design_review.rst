@@ -305,3 +305,81 @@ that the project does not run.
        sets the tone's phase from it in the same run.
      - Rows ``start_phase`` (four seeds) and ``start_phase_nominal`` hold
        ``start_deg`` at -122 +/- 1 deg at every corner.
+
+Review of the corners landing
+-----------------------------
+
+The landed design was read from its netlist, with a trace of the device
+voltages at each Newton iterate of the lock-on at slow from 132 deg that
+stopped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R19
+     - In the shifter bank a segment node (``seg1`` to ``seg3``), the tees
+       of its pieces whose bits are on and ``seg3_mid`` had only
+       transistor channels for their DC paths while the segment was off.
+       A segment that switched off kept up to 0.63 deg more lag than the
+       AC bench shows at slow, and the lock-on at slow from 132 deg
+       stopped 0.3 us after a code edge, with the tees at 50 to 104 V in
+       the first Newton iterates.
+     - serious
+     - The logic decodes the pieces from segment and bit, so every piece
+       is one T-switch to vss with its own enable and every tee is driven
+       to vdd or vss; only an off piece's bottom plate floats (design
+       notes, segment nodes without a driven level).
+     - Row ``tps_sequence`` (the shifter transient over codes that cross
+       segments against the same codes in AC, at most 0.2 deg at every
+       corner); ``make lockon-bank`` (slow, 132 deg) and ``make
+       lockon-sweep CORNER=slow`` (twelve start phases), each run reaching
+       its end (outside CI).
+
+Review of the plan for the drawn core and the model
+---------------------------------------------------
+
+The plan for the drawn core and the model was read with the landed
+netlists, benches, fault patches and the kit's Magic extraction rules.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R20
+     - The planted fault that lengthens an R_x unit patches ampmod's
+       schematic, which no row simulates once ampmod's layout is in, so
+       it is no longer caught, or caught for a reason the gain never
+       made. Under a layout fault only nets labelled in the top cell can
+       be probed.
+     - serious
+     - The core's faults patch ``layout/ampmod.tcl``: a missing via on
+       a load string, and the last R_x unit of the inp side drawn
+       1.3 um wide instead of 13 um. Every inner net that a bench probes
+       is labelled in the top cell.
+     - The fault section of ``signoff run signoff/ampmod.toml``: the via
+       caught by LVS, the narrow unit by row ``gain`` on the extracted
+       core (37.96 dB at fast against 38.5).
+   * - R22
+     - Magic's IHP rules extract no n-well capacitance, and each input
+       PMOS's well sits on xp or xn; the wire in series with R_x and R_L
+       is not extracted with capacitance only.
+     - moderate
+     - The wells' junction capacitance from their drawn area and edge with
+       the kit's n-well junction data: about 203 fF on each of xp and xn
+       at fast. The core's own configuration extracts wire resistance
+       too.
+     - ``fvf_loop`` and ``ampmod_ac`` at fast on the extracted core with
+       and without 203 fF on xp and xn: common-mode margin 59.81 against
+       58.12 deg, gain 39.506 dB both (design notes). Row ``gain`` of
+       ``signoff/ampmod.toml`` with wire resistance: 38.86 dB at fast.

@@ -210,12 +210,41 @@ its own unit for the lower three bits and its own half step, all of
 cap_cmim. The largest step between adjacent codes is 4.45 deg at slow,
 4.44 deg at typical and 4.36 deg at fast, and the half step is 0.40 to
 0.52 of the step above it (design notes). The band's resistor is an rppd strip switched at the bank end.
+The logic decodes the pieces of segments 1 to 3 from segment and bit
+(`segment_on`, `code2_on`, `code1_on`, `code0_on` and `half_on`, three
+lines each), so every piece is one T-switch to vss from its own enable and
+every node that joins plates or switches has a driven level; only an off
+piece's bottom plate floats, as it must (design review R19). A segment node
+that floated while its segment was off had stopped a lock-on at slow and
+left up to 0.63 deg of lag after a switch-off; the row `tps_sequence` now
+holds the shifter's transient over codes that cross segments within
+0.2 deg of its AC phase.
+
+## Layout
+
+The amplifier-modulator core is drawn by `layout/ampmod.tcl`, one Magic
+script with the kit's device generators: the input pair as a 2-D common
+centroid, the R_x halves interdigitated, each R_L string interleaved with
+the other in two rows, the feedback and copy PMOS matched with dummies at
+the row ends, the cascode switches in common centroid, and the modulator's
+MIM capacitors over the metal4 spines. `layout/rhigh_layers.py` adds the
+layers that Magic leaves out of an rhigh, and `make layout` writes
+`build/ampmod.gds` (never committed). `signoff/ampmod.toml` judges the
+core alone: DRC, LVS, extraction with wire resistance, the gain of the
+extracted core with its bias current and filter load (`ampmod_core`), its
+area, and the two layout faults. `foglid.toml` names that layout, so every
+row and whole-circuit run of the whole circuit simulates the extracted
+core (capacitance only). `doc/ampmod.png` is drawn from the GDS by
+`layout/picture.py` (`make picture`).
+
+![ampmod core](doc/ampmod.png)
 
 ## Files
 
 | Path | Content |
 |---|---|
 | `xschem/` | leaf cells: ampmod, bias, opamp, opamp_tps, tps_bank, splitter, limiter, comparator |
+| `layout/` | the Magic script of the ampmod core, the rhigh layer fix and the picture script |
 | `spice/` | levels above the leaves: lpf, tps and the top `foglid` |
 | `rtl/align.sv` | alignment logic |
 | `benches/` | ngspice decks, one for each row |
@@ -224,6 +253,6 @@ cap_cmim. The largest step between adjacent codes is 4.45 deg at slow,
 | `tools/edges.tcl` | drive edges counted in a transient |
 | `tools/wrdata.tcl` | reading of ngspice's wrdata output, shared by both |
 | `tests/` | tests of the measurement and the logic, planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the whole circuit, `foglid.toml`, and the drawn core, `ampmod.toml`), the locked limits and the pending list |
 | `benches/crossings.toml` | the crossings of process, supply, temperature and passives, for `make crossings` |
-| `doc/` | the design review, the design notes and the corners report (`corners.rst`) |
+| `doc/` | the design review, the design notes, the corners report (`corners.rst`) and the layout picture |
