@@ -86,10 +86,11 @@ model, the logic's bench and flow, and the drawn core are not built yet.
     make lockon-sweep CORNER=slow  # lock-on at one corner (default tt) from twelve start phases (outside CI)
     make crossings     # each block's short benches at the crossings of the ranges (outside CI)
 
-`make` builds the netlists from `xschem/` into `build/` and the alignment
-logic for Icarus. The project needs ngspice 45 with its XSPICE code models
-(d_cosim with `ivlng.so`), Icarus Verilog, xschem, tclsh, make and the IHP
-SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command
+`make` builds the netlists from `xschem/` into `build/`, the GDS of the
+ampmod core and the alignment logic for Icarus. The project needs ngspice 45 with its XSPICE code models
+(d_cosim with `ivlng.so`), Icarus Verilog, xschem, Magic, a Python with
+KLayout's module (`$PYTHON_EXE`), tclsh, make and the IHP SG13G2 kit under
+`$PDK_ROOT`. It also needs `signoff`, the sign-off command
 installed on the machine: only its last line, `SIGNOFF PASS`, is a sign-off.
 `.ci/run` installs what is missing and runs `make test` from a clean build.
 
