@@ -23,7 +23,8 @@ xbuf_c2 code2 0 vdd_logic 0 sg13g2_buf_1
 xbuf_c1 code1 0 vdd_logic 0 sg13g2_buf_1
 xbuf_c0 code0 0 vdd_logic 0 sg13g2_buf_1
 xbuf_h half 0 vdd_logic 0 sg13g2_buf_1
-xbuf_seg1_on seg1_on 0 vdd_logic 0 sg13g2_buf_1
+* code 16 turns on the bases of segments 1 and 2, as align decodes it
+xbuf_seg1_on seg1_on vdd_logic vdd_logic 0 sg13g2_buf_1
 xbuf_seg1_code2_on seg1_code2_on 0 vdd_logic 0 sg13g2_buf_1
 xbuf_seg1_code1_on seg1_code1_on 0 vdd_logic 0 sg13g2_buf_1
 xbuf_seg1_code0_on seg1_code0_on 0 vdd_logic 0 sg13g2_buf_1
