@@ -5,19 +5,85 @@ Foglid is judged at three corners of process, supply and temperature:
 typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and
 capacitors at their worst-case high) and fast (ff, 1.32 V, 85 C, best
 case). The lock-on, the tone path and the filter output's offset also run
-with four fixed mismatch seeds at each corner. Every figure here is from
-the schematic (xschem netlists with estimated wire loads, no extraction)
-and names the run that made it.
+with four fixed mismatch seeds at each corner. Since the amplifier-modulator
+core is drawn, every whole-circuit run simulates its extracted layout
+(capacitance only); the other blocks stay on their schematics. Each figure
+names the run that made it, and says which view it is from.
 
 Lock-on
 -------
 
 Each lock-on run reads the reset state's drive before the tone starts and
 sets the tone 238 deg ahead of it, so every run starts from the
-specification's case (``start_deg`` -121.99 to -122.12 deg). The figures
-are from the lock-on runs of the last ``.ci/run`` (bench ``lockon``,
-largest step 0.2 us); the tone reading is vout - vmid 5 ms after the
-tone drops to 100 uV, whose nominal value is 13.2 mV with this gain.
+specification's case (``start_deg`` -121.97 to -122.03 deg with the
+extracted core). The tone reading is vout - vmid 5 ms after the tone
+drops to 100 uV, whose nominal value is 13.2 mV with this gain.
+
+With the extracted core, from the lock-on runs of ``signoff run
+signoff/foglid.toml`` (bench ``lockon``, largest step 0.2 us; every run
+reached its end):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Run
+     - Code
+     - Residual phase
+     - Locked output
+     - Tone reading
+   * - typical
+     - nominal
+     - 10
+     - 1.503 deg
+     - 262.2 mV
+     - 13.01 mV
+   * - typical
+     - seeds 1 to 4
+     - 11, 10, 10, 11
+     - 5.322, 1.360, 1.455, 4.947 deg
+     - 251.1, 261.5, 256.1, 261.0 mV
+     - 13.80, 13.22, 8.45, 12.91 mV
+   * - slow
+     - nominal
+     - 9
+     - 3.536 deg
+     - 265.0 mV
+     - 13.30 mV
+   * - slow
+     - seeds 1 to 4
+     - 9, 8, 8, 9
+     - 3.799, -1.029, -0.866, 3.437 deg
+     - 256.3, 263.5, 260.1, 264.9 mV
+     - 13.17, 13.33, 9.58, 13.57 mV
+   * - fast
+     - nominal
+     - 12
+     - 1.782 deg
+     - 238.5 mV
+     - 12.06 mV
+   * - fast
+     - seeds 1 to 4
+     - 12
+     - 2.067, 1.568, 1.677, 1.710 deg
+     - 207.1, 238.0, 230.4, 231.4 mV
+     - 15.55, 12.44, 6.78, 11.66 mV
+
+Row ``lock_on`` (8 deg) is met at every corner with every seed; the
+stretch row ``lock_on_stretch`` (5 deg) is missed by seed 1 at typical,
+5.322 deg. With the extracted core each seed draws differently from the
+schematic's (the extracted netlist has one device for each finger and
+other devices in another order), and here seeds at typical and slow end
+one code away from the nominal run: an offset turned a decision, and the
+residual then moves by about a step. The tone reading spreads from 6.78
+to 15.55 mV over the seeds, against 10.07 to 14.95 mV on the schematic.
+Seed 1 at fast read 207.1 mV after lock-on, 31 mV under the nominal run,
+with 2.07 deg of residual and a tone reading of 15.55 mV; row
+``locked_output`` judges the nominal run (238.5 mV), and this seed's
+low reading was not analysed.
+
+On the schematic, from the lock-on runs of the ``.ci/run`` of commit
+0a5de32 (before the bank's redraw):
 
 .. list-table::
    :header-rows: 1
@@ -102,6 +168,34 @@ same search code, so the residual repeats with a period of 90 deg. At
 each code it is the modulator's lag of 2.4 deg plus the quantisation
 error at that code, which the half step keeps within about +/-2.3 deg.
 
+The same sweep at slow on the redrawn bank and the extracted core
+(``make lockon-sweep CORNER=slow``) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start (deg behind the tone)
+     - Code
+     - Residual phase
+     - Locked output
+   * - 15, 105, 195, 285
+     - 19
+     - 0.292, 0.343, 0.211, 0.327 deg
+     - 264.9 to 265.1 mV
+   * - 45, 135, 225, 315
+     - 12
+     - 2.747, 2.781, 2.680, 2.763 deg
+     - 264.9 to 265.0 mV
+   * - 75, 165, 255, 345
+     - 5
+     - 3.849, 3.876, 3.776, 3.868 deg
+     - 264.9 to 265.0 mV
+
+Every run reached its end (the stop from 132 deg before the bank's
+redraw is in the design notes), and the residual repeats every 90 deg as
+at typical; the tone reading after the drop to 100 uV was 13.30 to
+13.46 mV.
+
 The settling case of design review R7 is a lock-on at slow from 120 deg
 (``make lockon-settling``, start phase in
 ``tests/cases/lockon_settling.at``). By the sign table its quadrant tests
@@ -111,7 +205,11 @@ read (0, 1) there, so the search runs on Q+, and its zero lies at code
 that case, locked at codes 16, 14, 12 and 14 with 2.901, 1.178, -0.306
 and 1.220 deg. The run from 132 deg stopped at 17.0003 ms with "timestep
 too small" (node ``inp``), 0.3 us after the seventh clock edge, when the
-logic's outputs switch (design notes).
+logic's outputs switch (design notes). These runs were on the schematic
+before the bank's redraw. With the redrawn bank and the extracted core,
+the run from 132 deg (``make lockon-bank``, start phase in
+``tests/cases/lockon_bank.at``) reaches its end: code 13, 3.55 deg,
+265.0 mV.
 
 Residual phase
 --------------

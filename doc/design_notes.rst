@@ -1259,11 +1259,14 @@ Fix
      0.6 ms each as a transient, against the same codes as an AC
      analysis in one deck) reads a largest difference of 0.052 deg at
      slow (``signoff sim signoff/foglid.toml tps_sequence --corner slow
-     --samples 0``), against 0.63 deg before; @@TPSSEQ
+     --samples 0``), against 0.63 deg before, and 0.018 deg at typical and
+     0.045 deg at fast (``signoff run signoff/foglid.toml``);
    - ``make lockon-bank`` (slow, 132 deg, ``tests/cases/lockon_bank.at``,
      with the extracted core) reached its end: code 13, residual phase
      3.55 deg, locked output 265.0 mV. No trace was needed.
-   - ``make lockon-sweep CORNER=slow`` @@SWEEP
+   - ``make lockon-sweep CORNER=slow`` (twelve start phases, extracted
+     core): every run reached its end, on codes 19, 12 and 5 with
+     residual phases of 0.21 to 3.88 deg (corners report).
 
 The gain fault missed the drawn core
 ------------------------------------
@@ -1365,8 +1368,30 @@ Cause
 
 Fix
    None needed; the estimates are gone from the schematic and every row
-   simulates the extracted core. What they moved, schematic against
-   extracted: @@EXTRACTED
+   simulates the extracted core. What they moved, from the schematic (the
+   ``.ci/run`` of commit 0a5de32) to the extracted core (``signoff run
+   signoff/foglid.toml`` after the bank's redraw):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Schematic, tt / slow / fast
+        - Extracted, tt / slow / fast
+      * - ``gain`` (38.5 to 41.5 dB)
+        - 40.3 / 40.5 / 39.5 dB
+        - 40.32 / 40.48 / 39.51 dB
+      * - ``noise`` (at most 25 nV/rtHz)
+        - 18.6 / 18.6 / 19.7
+        - 18.64 / 18.56 / 19.67
+      * - ``pm_fvf``, lower of the two loops (at least 45 deg)
+        - 59.1 / 62.1 / 54.7 deg
+        - 64.5 / 67.2 / 59.8 deg
+
+   The gain and noise did not move; the FVF's margins rose by about
+   5 deg with the extracted load (differential 73.3 / 77.1 / 80.7 deg,
+   common mode 64.5 / 67.2 / 59.8 deg). Which node's load raised them was
+   not separated.
 
 N-well capacitance of the input pair
 ------------------------------------
@@ -1451,4 +1476,74 @@ Fix
    The wiring costs 0.22 to 0.29 dB. The whole-circuit configuration keeps
    capacitance only, since its lock-on runs already take 13 to 18 min:
    its gain row (``ampmod_ac``) reads about 0.3 dB more than the core
-   with its wiring would, @@GAINFAST at fast against 38.5.
+   with its wiring would, 39.51 dB at fast against 38.5, so about
+   39.2 dB with the wiring.
+
+Largest step of 0.5 us after the bank's redraw
+----------------------------------------------
+
+Symptom
+   Before the bank's redraw, a largest step of 0.5 us in the whole-circuit
+   decks agreed with 0.2 us within 0.05 deg at typical in half the CPU
+   time, but three of the 15 lock-on runs stopped with it.
+
+Cause
+   Tried again on the redrawn bank with the extracted core: the five
+   lock-on runs at slow (nominal and seeds 1 to 4, ``signoff sim
+   signoff/foglid.toml lockon --corner slow --samples 4 --at
+   max_step=0.5u -j 1``), one after another beside seven other runs,
+   against the same runs at 0.2 us in ``signoff run
+   signoff/foglid.toml``:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run at slow
+        - 0.2 us
+        - 0.5 us
+      * - nominal
+        - code 9, 3.536 deg
+        - stopped at 21.18 ms, "timestep too small"
+      * - seed 1
+        - code 9, 3.799 deg
+        - code 9, 3.757 deg
+      * - seed 2
+        - code 8, -1.029 deg
+        - code 9, 3.307 deg
+      * - seed 3
+        - code 8, -0.866 deg
+        - code 8, -0.777 deg
+      * - seed 4
+        - code 9, 3.437 deg
+        - code 9, 3.461 deg
+
+   One run stopped, and seed 2 ended on another code, so its residual
+   moved by a whole step; a run took 19 to 22 min at 0.5 us against 28 to
+   35 min at 0.2 us side by side with more runs. The lock-on at typical
+   and fast and the tone-path and offset runs were not run at 0.5 us.
+
+Fix
+   The decks keep 0.2 us. The README gives CI's CPU time beside its wall
+   time.
+
+Benches that held code 16 with segment 1 off
+--------------------------------------------
+
+Symptom
+   After the bank's redraw, ``held_drive`` read the drive 24.03 deg from
+   the tone and 234.3 mV at typical, against 262.3 mV before, though its
+   row (``sign_chain``, 212 to 303 mV) still passed.
+
+Cause
+   The benches that hold the logic's state through kit buffers
+   (``held_drive``, ``output_offset`` and ``tone_path``) held the 15
+   decoded lines of code 16 with only segment 2's base on. The logic
+   decodes the segments as a thermometer (segment 1 from code 8, segment
+   2 from code 16, segment 3 from code 24), so code 16 has the bases of
+   segments 1 and 2 on; the benches ran a state the logic never sets.
+
+Fix
+   Segment 1's base on in the three benches. ``held_drive`` at typical
+   then read -0.041 deg and 262.2 mV (``signoff sim signoff/foglid.toml
+   held_drive``); the offset runs hardly moved (seed 1 at typical -5.52
+   against -5.53 mV).

@@ -21,63 +21,64 @@ demodulator switches, so the tone is amplified and demodulated in one stage.
 
 ## Results
 
-Every figure below is from the schematic (xschem netlists with estimated
-wire loads, no extraction) at typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V,
-0 C) and fast (ff, 1.32 V, 85 C), and is taken from the last `.ci/run` on a
-clean clone (of commit 0a5de32; its lock-on, offset, locked-output and
-power figures match the runs before it, on 81f3401 and 3c65982, to the
-printed digit; the other rows were not compared), whose `signoff run`
-simulated every bench at the three corners,
-and the lock-on, the tone path and the output offset with four mismatch
-seeds at each. The rows that are not met, and the parts not built yet, are
-listed in `signoff/pending`.
+The amplifier-modulator core is drawn, and every row that simulates it
+runs its extracted layout (capacitance only, Magic's IHP rules); the other
+blocks are simulated from their xschem netlists. Figures marked
+"extracted" come from those runs. The figures below are from `signoff run
+signoff/foglid.toml` on the design of this commit at typical (tt, 1.2 V,
+27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 85 C), with the
+lock-on, the tone path and the output offset also run with four mismatch
+seeds at each corner; the held-drive, tone-path and offset figures are
+from `signoff sim signoff/foglid.toml held_drive output_offset tone_path
+--samples 4` after those benches' segment lines were mended (design
+notes). @@CIRUN The rows that are not met, and the parts not built yet,
+are listed in `signoff/pending`.
 
 | Row | Figure at typical | Limit | Bench | Other corners |
 |---|---|---|---|---|
-| Lock-on residual phase (lock_tt) | 1.427 deg | within +/-8 deg | `lockon` | 3.453 deg (slow), 1.626 deg (fast) |
-| Lock-on residual phase, four mismatch seeds (lock_on) | 1.360 to 1.673 deg | within +/-8 deg (stretch 5 deg) | `lockon` | 3.349 to 3.673 deg (slow), 1.431 to 1.880 deg (fast); every seed ends on the nominal run's code (10, 9, 12) |
-| Start phase, reset state's drive against the tone (start_phase) | -122.02 deg | -122 +/- 1 deg | `lockon` | -121.99 to -122.12 deg over every corner and seed |
-| Filter output after lock-on (locked_output) | 262.3 mV | 212 to 303 mV | `lockon` | 265.1 mV (slow), 238.5 mV (fast); 234.6 to 268.0 mV with the seeds |
-| Tone after the drop to 100 uV | 13.12 mV | (13.2 mV nominal at this gain, no row) | `lockon` | 13.60 mV (slow), 12.09 mV (fast); 10.07 to 14.95 mV with the seeds |
-| Analog power | 204.2 uW | at most 450 uW | `lockon` | |
-| Drive edges in 10 ms, both polarities | 421 to 422 | at least 400 | `tone_path` | 421 to 422 (slow), 422 (fast), four mismatch seeds each |
-| Filter output offset, drive running and no tone (output_offset) | -1.71, 2.85, -1.48, 0.36 mV | within +/-3 mV | `output_offset` | -1.80 to 2.82 mV (slow); -1.53, 3.24, -0.80, 1.06 mV (fast, seed 2 over the limit); four seeds each |
-| Ripple behind the comparator's prefilter, drive running and no tone | 0.05 to 0.32 mV | at most 2 mV | `output_offset` | 0.03 to 0.16 mV (slow), 0.12 to 0.89 mV (fast) |
-| Filter output with the drive held in phase | 262.3 mV, `cmp` high | 212 to 303 mV | `held_drive` | typical only |
-| Modulator gain, switches held | 40.3 dB | 38.5 to 41.5 dB | `ampmod_ac` | 40.5 dB (slow), 39.5 dB (fast) |
-| Input-referred noise at 20 kHz | 18.6 nV/rtHz | at most 25 | `ampmod_noise` | 18.6 (slow), 19.7 (fast) |
-| P1, P2 and P3 V_SD, lowest, at 0.28, 0.35 and 0.43 V input common mode | 336, 406, 413 mV | at least 100 mV | `ampmod_op` | 386, 316, 236 mV (slow), 163, 232, 312 mV (fast) |
-| Shifter reach, code 31 against 0 | 108.0 deg | at least 95 deg | `tps_reach` | 116.5 deg (slow), 98.1 deg (fast) |
-| Shifter reach at the upper band edges | 127.3 deg | at least 95 deg | `tps_reach` | 133.9 deg (slow), 119.0 deg (fast) |
-| Largest and smallest phase step between adjacent codes | 4.44, 2.75 deg | at most 5, at least 0.5 deg | `tps_reach` | 4.45, 2.53 deg (slow), 4.36, 2.80 deg (fast) |
+| Lock-on residual phase (lock_tt), extracted | 1.503 deg | within +/-8 deg | `lockon` | 3.536 deg (slow), 1.782 deg (fast) |
+| Lock-on residual phase, four mismatch seeds (lock_on), extracted | 1.360 to 5.322 deg, codes 11, 10, 10, 11 | within +/-8 deg (stretch 5 deg, missed by seed 1) | `lockon` | -1.029 to 3.799 deg, codes 9, 8, 8, 9 (slow); 1.568 to 2.067 deg, code 12 (fast) |
+| Start phase, reset state's drive against the tone (start_phase), extracted | -122.03 deg | -122 +/- 1 deg | `lockon` | -121.97 to -122.03 deg over every corner and seed |
+| Filter output after lock-on (locked_output), extracted | 262.2 mV | 212 to 303 mV | `lockon` | 265.0 mV (slow), 238.5 mV (fast); 207.1 to 264.9 mV with the seeds (the row judges the nominal runs) |
+| Tone after the drop to 100 uV, extracted | 13.01 mV | (13.2 mV nominal at this gain, no row) | `lockon` | 13.30 mV (slow), 12.06 mV (fast); 6.78 to 15.55 mV with the seeds |
+| Analog power, extracted | 204.2 uW | at most 450 uW | `lockon` | |
+| Drive edges in 10 ms, both polarities, extracted | @@EDGES | at least 400 | `tone_path` | @@EDGESC |
+| Filter output offset, drive running and no tone (output_offset), extracted | @@OFFTT | within +/-3 mV | `output_offset` | @@OFFC |
+| Ripple behind the comparator's prefilter, drive running and no tone, extracted | @@RIPTT | at most 2 mV | `output_offset` | @@RIPC |
+| Filter output with the drive held in phase, extracted | 262.2 mV, `cmp` high, drive -0.04 deg from the tone | 212 to 303 mV | `held_drive` | typical only |
+| Modulator gain, switches held, extracted | 40.32 dB | 38.5 to 41.5 dB | `ampmod_ac` | 40.48 dB (slow), 39.51 dB (fast) |
+| Gain of the core alone with its wire resistance, extracted (`signoff/ampmod.toml`) | 40.06 dB | 38.5 to 41.5 dB | `ampmod_core` | 40.03 dB (slow), 38.86 dB (fast) |
+| Input-referred noise at 20 kHz, extracted | 18.6 nV/rtHz | at most 25 | `ampmod_noise` | 18.6 (slow), 19.7 (fast) |
+| P1, P2 and P3 V_SD, lowest, at 0.28, 0.35 and 0.43 V input common mode, extracted | 336, 406, 413 mV | at least 100 mV | `ampmod_op` | 386, 316, 236 mV (slow), 163, 232, 312 mV (fast) |
+| Shifter reach, code 31 against 0 | 108.1 deg | at least 95 deg | `tps_reach` | 116.7 deg (slow), 98.2 deg (fast) |
+| Shifter reach at the upper band edges | 127.5 deg | at least 95 deg | `tps_reach` | 134.1 deg (slow), 119.2 deg (fast) |
+| Largest and smallest phase step between adjacent codes | 4.44, 2.75 deg | at most 5, at least 0.5 deg | `tps_reach` | 4.42, 2.53 deg (slow), 4.36, 2.80 deg (fast) |
+| Shifter transient over codes that cross segments against its AC phase (tps_sequence) | 0.018 deg | at most 0.2 deg | `tps_sequence` | 0.052 deg (slow), 0.045 deg (fast) |
 | Filter op-amp phase margin | 69.0 deg | at least 55 deg | `lpf_loop` | 72.9 deg (slow), 63.5 deg (fast) |
-| Shifter op-amp phase margin | 87.8 deg | at least 55 deg | `tps_loop` | 90.9 deg (slow), 83.7 deg (fast) |
-| FVF loop phase margin, lower of differential and common mode | 59.1 deg | at least 45 deg | `fvf_loop` | 62.1 deg (slow), 54.7 deg (fast) |
-| Bias start-up from the start of the supply ramp | 6.5 us | at most 250 us | `startup` | 8.1 us (slow), 5.1 us (fast) |
-| Limiter start-up from the start of the supply ramp | 153 us | at most 250 us | `startup` | 207 us (slow), 98 us (fast) |
+| Shifter op-amp phase margin | 87.8 deg | at least 55 deg | `tps_loop` | 90.8 deg (slow), 83.6 deg (fast) |
+| FVF loop phase margin, lower of differential and common mode, extracted | 64.5 deg | at least 45 deg | `fvf_loop` | 67.2 deg (slow), 59.8 deg (fast) |
+| Bias start-up from the start of the supply ramp, extracted | 6.5 us | at most 250 us | `startup` | 8.1 us (slow), 5.1 us (fast) |
+| Limiter start-up from the start of the supply ramp, extracted | 153 us | at most 250 us | `startup` | 207 us (slow), 98 us (fast) |
 | Limiter delay skew of the drive's centre, 32 against 140 mV | 40.7 ns | within +/-69 ns | `limiter_delay` | 47.5 ns (slow), 36.4 ns (fast) |
 | Comparator hysteresis and offset | 5.06 mV, -0.018 mV | 3 to 7 mV, within +/-1 mV | `comparator_dc` | 4.68 mV (slow), 5.54 mV (fast) |
-| Ripple behind the comparator's prefilter, 2 mV in quadrature | 0.24 mV | at most 2 mV | `lpf_ripple` | 0.16 mV (slow), 0.61 mV (fast) |
+| Ripple behind the comparator's prefilter, 2 mV in quadrature, extracted | 0.24 mV | at most 2 mV | `lpf_ripple` | 0.17 mV (slow), 0.61 mV (fast) |
+| Drawn area of the ampmod core (`signoff/ampmod.toml`) | 133,016 um2 | at most 160,000 um2 | | DRC clean, LVS match (156 devices, 13 ports) |
 
-Of the whole-circuit runs of that `.ci/run`, 15 of 15 lock-on runs
-(three corners, each nominal and with four mismatch seeds), 12 of 12 `tone_path` runs, 12 of
-12 `output_offset` runs (three corners, four seeds each), 1 of 1
-`held_drive` run and 3 of 3 `startup` runs reached their end; none was
-retried, and none printed a co-simulation error. For `lockon`,
-`tone_path` and `output_offset` signoff notes that an operating point
-converged only by ngspice's transient fallback, so a node may start
-unsettled; which node needed the fallback was not analysed. Each lock-on run
-starts with the reset state's drive 238 deg behind the tone, read within
-the run before the tone starts (design review R18), and every seed at a
-corner ends on the same code as the nominal run. The residual phase is
-mostly systematic: the lock aligns the drive with the amplified tone,
-which lags the input by 2.2 to 2.6 deg, and the half step leaves up to
-2.3 deg of quantisation (`doc/corners.rst`). The filter output's offset
-with the drive running misses its 3 mV row with one seed (3.24 mV at
-fast, seed 2); its largest share was the FVF's offset chopped by drive
-chains of unequal duty, and after three recorded attempts it stays listed
-with that figure. The
-model, the logic's bench and flow, and the drawn core are not built yet.
+In that run 15 of 15 lock-on runs, 1 of 1 `held_drive` run and 3 of 3
+`startup` runs reached their end, and @@RUNS; none was retried. For
+`lockon`, `tone_path` and `output_offset` signoff notes that an operating
+point converged only by ngspice's transient fallback, so a node may start
+unsettled; which node needed the fallback was not analysed. Each lock-on
+run starts with the reset state's drive 238 deg behind the tone, read
+within the run before the tone starts (design review R18). The residual
+phase is mostly systematic: the lock aligns the drive with the amplified
+tone, which lags the input by 2.2 to 2.6 deg, and the half step leaves
+up to 2.3 deg of quantisation (`doc/corners.rst`). With the extracted
+core the mismatch seeds draw differently from the schematic's, and at
+typical and slow two seeds each end one code away from the nominal run,
+which moves their residual by about a step (5.322 deg at typical with
+seed 1, over the 5 deg stretch row). @@OFFTEXT The model and the logic's
+bench and flow are not built yet.
 
 ## Use
 
@@ -97,34 +98,27 @@ installed on the machine: only its last line, `SIGNOFF PASS`, is a sign-off.
 ## Run times
 
 The whole-circuit decks share `benches/transient.inc`: gear, reltol 1e-3 and
-a largest step of 0.2 us. With 0.5 us three of the 15 lock-on runs stopped
-on this design, so the step stays at 0.2 us (design notes). In the last
-`.ci/run` a lock-on run of 31.5 ms took 13 to 18 min of wall time on one
-thread, eight side by side (13 to 14 min at fast, 14 to 18 min at slow, 14
-to 17 min at typical), read from the times of each run's deck and log, over
-the 2.5 min target of the plan. A `tone_path` run took 4.2 to 5.5 min, an
-`output_offset` run 2.5 to 3.5 min, `held_drive` 2.1 min and a `startup`
-run under 0.5 min. The last `.ci/run`, on a fresh clone in a temporary
-folder with an empty HOME and 8 cores, took 43 min of wall time (2579 s),
-over the 30 min that CI aims at, a miss of that aim. No lock stood beside
-that clone, so its lock check printed N/A; the run before it, on 81f3401
-with the lock beside it, passed that check. It
-ended in SIGNOFF OPEN: all that failed is listed in `signoff/pending`.
+a largest step of 0.2 us. With 0.5 us, tried again on the redrawn bank and
+the extracted core, the nominal lock-on at slow stopped and one seed ended
+on another code, so the step stays at 0.2 us (design notes). @@RUNTIMES
 
 ## Runs outside CI
 
-These runs were made once on the schematic (no extraction), outside CI,
-and their results are recorded here.
+These runs were made once, outside CI, and their results are recorded
+here; each says which view it ran.
 
 | Run | Result |
 |---|---|
-| `make crossings`: each block's short benches at ss, 1.08 V, 0 C with best-case passives, at ff, 1.08 V, 85 C, and at ff, 1.32 V, 85 C with worst-case passives | every block works; the noise reads 25.27 nV/rtHz at the last crossing against 25 (listed in `signoff/pending`); the table is in `doc/corners.rst`. `startup` ran with a largest step of 0.5 us |
-| `held_drive` at three tone phases 90 deg apart at each corner, on this modulator with the previous shifter bank and filter op-amp | the demodulated tone lags the drive's low centre by 2.36, 2.20 and 2.57 deg at typical, slow and fast (`doc/corners.rst`) |
-| The 15 lock-on runs of row `lock_on` with a largest step of 0.5 us | 12 of 15 reached their end, so the decks keep 0.2 us (design notes) |
-| `make lockon-sweep`: lock-on at typical from 15 to 345 deg behind the tone in steps of 30 deg | 12 of 12 reached their end; residual phase 2.18 to 4.50 deg, codes 23, 14 and 6 repeating every 90 deg (`doc/corners.rst`); 12 to 13 min each, seven side by side |
-| `make lockon-settling`: lock-on at slow from 120 deg, the search on Q+ with its zero at code 16 (design review R7) | code 16, 2.952 deg, 265.0 mV. Of the runs from 30, 36, 42, 126 and 132 deg made to find that case, the one from 132 deg stopped at 17.0 ms with "timestep too small" (listed in `signoff/pending`) |
-| Lock-on at typical with the first clock edge at 2.0125 ms, a quarter of the tone period after the CI run's 2.0 ms (design review R3, `make lockon-phases`) | code 10 and 1.427 deg, as in the CI run |
-| The locked output at slow 2.5 and 4 ms after the final switch (design review R10) | 252.8 and 265.1 mV (`early_mv` and `output_mv` of the CI's slow lock-on run) |
+| `make lockon-bank`: lock-on at slow from 132 deg, extracted core, redrawn bank (design review R19) | reached its end: code 13, 3.55 deg, 265.0 mV |
+| `make lockon-sweep CORNER=slow`: lock-on at slow from 15 to 345 deg behind the tone in steps of 30 deg, extracted core | 12 of 12 reached their end: codes 19, 12 and 5 repeating every 90 deg, residual phase 0.21 to 3.88 deg, locked output 264.9 to 265.1 mV, tone reading 13.30 to 13.46 mV (`doc/corners.rst`); about 25 min each, two side by side beside six other runs |
+| The five lock-on runs at slow (nominal and four seeds) with a largest step of 0.5 us, extracted core | four reached their end, the nominal run stopped at 21.18 ms, seed 2 ended on code 9 against code 8 at 0.2 us (design notes) |
+| `fvf_loop` and `ampmod_ac` at fast, extracted core, with and without 203 fF of n-well junction on each of xp and xn (design review R22) | common-mode margin 59.81 against 58.12 deg, differential 80.73 deg both, gain 39.506 dB both (design notes) |
+| `output_offset` at typical with 12 seeds, schematic and extracted core | sigma 1.49 mV on the schematic (-1.83 to 2.92 mV, none outside 3 mV) against 2.54 mV with the extracted core (-5.52 to 2.79 mV, two outside); the wider spread is not analysed (`doc/corners.rst`) |
+| `make crossings`: each block's short benches at ss, 1.08 V, 0 C with best-case passives, at ff, 1.08 V, 85 C, and at ff, 1.32 V, 85 C with worst-case passives, on the schematic before the bank's redraw | every block works; the noise reads 25.27 nV/rtHz at the last crossing against 25 (listed in `signoff/pending`); the table is in `doc/corners.rst`. `startup` ran with a largest step of 0.5 us |
+| `held_drive` at three tone phases 90 deg apart at each corner, on the schematic, with the previous shifter bank and filter op-amp | the demodulated tone lags the drive's low centre by 2.36, 2.20 and 2.57 deg at typical, slow and fast (`doc/corners.rst`) |
+| `make lockon-sweep`: lock-on at typical from 15 to 345 deg behind the tone in steps of 30 deg, on the schematic before the bank's redraw | 12 of 12 reached their end; residual phase 2.18 to 4.50 deg, codes 23, 14 and 6 repeating every 90 deg (`doc/corners.rst`); 12 to 13 min each, seven side by side |
+| `make lockon-settling`: lock-on at slow from 120 deg, the search on Q+ with its zero at code 16 (design review R7), on the schematic before the bank's redraw | code 16, 2.952 deg, 265.0 mV. Of the runs from 30, 36, 42, 126 and 132 deg made to find that case, the one from 132 deg stopped at 17.0 ms with "timestep too small", which the bank's redraw mended (first row) |
+| Lock-on at typical with the first clock edge at 2.0125 ms, a quarter of the tone period after the CI run's 2.0 ms (design review R3, `make lockon-phases`), on the schematic | code 10 and 1.427 deg, as in the CI run of that design |
 
 The lock-on with the kit's tolerances (reltol 1e-4) was made on the design
 before the modulator's and the shifter's redraw and has not been run again.
