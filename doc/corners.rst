@@ -297,14 +297,60 @@ No trim is provided, so every offset below is untrimmed. Bench
 ``output_offset`` runs the whole circuit with no tone and the drive
 running at code 16 on I+, and reads vout - vmid over the last 20 tone
 periods of 6 ms. Row ``output_offset`` holds it at 3 mV with the four
-seeds at every corner. The last ``.ci/run`` read -1.71, 2.85, -1.48 and 0.36 mV for
-seeds 1 to 4 at typical, -1.80, 2.82, -2.13 and -0.74 mV at slow and
--1.53, 3.24, -0.80 and 1.06 mV at fast, with at most 0.89 mV of ripple
-behind the comparator's prefilter. The row is missed by seed 2 at fast,
-by 0.24 mV, and stands in ``signoff/pending``.
+seeds at every corner.
 
-The redrawn modulator and shifter bank hold more devices, so each seed
-draws differently from before and the seeds below are other samples. The
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic, seeds 1 to 4 (``.ci/run`` of 0a5de32)
+     - Extracted core, seeds 1 to 4 (``.ci/run`` of 31c392a)
+   * - typical
+     - -1.71, 2.85, -1.48, 0.36 mV
+     - -5.52, 0.64, 1.86, -2.34 mV
+   * - slow
+     - -1.80, 2.82, -2.13, -0.74 mV
+     - -7.56, 1.09, 2.13, -2.22 mV
+   * - fast
+     - -1.53, 3.24, -0.80, 1.06 mV
+     - -3.66, 0.14, 1.62, -2.12 mV
+
+The extracted netlist has one device for each finger and its devices in
+another order, so a seed draws other mismatch than on the schematic; the
+bank's redraw changed the schematic's draws as well. With the extracted core the row is missed by seed 1 at every corner, by
+up to 4.56 mV at slow, and stands in ``signoff/pending``; on the schematic
+it was missed by seed 2 at fast, by 0.24 mV. The ripple
+behind the comparator's prefilter was at most 0.66 mV.
+
+To tell the view from the draw, ``output_offset`` ran at typical with 12
+seeds on each view of the present design (``signoff sim
+signoff/foglid.toml output_offset --corner tt --samples 12``, with and
+without ``--schematic``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Offsets, seeds 1 to 12
+     - Sigma
+   * - schematic
+     - -0.03, 1.02, 2.01, 1.03, -1.32, 0.86, 2.19, -0.57, 2.92, -1.83,
+       -0.92, 1.33 mV
+     - 1.49 mV
+   * - extracted core
+     - -5.52, 0.64, 1.86, -2.34, -0.62, 2.79, -0.47, -4.47, -1.12, -0.85,
+       1.29, 1.84 mV
+     - 2.54 mV
+
+No schematic seed leaves 3 mV, and two extracted seeds do. The spread
+with the extracted core is 1.7 times the schematic's; with 12 seeds
+each that ratio is not far outside chance (about 5% one-sided for the
+ratio of variances), and what the drawn core adds was not analysed.
+The schematic's shares below were taken before the bank's redraw.
+
+On the schematic, the redrawn modulator and shifter bank held more devices than the design before
+them, so each seed drew differently, and the seeds below are other
+samples. The
 shares were taken on the previous filter op-amp and modulator, from
 copies of each seed's ``output_offset`` run in which the kit's mismatch
 parameters of one group of devices were scaled to zero while every other

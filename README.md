@@ -24,14 +24,13 @@ demodulator switches, so the tone is amplified and demodulated in one stage.
 The amplifier-modulator core is drawn, and every row that simulates it
 runs its extracted layout (capacitance only, Magic's IHP rules); the other
 blocks are simulated from their xschem netlists. Figures marked
-"extracted" come from those runs. The figures below are from `signoff run
-signoff/foglid.toml` on the design of this commit at typical (tt, 1.2 V,
-27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 85 C), with the
-lock-on, the tone path and the output offset also run with four mismatch
-seeds at each corner; the held-drive, tone-path and offset figures are
-from `signoff sim signoff/foglid.toml held_drive output_offset tone_path
---samples 4` after those benches' segment lines were mended (design
-notes). @@CIRUN The rows that are not met, and the parts not built yet,
+"extracted" come from those runs. The figures below are from the last
+`.ci/run` on a clean clone (of commit 31c392a; its lock-on and short-bench
+figures match a `signoff run signoff/foglid.toml` made before it, with the
+lock beside it, to the printed digit), whose `signoff run` simulated every
+bench at typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff,
+1.32 V, 85 C), and the lock-on, the tone path and the output offset with
+four mismatch seeds at each. The rows that are not met, and the parts not built yet,
 are listed in `signoff/pending`.
 
 | Row | Figure at typical | Limit | Bench | Other corners |
@@ -42,9 +41,9 @@ are listed in `signoff/pending`.
 | Filter output after lock-on (locked_output), extracted | 262.2 mV | 212 to 303 mV | `lockon` | 265.0 mV (slow), 238.5 mV (fast); 207.1 to 264.9 mV with the seeds (the row judges the nominal runs) |
 | Tone after the drop to 100 uV, extracted | 13.01 mV | (13.2 mV nominal at this gain, no row) | `lockon` | 13.30 mV (slow), 12.06 mV (fast); 6.78 to 15.55 mV with the seeds |
 | Analog power, extracted | 204.2 uW | at most 450 uW | `lockon` | |
-| Drive edges in 10 ms, both polarities, extracted | @@EDGES | at least 400 | `tone_path` | @@EDGESC |
-| Filter output offset, drive running and no tone (output_offset), extracted | @@OFFTT | within +/-3 mV | `output_offset` | @@OFFC |
-| Ripple behind the comparator's prefilter, drive running and no tone, extracted | @@RIPTT | at most 2 mV | `output_offset` | @@RIPC |
+| Drive edges in 10 ms, both polarities, extracted | 421 to 422 | at least 400 | `tone_path` | 421 to 422 (slow), 418 to 422 (fast), four mismatch seeds each |
+| Filter output offset, drive running and no tone (output_offset), extracted | -5.52, 0.64, 1.86, -2.34 mV (seed 1 over the limit) | within +/-3 mV | `output_offset` | -7.56, 1.09, 2.13, -2.22 mV (slow); -3.66, 0.14, 1.62, -2.12 mV (fast); seed 1 over the limit at each corner |
+| Ripple behind the comparator's prefilter, drive running and no tone, extracted | 0.01 to 0.28 mV | at most 2 mV | `output_offset` | 0.00 to 0.14 mV (slow), 0.02 to 0.66 mV (fast) |
 | Filter output with the drive held in phase, extracted | 262.2 mV, `cmp` high, drive -0.04 deg from the tone | 212 to 303 mV | `held_drive` | typical only |
 | Modulator gain, switches held, extracted | 40.32 dB | 38.5 to 41.5 dB | `ampmod_ac` | 40.48 dB (slow), 39.51 dB (fast) |
 | Gain of the core alone with its wire resistance, extracted (`signoff/ampmod.toml`) | 40.06 dB | 38.5 to 41.5 dB | `ampmod_core` | 40.03 dB (slow), 38.86 dB (fast) |
@@ -65,7 +64,7 @@ are listed in `signoff/pending`.
 | Drawn area of the ampmod core (`signoff/ampmod.toml`) | 133,016 um2 | at most 160,000 um2 | | DRC clean, LVS match (156 devices, 13 ports) |
 
 In that run 15 of 15 lock-on runs, 1 of 1 `held_drive` run and 3 of 3
-`startup` runs reached their end, and @@RUNS; none was retried. For
+`startup` runs reached their end, and so did 12 of 12 `tone_path` and 12 of 12 `output_offset` runs; none was retried. For
 `lockon`, `tone_path` and `output_offset` signoff notes that an operating
 point converged only by ngspice's transient fallback, so a node may start
 unsettled; which node needed the fallback was not analysed. Each lock-on
@@ -77,7 +76,11 @@ up to 2.3 deg of quantisation (`doc/corners.rst`). With the extracted
 core the mismatch seeds draw differently from the schematic's, and at
 typical and slow two seeds each end one code away from the nominal run,
 which moves their residual by about a step (5.322 deg at typical with
-seed 1, over the 5 deg stretch row). @@OFFTEXT The model and the logic's
+seed 1, over the 5 deg stretch row). The filter output's offset with the drive running misses its
+3 mV row with seed 1 at every corner (-7.56 mV at slow). The extracted
+netlist draws other mismatch than the schematic, and at typical 12 seeds
+spread 1.7 times wider with the extracted core than on the schematic,
+which is not analysed yet (`doc/corners.rst`); the row stays listed. The model and the logic's
 bench and flow are not built yet.
 
 ## Use
@@ -100,7 +103,21 @@ installed on the machine: only its last line, `SIGNOFF PASS`, is a sign-off.
 The whole-circuit decks share `benches/transient.inc`: gear, reltol 1e-3 and
 a largest step of 0.2 us. With 0.5 us, tried again on the redrawn bank and
 the extracted core, the nominal lock-on at slow stopped and one seed ended
-on another code, so the step stays at 0.2 us (design notes). @@RUNTIMES
+on another code, so the step stays at 0.2 us (design notes). In the last
+`.ci/run` a lock-on run of 31.5 ms took 21 to 31 min of wall time on one
+thread, eight side by side (21 to 30 min at fast, 22 to 31 min at slow, 22
+to 29 min at typical), against 13 to 18 min on the schematic before the
+core was drawn, read from the times of each run's deck and log. A
+`tone_path` run took 6 to 10 min, an `output_offset` run 3 to 5 min and
+`held_drive` 3 min. That `.ci/run`, on a fresh clone in a temporary folder
+with an empty HOME and 8 cores, took 72 min of wall time (4335 s) and
+551 min of CPU time (548.7 min user and 2.4 min system, of the processes
+it waited for), over the 30 min that CI aims at, a miss of that aim; a
+machine of 2 cores would need over 4.5 hours, past CI's two hours. No lock
+stood beside that clone, so its lock check printed N/A; the `signoff run
+signoff/foglid.toml` before it, in a checkout with the lock beside it,
+passed that check. It ended in SIGNOFF OPEN: all that failed is listed in
+`signoff/pending`.
 
 ## Runs outside CI
 
