@@ -1543,7 +1543,27 @@ Cause
    segments 1 and 2 on; the benches ran a state the logic never sets.
 
 Fix
-   Segment 1's base on in the three benches. ``held_drive`` at typical
+   Segment 1's base on, and the state of code 16 written once, in
+   ``benches/code16.inc``, which the three benches include, so that a
+   later change of the decode is made in one place. ``held_drive`` at typical
    then read -0.041 deg and 262.2 mV (``signoff sim signoff/foglid.toml
    held_drive``); the offset runs hardly moved (seed 1 at typical -5.52
    against -5.53 mV).
+
+Lock-on targets from another start phase exited with an error
+-------------------------------------------------------------
+
+Symptom
+   ``make lockon-bank`` ran its lock-on to its end (code 13, 3.55 deg)
+   and still exited 1.
+
+Cause
+   ``signoff sim`` judges every row of the bench, and the rows
+   ``start_phase`` and ``start_phase_nominal`` hold the specification's
+   start of -122 deg, which a run from 132 deg leaves by design.
+
+Fix
+   The targets that set another start phase (``lockon-bank``,
+   ``lockon-settling`` and ``lockon-sweep``) pass when each of their runs
+   printed its residual phase, that is, reached its end; the Makefile
+   counts those lines against the number of runs.

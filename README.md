@@ -261,6 +261,7 @@ core (capacitance only). `doc/ampmod.png` is drawn from the GDS by
 | `rtl/align.sv` | alignment logic |
 | `benches/` | ngspice decks, one for each row |
 | `benches/transient.inc` | method, tolerances and largest step of the whole-circuit decks |
+| `benches/code16.inc` | the logic state of code 16 through kit buffers, shared by the held-drive, offset and tone-path decks |
 | `tools/phase.tcl` | phase of drv_p against the tone, from a transient |
 | `tools/edges.tcl` | drive edges counted in a transient |
 | `tools/wrdata.tcl` | reading of ngspice's wrdata output, shared by both |
