@@ -304,7 +304,7 @@ seeds at every corner.
 
    * - Corner
      - Schematic, seeds 1 to 4 (``.ci/run`` of 0a5de32)
-     - Extracted core, seeds 1 to 4 (``.ci/run`` of 31c392a)
+     - Extracted core, seeds 1 to 4 (``.ci/run`` of a2113ce)
    * - typical
      - -1.71, 2.85, -1.48, 0.36 mV
      - -5.52, 0.64, 1.86, -2.34 mV

@@ -25,9 +25,10 @@ The amplifier-modulator core is drawn, and every row that simulates it
 runs its extracted layout (capacitance only, Magic's IHP rules); the other
 blocks are simulated from their xschem netlists. Figures marked
 "extracted" come from those runs. The figures below are from the last
-`.ci/run` on a clean clone (of commit 31c392a; its lock-on and short-bench
-figures match a `signoff run signoff/foglid.toml` made before it, with the
-lock beside it, to the printed digit), whose `signoff run` simulated every
+`.ci/run` on a clean clone (of commit a2113ce; its figures match the
+`.ci/run` of 31c392a to the printed digit, and its lock-on and short-bench
+figures match a `signoff run signoff/foglid.toml` made before both, with
+the lock beside it), whose `signoff run` simulated every
 bench at typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff,
 1.32 V, 85 C), and the lock-on, the tone path and the output offset with
 four mismatch seeds at each. The rows that are not met, and the parts not built yet,
@@ -104,14 +105,14 @@ The whole-circuit decks share `benches/transient.inc`: gear, reltol 1e-3 and
 a largest step of 0.2 us. With 0.5 us, tried again on the redrawn bank and
 the extracted core, the nominal lock-on at slow stopped and one seed ended
 on another code, so the step stays at 0.2 us (design notes). In the last
-`.ci/run` a lock-on run of 31.5 ms took 21 to 31 min of wall time on one
-thread, eight side by side (21 to 30 min at fast, 22 to 31 min at slow, 22
-to 29 min at typical), against 13 to 18 min on the schematic before the
+`.ci/run` a lock-on run of 31.5 ms took 22 to 31 min of wall time on one
+thread, eight side by side (22 to 31 min at fast, 23 to 29 min at slow, 23
+to 28 min at typical), against 13 to 18 min on the schematic before the
 core was drawn, read from the times of each run's deck and log. A
-`tone_path` run took 6 to 10 min, an `output_offset` run 3 to 5 min and
+`tone_path` run took 7 to 9 min, an `output_offset` run 3 to 5 min and
 `held_drive` 3 min. That `.ci/run`, on a fresh clone in a temporary folder
-with an empty HOME and 8 cores, took 72 min of wall time (4335 s) and
-551 min of CPU time (548.7 min user and 2.4 min system, of the processes
+with an empty HOME and 8 cores, took 72 min of wall time (4340 s) and
+553 min of CPU time (550.6 min user and 2.4 min system, of the processes
 it waited for), over the 30 min that CI aims at, a miss of that aim; a
 machine of 2 cores would need over 4.5 hours, past CI's two hours. No lock
 stood beside that clone, so its lock check printed N/A; the `signoff run
