@@ -117,10 +117,18 @@ foreach {name early late} {phase_windows_rising -120.0 5.0 phase_windows_falling
 
 # inputs that must fail
 proc must_fail {name args} {
-    # the script and the figure that it must not print follow from the name
-    lassign [expr {[string match edges_* $name] ? {edges.tcl edges} : {phase.tcl phase_error_deg}}] script figure
+    # the script and the figures that it must not print follow from the name
+    switch -glob $name {
+        edges_* { lassign {edges.tcl edges} script figures }
+        flow_* { lassign {flow.tcl {setup_slack_ns hold_slack_ns violations}} script figures }
+        default { lassign {phase.tcl phase_error_deg} script figures }
+    }
     lassign [run_script $script {*}$args] code output
-    check $name [expr {$code != 0 && [figure $output $figure] eq ""}] "exit $code: $output"
+    set printed 0
+    foreach figure $figures {
+        if {[figure $output $figure] ne ""} { set printed 1 }
+    }
+    check $name [expr {$code != 0 && !$printed}] "exit $code: $output"
 }
 must_fail phase_missing_file [file join $work no_such_file.dat]
 must_fail phase_no_arguments
@@ -156,6 +164,43 @@ must_fail edges_missing_file [file join $work no_such_file.dat]
 must_fail edges_no_arguments
 must_fail edges_garbled_number [file join $root tests cases phase_garbled.dat]
 must_fail edges_missing_column [file join $root tests cases phase_no_drive.dat]
+
+# flow figures from its reports, known answers
+set cases [file join $root tests cases]
+set drc_empty [file join $work flow_drc_empty.rpt]
+close [open $drc_empty w]
+set routed [file join $work flow_routed.rpt]
+set handle [open $routed w]
+puts $handle "unrouted nets = 0"
+close $handle
+
+proc flow_case {name slow fast drc route expected} {
+    lassign [run_script flow.tcl --reports $slow $fast $drc $route] code output
+    set ok [expr {$code == 0}]
+    foreach {figure value} $expected {
+        set got [figure $output $figure]
+        if {![string is double -strict $got] || $got != $value} { set ok 0 }
+    }
+    check $name $ok "exit $code: $output"
+}
+flow_case flow_known_answer [file join $cases flow_corner_a.rpt] [file join $cases flow_corner_b.rpt] \
+    [file join $cases flow_drc_three.rpt] [file join $cases flow_route_two.rpt] \
+    {setup_slack_ns 77.535 hold_slack_ns -0.042 violations 5 setup_slack_slow_ns 77.535
+     setup_slack_fast_ns 78.672 hold_slack_slow_ns 0.576 hold_slack_fast_ns -0.042}
+flow_case flow_fast_worse [file join $cases flow_corner_a.rpt] [file join $cases flow_corner_c.rpt] $drc_empty $routed \
+    {setup_slack_ns -1.25 hold_slack_ns 0.31 violations 0 setup_slack_fast_ns -1.25 hold_slack_fast_ns 0.31}
+flow_case flow_slow_worse [file join $cases flow_corner_c.rpt] [file join $cases flow_corner_a.rpt] $drc_empty $routed \
+    {setup_slack_ns -1.25 hold_slack_ns 0.31 violations 0 setup_slack_slow_ns -1.25 hold_slack_slow_ns 0.31}
+
+set good [list [file join $cases flow_corner_a.rpt] [file join $cases flow_corner_c.rpt] $drc_empty $routed]
+must_fail flow_missing_report --reports [file join $work no_such_file.rpt] {*}[lrange $good 1 end]
+must_fail flow_garbled_slack --reports [file join $cases flow_garbled.rpt] {*}[lrange $good 1 end]
+must_fail flow_no_hold --reports [lindex $good 0] [file join $cases flow_no_hold.rpt] {*}[lrange $good 2 end]
+must_fail flow_empty_report --reports $drc_empty {*}[lrange $good 1 end]
+must_fail flow_missing_drc --reports {*}[lrange $good 0 1] [file join $work no_such_file.rpt] $routed
+must_fail flow_garbled_drc --reports {*}[lrange $good 0 1] [file join $cases flow_drc_garbled.rpt] $routed
+must_fail flow_no_route_count --reports {*}[lrange $good 0 2] [file join $cases flow_corner_a.rpt]
+must_fail flow_too_few_reports --reports {*}[lrange $good 0 2]
 
 # alignment logic against a phase plant with a filter delay
 set bench [file join $work align_tb.vvp]
