@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 
-.PHONY: all netlists rtl layout picture lockon lockon-phases lockon-read lockon-sweep lockon-settling lockon-bank crossings test clean
+.PHONY: all netlists rtl layout picture flow lockon lockon-phases lockon-read lockon-sweep lockon-settling lockon-bank crossings test clean
 
 all: netlists rtl layout
 
@@ -36,6 +36,10 @@ rtl: build/align.vvp
 build/align.vvp: rtl/align.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# the stock OpenROAD flow for align into build/flow, then its timing and routing figures
+flow:
+	tclsh tools/flow.tcl
 
 lockon: all
 	signoff sim signoff/foglid.toml lockon --corner tt --samples 0
