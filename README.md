@@ -82,7 +82,8 @@ seed 1, over the 5 deg stretch row). The filter output's offset with the drive r
 netlist draws other mismatch than the schematic, and at typical 12 seeds
 spread 1.7 times wider with the extracted core than on the schematic,
 which is not analysed yet (`doc/corners.rst`); the row stays listed. The model and the logic's
-bench and flow are not built yet.
+bench are not built yet. The flow for the logic was added after that run,
+and its figures, from a run outside CI, are given under Logic flow.
 
 ## Use
 
@@ -90,12 +91,14 @@ bench and flow are not built yet.
     make test          # own tests, then signoff run on each configuration, then the pending list
     make lockon-sweep CORNER=slow  # lock-on at one corner (default tt) from twelve start phases (outside CI)
     make crossings     # each block's short benches at the crossings of the ranges (outside CI)
+    make flow          # stock OpenROAD flow for align, prints its slack and routing figures
 
 `make` builds the netlists from `xschem/` into `build/`, the GDS of the
 ampmod core and the alignment logic for Icarus. The project needs ngspice 45 with its XSPICE code models
 (d_cosim with `ivlng.so`), Icarus Verilog, xschem, Magic, a Python with
 KLayout's module (`$PYTHON_EXE`), tclsh, make and the IHP SG13G2 kit under
-`$PDK_ROOT`. It also needs `signoff`, the sign-off command
+`$PDK_ROOT`. The logic flow needs OpenROAD, Yosys and KLayout on the path
+and OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`). It also needs `signoff`, the sign-off command
 installed on the machine: only its last line, `SIGNOFF PASS`, is a sign-off.
 `.ci/run` installs what is missing and runs `make test` from a clean build.
 
@@ -252,6 +255,35 @@ core (capacitance only). `doc/ampmod.png` is drawn from the GDS by
 
 ![ampmod core](doc/ampmod.png)
 
+## Logic flow
+
+The alignment logic is taken from `rtl/align.sv` to a routed and filled
+layout by the stock OpenROAD flow (OpenROAD-flow-scripts under
+`$FLOW_HOME`, platform ihp-sg13g2), with the configuration and constraints
+in `flow/`. The die is 160 um square with a core of 120 um, because the
+platform's power ring needs a core of at least 100 um, and the placement
+density is 0.5. The constraints clock `clk` at 100 ns, far faster than its
+400 Hz, and give `cmp`, `rst_n` and every output 20 ns of the period. The
+flow repairs the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+corners together with a hold margin of 0.2 ns, and builds the clock tree in
+clusters of at most eight sinks, the cells' fanout limit. Fill cells are
+placed without decap cells, which break rule M1.b.
+
+`tools/flow.tcl` runs the flow into `build/flow`, then times the final
+database with one corner loaded at a time, a derate of 0.95 early and 1.05
+late on cells and nets, and the extracted parasitics. It also runs the
+router's DRC on that database and counts unrouted nets. The bench `flow`
+prints the worse slack of the two corners and the sum of violations and
+unrouted nets. LVS is not run, because the flow's `make lvs` fails as
+installed. The last `make flow` gave these figures in 55 s of wall time on
+one thread:
+
+| Figure | Slow | Fast | Row |
+|---|---|---|---|
+| Worst setup slack | 77.535 ns | 78.672 ns | flow_setup, at least 0 |
+| Worst hold slack | 0.576 ns | 0.183 ns | flow_hold, at least 0 |
+| DRC violations and unrouted nets | 0 | | flow_routed, at most 0 |
+
 ## Files
 
 | Path | Content |
@@ -266,6 +298,8 @@ core (capacitance only). `doc/ampmod.png` is drawn from the GDS by
 | `tools/phase.tcl` | phase of drv_p against the tone, from a transient |
 | `tools/edges.tcl` | drive edges counted in a transient |
 | `tools/wrdata.tcl` | reading of ngspice's wrdata output, shared by both |
+| `flow/` | configuration, constraints, tracks and routing layers of the stock OpenROAD flow for align |
+| `tools/flow.tcl` | the flow bench: the stock flow for align, its timing at the slow and fast corners and its routing check |
 | `tests/` | tests of the measurement and the logic, planted faults |
 | `signoff/` | the sign-off configurations (the whole circuit, `foglid.toml`, and the drawn core, `ampmod.toml`), the locked limits and the pending list |
 | `benches/crossings.toml` | the crossings of process, supply, temperature and passives, for `make crossings` |
