@@ -35,5 +35,8 @@ echo "gain_db = $&gain_20k"
 echo "gain_db = $&gain_30k"
 echo "phase_20k_deg = $&phase_20k"
 echo "bandwidth_hz = $&bandwidth"
+set wr_singlescale
+set wr_vecnames
+wrdata ampmod_gain.dat gain phase
 .endc
 .end

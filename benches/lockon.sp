@@ -15,6 +15,7 @@
 .csparam freq={freq}
 .csparam start_phase={start_phase}
 .csparam tone_start={tone_start}
+.csparam clock_delay={clock_delay}
 
 * supplies: analog alone in vdd, logic and its buffers in vdd_logic
 vdd vdd 0 {vdd}
@@ -193,5 +194,23 @@ echo "early_mv = $&early_mv"
 echo "tone_mv = $&tone_mv"
 echo "power_uw = $&power_uw"
 echo "code = $&code"
+
+* waveforms for the datasheet's plot
+wrdata lockon_wave.dat output code_value
+
+* filter output just ahead of each clock edge, for the model's comparison
+let edge = 1
+while edge <= 10
+  let edge_time = clock_delay + (edge - 1) * 2.5m - 0.5u
+  let edge_v = 1e9
+  meas tran edge_v find output at=$&edge_time
+  if edge_v > 1e6
+    echo "lockon: no filter output at clock edge $&edge"
+    quit 1
+  end
+  let edge_mv = edge_v * 1e3
+  echo "edge: $&edge $&edge_mv"
+  let edge = edge + 1
+end
 .endc
 .end

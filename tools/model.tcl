@@ -1,0 +1,322 @@
+#!/usr/bin/env tclsh
+# Characterises the blocks at the corner that signoff names, writes the model's
+# parameters and runs the real-number model on the lock-on and rejection cases.
+# usage: tclsh tools/model.tcl [--lockon | --sweep STEP | --interferers]
+# With --lockon it also runs the whole circuit's lock-on deck and sets the
+# filter output at each clock edge beside the model's. --sweep runs the
+# lock-on from every STEP deg of start phase, --interferers the rejection
+# case over interferer frequency and amplitude.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+proc fail {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+proc need_env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} { fail "$name is not set" }
+    return $::env($name)
+}
+
+# "name = number" lines of a run's output, as a dict; each name once
+proc figures {text} {
+    set result {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^([a-z][a-z0-9_]*) = (\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value]} { fail "garbled figure: $line" }
+            if {[dict exists $result $name]} { fail "figure $name printed twice" }
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
+proc require {values names where} {
+    foreach name $names {
+        if {![dict exists $values $name]} { fail "$where printed no $name" }
+    }
+}
+
+# a block deck of benches/model with the corner's header and cells
+proc run_deck {name} {
+    global root dir frequency band
+    set template [file join $root benches model $name.sp]
+    if {$name eq "lockon"} { set template [file join $root benches lockon.sp] }
+    if {![file readable $template]} { fail "no deck $template" }
+    set handle [open $template]
+    set lines [split [read $handle] "\n"]
+    close $handle
+
+    set deck [list [lindex $lines 0] ".include $::header" ".include $::netlist"]
+    if {$name eq "lockon"} {
+        lappend deck ".include $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    }
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.include ((spice|benches)/\S+)$} $line -> path -]} {
+            set line ".include [file join $root $path]"
+        } elseif {[regexp {^\.param freq=} $line]} {
+            set line ".param freq=$frequency band=$band"
+        }
+        lappend deck [string map [list {$ROOT} $root] $line]
+    }
+    set path [file join $dir $name.sp]
+    set handle [open $path w]
+    puts $handle [join $deck "\n"]
+    close $handle
+
+    set log [file join $dir $name.log]
+    # messages on stderr can land inside a line of stdout, so they go apart
+    if {[catch {exec ngspice -b $path > $log 2> [file join $dir $name.err]} message]} {
+        fail "ngspice stopped on $name (see $log): $message"
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    if {[regexp -line {^(Error|ERROR).*$} $text line]} { fail "$name: $line" }
+    return [figures $text]
+}
+
+# the phase script on one window of a data file the demod deck wrote
+proc phase {file {from ""} {to ""}} {
+    global root dir
+    set script [file join $root tools phase.tcl]
+    set window [expr {$from eq "" ? {} : [list phase $from $to]}]
+    if {[catch {exec tclsh $script [file join $dir $file] {*}$window 2>@1} output]} {
+        fail "phase of $file: $output"
+    }
+    set values [figures $output]
+    set name [expr {$from eq "" ? "phase_error_deg" : "phase"}]
+    require $values $name "phase of $file"
+    return [dict get $values $name]
+}
+
+proc script {args} {
+    global root
+    if {[catch {exec tclsh [file join $root tools model_figures.tcl] {*}$args 2>@1} output]} {
+        fail "model_figures $args: $output"
+    }
+    return [figures $output]
+}
+
+# the real-number model on one case; its figures
+proc run_model {parameters case args} {
+    global root dir
+    set model [file join $root build model.vvp]
+    if {![file readable $model]} { fail "no $model (make model)" }
+    if {[catch {exec vvp -n $model +params=$parameters +case=$case {*}$args 2>@1} output]} {
+        fail "model, case $case: $output"
+    }
+    set handle [open [file join $dir model_$case.log] w]
+    puts $handle $output
+    close $handle
+    return [figures $output]
+}
+
+set mode plain
+set sweep_step 0
+switch -- [lindex $argv 0] {
+    "" {}
+    --lockon { set mode lockon }
+    --interferers { set mode interferers }
+    --sweep {
+        set mode sweep
+        set sweep_step [lindex $argv 1]
+        if {![string is double -strict $sweep_step] || $sweep_step <= 0} { fail "sweep step '$sweep_step'" }
+    }
+    default { fail "unknown arguments: $argv" }
+}
+if {($mode eq "sweep" && [llength $argv] != 2) || ($mode ne "sweep" && [llength $argv] > 1)} {
+    fail "unknown arguments: $argv"
+}
+if {[info exists env(PDK_ROOT)] == 0} { set env(PDK_ROOT) /opt/pdk }
+set header [need_env SIGNOFF_HEADER]
+set netlist [need_env SIGNOFF_NETLIST]
+set dir [need_env SIGNOFF_DIR]
+set frequency 20000
+set band 2
+if {[info exists env(SIGNOFF_FREQ)]} { set frequency $env(SIGNOFF_FREQ) }
+if {![string is double -strict $frequency] || $frequency < 10e3 || $frequency > 30e3} {
+    fail "frequency $frequency outside 10 to 30 kHz"
+}
+# each band serves from its own frequency up to the next band's
+set band [expr {min(3, int(floor($frequency / 10e3)))}]
+cd $dir
+
+# modulator and filter, switches held
+set core [run_deck core]
+require $core {mod_gain mod_swing_v lpf_gain lpf_pole_hz lpf_offset_v} core
+
+# lag and demodulated gain: tone at 0 and 90 deg against the limiter's drive,
+# then none; the drive against each splitter output gives the limiter's delay
+set demod [run_deck demod]
+require $demod {mean_a_v mean_b_v mean_c_v tone_v start_a_s stop_a_s start_d_s stop_d_s} demod
+dict with demod {
+    set theta [phase demod_tone.dat $start_a_s $stop_a_s]
+    set limiter_i [phase demod_i.dat $start_a_s $stop_a_s]
+    set limiter_q [phase demod_q.dat $start_d_s $stop_d_s]
+    set modulator [script lag $theta $mean_a_v $mean_b_v $mean_c_v [expr {2.0 * $tone_v}] \
+                       [dict get $core mod_gain]]
+}
+require $modulator {mod_lag_deg mod_efficiency mod_offset_v} "the modulator's figures"
+
+# shifter and splitter
+set reference [run_deck reference]
+require $reference split_lead_deg reference
+set table {}
+foreach line [split [read [open [file join $dir reference.log]]] "\n"] {
+    if {[regexp {^tps: (\d+) (\d) (\S+)$} $line -> code half value]} {
+        if {![string is double -strict $value]} { fail "garbled shifter phase: $line" }
+        dict set table "$code $half" $value
+    }
+}
+if {[dict size $table] != 64} { fail "shifter table has [dict size $table] of 64 entries" }
+
+set comparator [run_deck comparator]
+require $comparator {cmp_hysteresis_v cmp_offset_v cmp_pole_hz} comparator
+
+# parameters of this corner
+set parameters [file join $dir model.par]
+set handle [open $parameters w]
+puts $handle "freq_hz $frequency"
+foreach name {mod_gain mod_swing_v lpf_gain lpf_pole_hz lpf_offset_v} {
+    puts $handle "$name [dict get $core $name]"
+}
+dict for {name value} $modulator { puts $handle "$name $value" }
+foreach name {cmp_hysteresis_v cmp_offset_v cmp_pole_hz} {
+    puts $handle "$name [dict get $comparator $name]"
+}
+puts $handle "split_lead_deg [dict get $reference split_lead_deg]"
+puts $handle "limiter_i_deg $limiter_i"
+puts $handle "limiter_q_deg $limiter_q"
+dict for {key value} $table {
+    puts $handle "tps_deg $key $value"
+}
+close $handle
+
+set handle [open $parameters]
+foreach line [split [string trim [read $handle]] "\n"] {
+    if {[llength $line] == 2} { puts "[lindex $line 0] = [lindex $line 1]" }
+}
+close $handle
+puts "drive_lag_deg = $theta"
+
+# lock-on from the specification's start, and the rejection case
+set start 238
+if {[info exists env(SIGNOFF_START_PHASE)]} { set start $env(SIGNOFF_START_PHASE) }
+set lockon_model [run_model $parameters lockon +start_deg=$start]
+require $lockon_model {phase_error_deg code output_mv locked} "model, lock-on"
+set rejection [run_model $parameters rejection]
+require $rejection {rejection_mv expected_mv rejection_error_pct} "model, rejection"
+dict for {name value} $lockon_model { puts "$name = $value" }
+dict for {name value} $rejection { puts "$name = $value" }
+
+# model runs side by side, each {case arguments}; their figures in that order
+proc run_batch {parameters runs} {
+    global root
+    set model [file join $root build model.vvp]
+    set jobs 4
+    if {[info exists ::env(MODEL_JOBS)]} { set jobs $::env(MODEL_JOBS) }
+    set results {}
+    for {set first 0} {$first < [llength $runs]} {incr first $jobs} {
+        set pipes {}
+        foreach run [lrange $runs $first [expr {$first + $jobs - 1}]] {
+            lassign $run case arguments
+            lappend pipes [open "|vvp -n $model +params=$parameters +case=$case $arguments 2>@1" r]
+        }
+        foreach pipe $pipes run [lrange $runs $first [expr {$first + $jobs - 1}]] {
+            set output [read $pipe]
+            if {[catch {close $pipe} message]} { fail "model, [lindex $run 0] [lindex $run 1]: $message" }
+            lappend results [figures $output]
+        }
+    }
+    return $results
+}
+
+if {$mode eq "sweep"} {
+    set runs {}
+    set starts {}
+    for {set start 0.0} {$start < 360.0} {set start [expr {$start + $sweep_step}]} {
+        lappend starts $start
+        lappend runs [list lockon +start_deg=$start]
+    }
+    set worst 0.0
+    set worst_start 0
+    set unlocked 0
+    puts "sweep: start_deg code sel pol phase_error_deg"
+    foreach start $starts result [run_batch $parameters $runs] {
+        require $result {phase_error_deg code sel pol locked} "model, lock-on from $start deg"
+        dict with result {
+            puts "sweep: $start $code $sel $pol $phase_error_deg"
+            if {!$locked} { incr unlocked }
+            if {abs($phase_error_deg) > abs($worst)} {
+                set worst $phase_error_deg
+                set worst_start $start
+            }
+        }
+    }
+    puts "sweep_runs = [llength $starts]"
+    puts "sweep_unlocked = $unlocked"
+    puts "sweep_worst_deg = $worst"
+    puts "sweep_worst_start_deg = $worst_start"
+    exit 0
+}
+
+if {$mode eq "interferers"} {
+    set runs {}
+    set cases {}
+    foreach amplitude {0.5e-3 1e-3 2e-3 5e-3 10e-3} {
+        foreach hz {1000 5000 10000 14000 18000 19000 19500 20500 21000 22000 26000 30000 40000 60000 100000} {
+            lappend cases [list $hz $amplitude]
+            lappend runs [list rejection "+interferer_hz=$hz +interferer_v=$amplitude"]
+        }
+    }
+    set worst 0.0
+    puts "interferer: hz volts rejection_mv rejection_error_pct"
+    foreach case $cases result [run_batch $parameters $runs] {
+        require $result {rejection_mv rejection_error_pct} "model, interferer $case"
+        dict with result {
+            puts "interferer: [lindex $case 0] [lindex $case 1] $rejection_mv $rejection_error_pct"
+            if {abs($rejection_error_pct) > abs($worst)} { set worst $rejection_error_pct }
+        }
+    }
+    puts "interferer_runs = [llength $cases]"
+    puts "interferer_worst_pct = $worst"
+    exit 0
+}
+
+if {$mode ne "lockon"} { exit 0 }
+
+# the whole circuit on transistors at this corner, edge by edge beside the model
+set lockon [run_deck lockon]
+set transistor_edges {}
+foreach line [split [read [open [file join $dir lockon.log]]] "\n"] {
+    if {[regexp {^edge: (\d+) (\S+)$} $line -> edge value]} {
+        if {![string is double -strict $value]} { fail "garbled edge: $line" }
+        dict set transistor_edges $edge $value
+    }
+}
+if {[dict size $transistor_edges] != 10} { fail "the lock-on deck gave [dict size $transistor_edges] of 10 edges" }
+set transistor_phase [phase phase.dat 0.026 0.0315]
+puts "transistor_phase_error_deg = $transistor_phase"
+puts "transistor_code = [dict get $lockon code]"
+
+# the trials of the search (edges 5 to 9) decide the code; the quadrant
+# tests at edges 2 and 3 read outputs of 80 mV or more. The figures keep
+# the sign of the largest difference.
+set transistor_list {}
+set model_list {}
+puts "edge  transistor_mv  model_mv  difference_mv"
+for {set edge 1} {$edge <= 10} {incr edge} {
+    set model [dict get $lockon_model edge_${edge}_mv]
+    set transistor [dict get $transistor_edges $edge]
+    lappend model_list $model
+    lappend transistor_list $transistor
+    puts [format "%4d  %13.3f  %8.3f  %13.3f" $edge $transistor $model [expr {$model - $transistor}]]
+}
+set trials [script worst 5 9 {*}$transistor_list -- {*}$model_list]
+set every [script worst 1 10 {*}$transistor_list -- {*}$model_list]
+require $trials difference "the edge comparison"
+require $every difference "the edge comparison"
+puts "edge_difference_mv = [dict get $trials difference]"
+puts "edge_difference_all_mv = [dict get $every difference]"
