@@ -5,9 +5,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 
-.PHONY: all netlists rtl layout picture lockon lockon-phases lockon-read lockon-sweep lockon-settling lockon-bank crossings test clean
+.PHONY: all netlists rtl model layout picture lockon lockon-phases lockon-read lockon-sweep lockon-settling lockon-bank crossings test clean
 
-all: netlists rtl layout
+all: netlists rtl model layout
 
 netlists: $(NETLISTS)
 
@@ -36,6 +36,15 @@ rtl: build/align.vvp
 build/align.vvp: rtl/align.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# the package of parameters goes first, ahead of the blocks that import it
+MODEL_SOURCES := model/params.sv $(filter-out model/params.sv,$(wildcard model/*.sv)) rtl/align.sv
+
+model: build/model.vvp
+
+build/model.vvp: $(MODEL_SOURCES)
+	@mkdir -p build
+	iverilog -g2012 -s run -o $@ $(MODEL_SOURCES)
 
 lockon: all
 	signoff sim signoff/foglid.toml lockon --corner tt --samples 0
