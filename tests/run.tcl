@@ -174,6 +174,100 @@ if {[catch {exec iverilog -g2012 -o $bench [file join $root rtl align.sv] [file 
     check align_tb_cases [expr {$seen == 7 && [string match "*7 cases, * failed*" $output]}] "saw $seen cases"
 }
 
+# real-number model of the loop, built from its sources
+set model [file join $work model.vvp]
+set model_sources [concat [list [file join $root model params.sv]] \
+    [lsearch -all -inline -not [lsort [glob [file join $root model *.sv]]] *params.sv] \
+    [list [file join $root rtl align.sv]]]
+set typical [file join $root tests cases model_typical.par]
+
+# the typical case file with lines changed: {name value} replaces, {name} drops,
+# {name value +} adds a second line
+proc model_params {name edits} {
+    global work typical
+    set handle [open $typical]
+    set lines [split [string trimright [read $handle] "\n"] "\n"]
+    close $handle
+    foreach edit $edits {
+        lassign $edit key value extra
+        set index [lsearch -regexp $lines "^$key "]
+        if {$extra eq "+"} {
+            lappend lines "$key $value"
+        } elseif {$value eq ""} {
+            set lines [lreplace $lines $index $index]
+        } else {
+            set lines [lreplace $lines $index $index "$key $value"]
+        }
+    }
+    set path [file join $work $name.par]
+    set handle [open $path w]
+    puts $handle [join $lines "\n"]
+    close $handle
+    return $path
+}
+
+proc run_model {args} {
+    global model
+    set status [catch {exec vvp -n $model {*}$args 2>@1} output]
+    return [list [expr {$status ? 1 : 0}] $output]
+}
+
+if {[catch {exec iverilog -g2012 -s run -o $model {*}$model_sources 2>@1} output]} {
+    check model_build 0 $output
+} else {
+    set lag_deg 2.36
+    set lag_pct [expr {100.0 * (cos($lag_deg * $pi / 180.0) - 1.0)}]
+
+    # rejection, known answers: the in-phase tone read through the lag alone
+    lassign [run_model +params=$typical +case=rejection +interferer_v=0] code output
+    set plain_mv [figure $output rejection_mv]
+    set value [figure $output rejection_error_pct]
+    check model_rejection_in_phase [expr {$code == 0 && $value ne "" && abs($value - $lag_pct) < 0.05}] \
+        "exit $code, got '$value' %, expected [format %.4f $lag_pct] %"
+
+    lassign [run_model +params=$typical +case=rejection] code output
+    set value [figure $output rejection_error_pct]
+    check model_rejection_interferer [expr {$code == 0 && $value ne "" && abs($value - $lag_pct) < 0.05}] \
+        "exit $code, got '$value' %, expected [format %.4f $lag_pct] %"
+
+    set path [model_params model_no_lag {{mod_lag_deg 0}}]
+    lassign [run_model +params=$path +case=rejection +interferer_v=0] code output
+    set value [figure $output rejection_error_pct]
+    check model_rejection_no_lag [expr {$code == 0 && $value ne "" && abs($value) < 0.2}] "exit $code, got '$value' %"
+
+    set path [model_params model_double_gain {{lpf_gain 4.0}}]
+    lassign [run_model +params=$path +case=rejection +interferer_v=0] code output
+    set value [figure $output rejection_mv]
+    check model_rejection_double_gain \
+        [expr {$code == 0 && $value ne "" && $plain_mv ne "" && abs($value / $plain_mv - 2.0) < 0.002}] \
+        "exit $code, got '$value' mV against '$plain_mv' mV"
+
+    # lock-on: a linear table locks within half a step (1.75 deg) of the lag
+    lassign [run_model +params=$typical +case=lockon] code output
+    set locked [figure $output locked]
+    set value [figure $output phase_error_deg]
+    set output_mv [figure $output output_mv]
+    check model_lockon [expr {$code == 0 && $locked eq "1" && $value ne "" && abs($value - $lag_deg) <= 1.75 &&
+        $output_mv ne "" && $output_mv > 0}] "exit $code, locked '$locked', phase '$value' deg, output '$output_mv' mV"
+
+    # inputs that must fail
+    proc model_must_fail {name args} {
+        lassign [run_model {*}$args] code output
+        check $name [expr {$code != 0 && [figure $output rejection_mv] eq ""}] "exit $code: $output"
+    }
+    model_must_fail model_missing_file +params=[file join $work no_such_file.par] +case=rejection
+    model_must_fail model_no_params +case=rejection
+    model_must_fail model_no_case +params=$typical
+    model_must_fail model_missing_name +params=[model_params model_missing_name {{lpf_pole_hz}}] +case=rejection
+    model_must_fail model_missing_table_row +params=[model_params model_missing_table_row {{{tps_deg 7 1}}}] +case=rejection
+    model_must_fail model_repeated_name +params=[model_params model_repeated_name {{mod_gain 103.8 +}}] +case=rejection
+    model_must_fail model_repeated_table_row \
+        +params=[model_params model_repeated_table_row {{{tps_deg 7 1} 32.25 +}}] +case=rejection
+    model_must_fail model_unknown_name +params=[model_params model_unknown_name {{mod_gain_db 40.3 +}}] +case=rejection
+    model_must_fail model_garbled_number +params=[model_params model_garbled_number {{mod_gain 103.8x}}] +case=rejection
+    model_must_fail model_garbled_plusarg +params=$typical +case=rejection +tone_v=1e-4V
+}
+
 puts ""
 puts "$passed passed, $failed failed"
 if {$missed} { puts "$missed listed misses" }
