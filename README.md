@@ -81,12 +81,16 @@ seed 1, over the 5 deg stretch row). The filter output's offset with the drive r
 3 mV row with seed 1 at every corner (-7.56 mV at slow). The extracted
 netlist draws other mismatch than the schematic, and at typical 12 seeds
 spread 1.7 times wider with the extracted core than on the schematic,
-which is not analysed yet (`doc/corners.rst`); the row stays listed. The model and the logic's
-bench and flow are not built yet.
+which is not analysed yet (`doc/corners.rst`); the row stays listed. The
+real-number model runs with a hand-made parameter file, and the logic's
+bench around it passes; the model's own bench and the logic's flow are not
+built yet.
 
 ## Use
 
     make lockon        # whole circuit, lock-on at typical, prints its figures
+    make model         # real-number model of the loop, build/model.vvp
+    tclsh tools/logic.tcl  # the logic's bench around the model and its reset test (bench logic)
     make test          # own tests, then signoff run on each configuration, then the pending list
     make lockon-sweep CORNER=slow  # lock-on at one corner (default tt) from twelve start phases (outside CI)
     make crossings     # each block's short benches at the crossings of the ranges (outside CI)
@@ -189,7 +193,95 @@ the reset state settles for at least one full period before it is tested.
 From (q1, q2) the search runs on I+ for (1, 1), Q+ for (0, 1), I- for (0, 0)
 and Q- for (1, 0). The lock output is the search output's neighbour 90 deg
 away whose output is positive: Q+, I-, Q- and I+ in the same order.
-Alignment takes nine clocks (22.5 ms) from the first edge after release.
+`locked` rises at the ninth edge after release, 20 ms after the first.
+
+## Model
+
+`model/` contains a real-number SystemVerilog model of the whole loop, one
+block a file, around the unchanged `rtl/align.sv`. It runs in Icarus at a
+fixed step of 0.25 us, and each pole is stepped by its exact exponential.
+Every block updates on the step from what its inputs held over the step
+before. The drive enters the modulator as its mean over each step, so the
+lock's phase is not rounded to the step.
+
+| Block | File | Equation |
+|---|---|---|
+| source | `source.sv` | v_in = tone_v sin(2 pi freq_hz t), from the tone's start, plus interferer_v sin(2 pi interferer_hz t) |
+| reference | `reference.sv` | psi = tps_deg[code][half] + (sel ? limiter_q_deg - split_lead_deg : limiter_i_deg) + (pol ? 180 : 0) |
+| ampmod | `ampmod.sv` | m = clip(mod_efficiency mod_gain v_in(t - mod_lag_deg / (360 freq_hz)), +/- mod_swing_v) s + mod_offset_v |
+| lpf | `lpf.sv` | d vf/dt = 2 pi lpf_pole_hz (lpf_gain m + lpf_offset_v - vf), vf = vout - vmid |
+| comparator | `comparator.sv` | d vc/dt = 2 pi cmp_pole_hz (vf - vc), `cmp` rises above cmp_offset_v + cmp_hysteresis_v / 2 and falls below cmp_offset_v - cmp_hysteresis_v / 2 |
+| loop | `foglid.sv` | the blocks above and `align` |
+
+The drive lags the tone by theta = start_deg + psi(state) - psi(code 1,
+half 0, I, +), and s = +1 while cos(2 pi freq_hz t - 90 deg - theta) > 0. A
+new state applies one step after its clock edge. Before the first reset the
+state is unknown and the drive is zero.
+
+The parameters are read from a file of `name value` lines (`+params=FILE`),
+in any order, with `#` starting a comment line. The names are freq_hz,
+mod_gain, mod_efficiency, mod_lag_deg, mod_swing_v, mod_offset_v, lpf_gain,
+lpf_pole_hz, lpf_offset_v, cmp_pole_hz, cmp_hysteresis_v, cmp_offset_v,
+split_lead_deg, limiter_i_deg and limiter_q_deg, each exactly once, and the
+shifter's table as 64 lines `tps_deg CODE HALF value`. A missing file, a
+missing, repeated or unknown name, or a number that does not read ends the
+run with exit code 1. `tests/cases/model_typical.par` is a hand-made input
+with a linear table for the tests, not figures from circuit runs.
+
+    vvp -n build/model.vvp +params=FILE +case=lockon
+
+| Plusarg | Default | Meaning |
+|---|---|---|
+| `+params` | required | parameter file |
+| `+case` | required | `lockon` or `rejection` |
+| `+start_deg` | 238 | reset state's drive behind the tone (lockon) |
+| `+tone_v` | 2e-3 (lockon), 100e-6 (rejection) | tone, differential peak, V |
+| `+interferer_hz` | 14000 | interferer frequency |
+| `+interferer_v` | 0 (lockon), 2e-3 (rejection) | interferer, differential peak, V |
+
+The lock-on case follows the whole-circuit bench: reset low from 10 us to
+0.2 ms, tone from 1.5 ms, clock edges at 2.0 ms + k x 2.5 ms, 26 ms in all.
+The rejection case holds the logic in reset with the reset state's drive in
+phase with the tone, both signals from the start, for 30 ms. Each case runs
+in about 5 s. A lock-on that ends unlocked still prints its figures and
+exits 0, and an output that diverges ends the run with exit code 1.
+
+| Figure | Case | Meaning |
+|---|---|---|
+| phase_error_deg | lockon | theta at 26 ms, wrapped to +/-180 deg |
+| code, sel, pol, locked | lockon | logic state at 26 ms |
+| lock_ms | lockon | time `locked` rose, printed only if it did |
+| output_mv | lockon | mean vf over 25.5 to 26.0 ms |
+| edge_K_mv, edge_K_cmp | lockon | vf and `cmp` just before the K-th clock edge, K = 1 to 10 |
+| rejection_mv | rejection | mean vf over 20 to 30 ms |
+| expected_mv | rejection | lpf_gain x 2 mod_gain tone_v / pi |
+| rejection_error_pct | rejection | 100 (rejection_mv - expected_mv) / expected_mv |
+
+## Logic bench
+
+The bench `logic` (`tools/logic.tcl`) judges the alignment logic once, at
+no corner, with two Icarus testbenches, and prints `failures` and
+`reset_unknowns`. It takes under a minute.
+
+`tests/logic_tb.sv` runs five loops of the model side by side with
+`tests/cases/model_typical.par` and a 2 mV tone. Each case must assert
+`locked` at the ninth edge after release, end within +/-8 deg of the tone,
+and read a positive vf 3.5 to 4 ms after that edge.
+
+| Case | Start | Reset |
+|---|---|---|
+| start 45, 135, 225 and 315 deg | that phase | 10 us to 0.2 ms, as in the whole-circuit bench |
+| start 238 deg | the specification's start | 10 us to 0.2 ms |
+| short reset 0.1 ms before an edge | the loop of 238 deg after its lock, with the tone moved to 131.5 deg (135 deg less a step) | 10 us, released at 26.9 ms |
+
+The short reset tests the synchronised release. Without the wait at the
+first edge, q1 reads the filter while it still holds the old lock; the
+planted fault `align_no_wait` does this and fails `logic_bench`.
+
+`tests/reset_tb.sv` tests `align` alone. Reset is asserted before any clock
+edge with `cmp` unknown, and every output bit is read 33 times: in reset
+with clock edges, after `cmp` is driven, at release, and around 14 edges
+with `cmp` toggling. Any bit that is neither 0 nor 1 counts.
 
 ## Limiter
 
@@ -260,6 +352,8 @@ core (capacitance only). `doc/ampmod.png` is drawn from the GDS by
 | `layout/` | the Magic script of the ampmod core, the rhigh layer fix and the picture script |
 | `spice/` | levels above the leaves: lpf, tps and the top `foglid` |
 | `rtl/align.sv` | alignment logic |
+| `model/` | real-number model of the loop and its run harness (`run.sv`) |
+| `tools/logic.tcl` | the logic's bench: the testbench around the model and the reset test |
 | `benches/` | ngspice decks, one for each row |
 | `benches/transient.inc` | method, tolerances and largest step of the whole-circuit decks |
 | `benches/code16.inc` | the logic state of code 16 through kit buffers, shared by the held-drive, offset and tone-path decks |
