@@ -87,6 +87,20 @@ lockon-settling: all
 lockon-bank: all
 	$(call lockon_at,slow,$$(cat tests/cases/lockon_bank.at),lockon-bank,1)
 
+# the model at one corner, outside CI: the lock-on from every degree of
+# start phase, and the rejection case over interferer frequency and
+# amplitude (make model-sweep CORNER=slow FREQ=19900)
+FREQ ?= 20000
+model-sweep: all
+	signoff sim benches/model_sweeps.toml model_sweep --corner $(CORNER) --samples 0 --at freq=$(FREQ) \
+	  --out build/signoff/model-sweep-$(CORNER)-$(FREQ) > build/model-sweep-$(CORNER)-$(FREQ).log; \
+	  status=$$?; grep '^sweep' build/signoff/model-sweep-$(CORNER)-$(FREQ)/spec/model_sweep/*/command.log; exit $$status
+
+model-interferers: all
+	signoff sim benches/model_sweeps.toml model_interferers --corner $(CORNER) --samples 0 \
+	  --out build/signoff/model-interferers-$(CORNER) > build/model-interferers-$(CORNER).log; \
+	  status=$$?; grep '^interferer' build/signoff/model-interferers-$(CORNER)/spec/model_interferers/*/command.log; exit $$status
+
 # each block's short benches at the crossings of process, supply, temperature and passives
 CROSSINGS := slow_fast_passives,fast_low_supply,fast_slow_passives
 crossings: all

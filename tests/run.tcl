@@ -313,6 +313,55 @@ if {[catch {exec iverilog -g2012 -s run -o $model {*}$model_sources 2>@1} output
     model_must_fail model_garbled_plusarg +params=$typical +case=rejection +tone_v=1e-4V
 }
 
+
+# model figures: lag and demodulated gain from three means, known answers
+proc model_figures {args} {
+    global root
+    set status [catch {exec tclsh [file join $root tools model_figures.tcl] {*}$args 2>@1} output]
+    return [list $status $output]
+}
+proc lag_case {name theta lag gain demodulated offset} {
+    global pi
+    set amplitude 0.002
+    set mean_a [expr {$demodulated * $amplitude * cos(($theta - $lag) * $pi / 180.0) + $offset}]
+    set mean_b [expr {$demodulated * $amplitude * cos(($theta + 90.0 - $lag) * $pi / 180.0) + $offset}]
+    lassign [model_figures lag $theta $mean_a $mean_b $offset $amplitude $gain] status output
+    set got_lag [figure $output mod_lag_deg]
+    set got_efficiency [figure $output mod_efficiency]
+    set got_offset [figure $output mod_offset_v]
+    set efficiency [expr {$demodulated * $pi / (2.0 * $gain)}]
+    check $name [expr {$status == 0 && $got_lag ne "" && abs($got_lag - $lag) < 0.01
+                       && abs($got_efficiency - $efficiency) < 1e-6 && abs($got_offset - $offset) < 1e-12}] \
+        "exit $status: $output (expected lag $lag, efficiency $efficiency)"
+}
+lag_case model_lag_known 10.0 2.5 100.0 63.0 1e-4
+lag_case model_lag_negative -100.0 -3.0 100.0 66.0 -2e-4
+lag_case model_lag_far_side 170.0 -175.0 50.0 30.0 0.0
+
+# worst difference with its sign, both orders, and a window of edges
+proc worst_case {name expected args} {
+    lassign [model_figures worst {*}$args] status output
+    set value [figure $output difference]
+    check $name [expr {$status == 0 && $value ne "" && $value == $expected}] "exit $status, got '$value', expected $expected"
+}
+worst_case model_worst_negative -3.0 1 3 0 0 0 -- 1 -3 2
+worst_case model_worst_positive 3.0 1 3 0 0 0 -- -1 3 -2
+worst_case model_worst_window 1.0 1 1 0 0 0 -- 1 -3 2
+worst_case model_worst_offset_lists -0.5 2 3 10 20 30 -- 10 19.5 30.25
+
+proc model_must_fail {name args} {
+    lassign [model_figures {*}$args] status output
+    check $name [expr {$status != 0 && ![regexp -line {^\S+ = } $output]}] "exit $status: $output"
+}
+model_must_fail model_lag_garbled lag 10 0.1x -0.01 0 0.002 100
+model_must_fail model_lag_too_few lag 10 0.1 -0.01 0 0.002
+model_must_fail model_lag_no_tone lag 10 0.001 0.001 0.001 0.002 100
+model_must_fail model_worst_unequal worst 1 2 0 0 -- 1
+model_must_fail model_worst_no_separator worst 1 2 0 0 1 1
+model_must_fail model_worst_out_of_range worst 1 4 0 0 0 -- 1 1 1
+model_must_fail model_worst_garbled worst 1 2 0 zero -- 1 1
+model_must_fail model_unknown_command drift 1 2
+
 puts ""
 puts "$passed passed, $failed failed"
 if {$missed} { puts "$missed listed misses" }
