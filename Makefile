@@ -91,10 +91,12 @@ lockon-bank: all
 # start phase, and the rejection case over interferer frequency and
 # amplitude (make model-sweep CORNER=slow FREQ=19900)
 FREQ ?= 20000
+# (1 deg steps at 20 kHz, 3 deg at other frequencies)
+SWEEP_BENCH = $(if $(filter 20000,$(FREQ)),model_sweep,model_sweep_edge)
 model-sweep: all
-	signoff sim benches/model_sweeps.toml model_sweep --corner $(CORNER) --samples 0 --at freq=$(FREQ) \
+	signoff sim benches/model_sweeps.toml $(SWEEP_BENCH) --corner $(CORNER) --samples 0 --at freq=$(FREQ) \
 	  --out build/signoff/model-sweep-$(CORNER)-$(FREQ) > build/model-sweep-$(CORNER)-$(FREQ).log; \
-	  status=$$?; grep '^sweep' build/signoff/model-sweep-$(CORNER)-$(FREQ)/spec/model_sweep/*/command.log; exit $$status
+	  status=$$?; grep -h '^sweep' build/signoff/model-sweep-$(CORNER)-$(FREQ)/spec/$(SWEEP_BENCH)/*/command.log; exit $$status
 
 model-interferers: all
 	signoff sim benches/model_sweeps.toml model_interferers --corner $(CORNER) --samples 0 \

@@ -370,6 +370,24 @@ netlists, benches, fault patches and the kit's Magic extraction rules.
      - The fault section of ``signoff run signoff/ampmod.toml``: the via
        caught by LVS, the narrow unit by row ``gain`` on the extracted
        core (37.96 dB at fast against 38.5).
+   * - R21
+     - The model's agreement is decided by the code it lands on, so a
+       lag 0.85 deg short ends one code away at slow (-0.82 against
+       3.45 deg). The lag came from runs at one corner, and the AC phase
+       of ``ampmod_ac`` includes the output pole that the demodulated
+       mean does not see.
+     - serious
+     - The bench ``model`` measures the lag at each corner with a deck
+       that demodulates: the extracted core with its filter load and the
+       limiter's drive, the tone at 0 and 90 deg, and the angle of the
+       two mean outputs (2.82, 2.58 and 2.99 deg at typical, slow and
+       fast).
+     - Bench ``model_edges`` runs the whole circuit's lock-on beside the
+       model at each corner and prints the filter output at each clock
+       edge side by side; row ``model_edge_difference`` holds the
+       largest difference over the five search trials within 4.6 mV
+       (1 deg near the zero). The model ends on the transistors' code at
+       each corner (goals ``model_agreement_*``).
    * - R22
      - Magic's IHP rules extract no n-well capacitance, and each input
        PMOS's well sits on xp or xn; the wire in series with R_x and R_L

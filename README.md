@@ -92,6 +92,8 @@ which is not analysed yet (`doc/corners.rst`); the row stays listed.
     make lockon-sweep CORNER=slow  # lock-on at one corner (default tt) from twelve start phases (outside CI)
     make crossings     # each block's short benches at the crossings of the ranges (outside CI)
     make flow          # stock OpenROAD flow for align, prints its slack and routing figures
+    make model-sweep CORNER=slow  # the model's lock-on from every degree of start phase (outside CI)
+    make model-interferers CORNER=slow  # the model's rejection case over interferers (outside CI)
 
 `make` builds the netlists from `xschem/` into `build/`, the GDS of the
 ampmod core and the alignment logic for Icarus. The project needs ngspice 45 with its XSPICE code models
@@ -256,6 +258,47 @@ exits 0, and an output that diverges ends the run with exit code 1.
 | expected_mv | rejection | lpf_gain x 2 mod_gain tone_v / pi |
 | rejection_error_pct | rejection | 100 (rejection_mv - expected_mv) / expected_mv |
 
+## Model bench
+
+The bench `model` (`tools/model.tcl`) characterises the blocks at each
+corner and runs the model with what it measured, so the model's figures
+follow the circuits that the other rows judge. It lists in `cell` every
+block that it simulates; its decks in `benches/model/` include the
+corner's header and netlists that signoff writes, and the ampmod core in
+them is the extracted one. Nothing is shared with other benches or cached.
+
+| Deck | Parameters |
+|---|---|
+| `core.sp` | mod_gain (AC, source to outputs, switches held, filter load), mod_swing_v (DC sweep of the input), lpf_gain and lpf_pole_hz (filter output against the modulator's outputs), lpf_offset_v (operating point) |
+| `demod.sp` | mod_lag_deg, mod_efficiency and mod_offset_v: the extracted core with its filter load and the limiter's drive, the tone at 0 and then 90 deg, then none, 12 tone periods each; limiter_i_deg and limiter_q_deg, the drive's low centre against each splitter output |
+| `reference.sp` | tps_deg at every code and half step (AC, splitter and limiter as the load), split_lead_deg at code 16 |
+| `comparator.sp` | cmp_hysteresis_v and cmp_offset_v (slow triangle), cmp_pole_hz (prefilter, AC) |
+
+The lag is the angle of the two demodulated means, less the drive's phase
+that `tools/phase.tcl` reads in the first window; `tools/model_figures.tcl`
+does that arithmetic and the edge comparison below, and has its own tests.
+The model then runs the lock-on from 238 deg (`phase_error_deg`, rows
+model_tt, model_slow and model_fast and the agreement goals) and the
+rejection case (`rejection_error_pct`, row rejection). The bench takes about
+2 min at each corner.
+
+The bench `model_edges` runs the same, then the whole circuit's lock-on
+deck at that corner, and prints the filter output just ahead of each clock
+edge from both. Its row `model_edge_difference` holds the largest
+difference over the five search trials (edges 5 to 9) within 4.6 mV, which
+is 1 deg of drive phase near the zero with the 2 mV tone; the quadrant
+tests read 80 mV or more and are printed, not held. At slow, in a
+`signoff sim` of this bench outside CI, the two agreed within 0.47 mV at
+every edge and 0.34 mV over the trials, both on code 9 (3.531 deg in the
+model against 3.536 deg).
+
+`benches/model_sweeps.toml` holds the sweeps outside CI: `make model-sweep
+CORNER=slow` runs the lock-on from every degree of start phase, `FREQ=19900`
+or `FREQ=29900` does so in steps of 3 deg at a band's upper edge (the band
+follows from the frequency), and `make model-interferers CORNER=slow` runs
+the rejection case over interferer frequency and amplitude. Their results
+are under Runs outside CI.
+
 ## Logic bench
 
 The bench `logic` (`tools/logic.tcl`) judges the alignment logic once, at
@@ -382,6 +425,9 @@ one thread:
 | `rtl/align.sv` | alignment logic |
 | `model/` | real-number model of the loop and its run harness (`run.sv`) |
 | `tools/logic.tcl` | the logic's bench: the testbench around the model and the reset test |
+| `tools/model.tcl`, `benches/model/` | the model bench: block decks at each corner, the model's runs and sweeps |
+| `tools/model_figures.tcl` | the modulator's lag from the demodulated means, and the edge comparison |
+| `benches/model_sweeps.toml` | the model's sweeps outside CI, for `make model-sweep` and `make model-interferers` |
 | `benches/` | ngspice decks, one for each row |
 | `benches/transient.inc` | method, tolerances and largest step of the whole-circuit decks |
 | `benches/code16.inc` | the logic state of code 16 through kit buffers, shared by the held-drive, offset and tone-path decks |
@@ -393,4 +439,4 @@ one thread:
 | `tests/` | tests of the measurement and the logic, planted faults |
 | `signoff/` | the sign-off configurations (the whole circuit, `foglid.toml`, and the drawn core, `ampmod.toml`), the locked limits and the pending list |
 | `benches/crossings.toml` | the crossings of process, supply, temperature and passives, for `make crossings` |
-| `doc/` | the design review, the design notes, the corners report (`corners.rst`) and the layout picture |
+| `doc/` | the datasheet (`datasheet.rst`) with its plots, the design review, the design notes, the corners report (`corners.rst`) and the layout picture |
