@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 
-.PHONY: all netlists rtl layout picture flow lockon lockon-phases lockon-read lockon-sweep lockon-settling lockon-bank crossings test clean
+.PHONY: all netlists rtl layout picture plots flow lockon lockon-phases lockon-read lockon-sweep lockon-settling lockon-bank crossings test clean
 
 all: netlists rtl layout
 
@@ -30,6 +30,13 @@ picture: doc/ampmod.png
 
 doc/ampmod.png: build/ampmod.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
+
+# the datasheet plots in doc/ from their own runs; needs ImageMagick, outside CI.
+# --out empties its folder first, so the short benches share one call.
+plots: all
+	signoff sim signoff/foglid.toml ampmod_ac tps_reach --corner tt,slow,fast --samples 0 -j 2 --out build/signoff/plots
+	signoff sim signoff/foglid.toml lockon --corner tt --samples 0 -j 1 --out build/signoff/plots-lockon
+	tclsh tools/plots.tcl build/signoff/plots build/signoff/plots-lockon
 
 rtl: build/align.vvp
 

@@ -92,6 +92,7 @@ and its figures, from a run outside CI, are given under Logic flow.
     make lockon-sweep CORNER=slow  # lock-on at one corner (default tt) from twelve start phases (outside CI)
     make crossings     # each block's short benches at the crossings of the ranges (outside CI)
     make flow          # stock OpenROAD flow for align, prints its slack and routing figures
+    make plots         # the plots in doc/ from their own runs (ImageMagick, outside CI)
 
 `make` builds the netlists from `xschem/` into `build/`, the GDS of the
 ampmod core and the alignment logic for Icarus. The project needs ngspice 45 with its XSPICE code models
@@ -297,10 +298,11 @@ one thread:
 | `benches/code16.inc` | the logic state of code 16 through kit buffers, shared by the held-drive, offset and tone-path decks |
 | `tools/phase.tcl` | phase of drv_p against the tone, from a transient |
 | `tools/edges.tcl` | drive edges counted in a transient |
-| `tools/wrdata.tcl` | reading of ngspice's wrdata output, shared by both |
+| `tools/wrdata.tcl` | reading of ngspice's wrdata output, shared by both and by the plots |
+| `tools/plots.tcl` | draws `doc/ampmod_gain.png`, `doc/shifter_phase.png` and `doc/lockon.png` from the runs of `make plots`, which generates them |
 | `flow/` | configuration, constraints, tracks and routing layers of the stock OpenROAD flow for align |
 | `tools/flow.tcl` | the flow bench: the stock flow for align, its timing at the slow and fast corners and its routing check |
 | `tests/` | tests of the measurement and the logic, planted faults |
 | `signoff/` | the sign-off configurations (the whole circuit, `foglid.toml`, and the drawn core, `ampmod.toml`), the locked limits and the pending list |
 | `benches/crossings.toml` | the crossings of process, supply, temperature and passives, for `make crossings` |
-| `doc/` | the design review, the design notes, the corners report (`corners.rst`) and the layout picture |
+| `doc/` | the design review, the design notes, the corners report (`corners.rst`), the layout picture and the generated plots |
