@@ -324,7 +324,7 @@ proc gain_plot {runs path} {
     draw "stroke none" "fill #eeeeee" "rectangle $x10,40 $x30,340"
     log_x_axis $plot
     linear_y_axis $plot $step
-    text_at [expr {($x10 + $x30) / 2}] 54 middle 10 "tone"
+    text_at [expr {($x10 + $x30) / 2}] 54 middle 10 "tone band"
     foreach corner $::corners {
         lassign $curves($corner) frequency gain
         curve $plot $frequency $gain [dict get $::corner_colour $corner]
