@@ -256,7 +256,7 @@ proc render {path width height} {
     close $handle
 
     # the policy here forbids -draw @file, the MVG reader is allowed
-    if {[catch {exec convert -size ${width}x$height -font $::font mvg:$drawing PNG8:$path} message]} {
+    if {[catch {exec convert -size ${width}x$height -font $::font mvg:$drawing -strip PNG8:$path} message]} {
         file delete -force $drawing $path
         fail "convert failed on $drawing: $message"
     }
@@ -489,8 +489,9 @@ proc lockon_plot {runs path} {
     set output_mv [log_figure $log output_mv]
     set lock_ms [log_figure $log lock_ms]
     set tone_mv [log_figure $log tone_mv]
-    puts [format "lockon tt: code %d, locked %.2f ms, output %.1f mV, after the drop %.2f mV" \
-        [expr {round($code)}] $lock_ms $output_mv $tone_mv]
+    set residual [log_figure [run_file $runs lockon tt post.log] phase_error_deg]
+    puts [format "lockon tt: code %d, residual %.3f deg, locked %.2f ms, output %.1f mV, after the drop %.2f mV" \
+        [expr {round($code)}] $residual $lock_ms $output_mv $tone_mv]
 
     set frequency [deck_parameter $deck freq]
     set amplitude [deck_parameter $deck amplitude]
@@ -501,6 +502,10 @@ proc lockon_plot {runs path} {
         fail "$deck has no clock pulse of seven fields"
     }
     set period [spice_number [lindex $pulse 6]]
+    if {![regexp -line -nocase {^venvelope\s.*pwl\(([^)]*)\)} [read_text $deck] -> envelope]} {
+        fail "$deck has no tone envelope"
+    }
+    set dropped [expr {2e6 * $amplitude * [spice_number [lindex $envelope end]]}]
 
     set low inf
     set high -inf
@@ -522,7 +527,7 @@ proc lockon_plot {runs path} {
     }
     set drop [expr {round([px $top [expr {$drop_time * 1e3}]])}]
     draw "stroke #777777" "stroke-dasharray 4 3" "line $drop,40 $drop,360" "stroke-dasharray none"
-    text_at [expr {$drop + 5}] 54 start 10 "tone drop"
+    text_at [expr {$drop + 5}] 54 start 10 [format "tone to %g uV" $dropped]
     text_at 76 54 start 10 "light lines: rising clock edges"
 
     linear_x_axis $top 2 0
