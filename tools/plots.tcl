@@ -331,7 +331,7 @@ proc gain_plot {runs path} {
     }
     frame $plot
 
-    text_at 70 24 start 13 "Amplifier-modulator gain, switches held, outp - outn from inp - inn"
+    text_at 70 24 start 13 "Amplifier-modulator gain, switches held, outp - outn from the 10 kOhm sources"
     text_at 345 378 middle 12 "Frequency (Hz)"
     vertical_text 22 190 12 "Gain (dB)"
     set entries {}

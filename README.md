@@ -355,7 +355,7 @@ linearly with the code gives steps that shrink as the code grows. The
 bank is therefore split into four segments of eight codes. Code4 and
 code3 select the segment, and each segment has its own base capacitor,
 its own unit for the lower three bits and its own half step, all of
-cap_cmim. The largest step between adjacent codes is 4.45 deg at slow,
+cap_cmim. The largest step between adjacent codes is 4.42 deg at slow,
 4.44 deg at typical and 4.36 deg at fast, and the half step is 0.40 to
 0.52 of the step above it (design notes). The band's resistor is an rppd strip switched at the bank end.
 The logic decodes the pieces of segments 1 to 3 from segment and bit
