@@ -290,6 +290,211 @@ decisions: an offset at the comparator moves the search zero by the
 offset over the slope, and a trial whose output lies inside the
 hysteresis keeps the previous decision.
 
+Model
+-----
+
+The bench ``model`` measures every parameter of the real-number model at
+the corner and then runs it. The figures below are from ``signoff sim
+signoff/foglid.toml model`` at each corner (the same decks and netlists as
+in CI, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Typical
+     - Slow
+     - Fast
+   * - mod_gain, switches held (V/V)
+     - 103.7
+     - 105.7
+     - 94.5
+   * - mod_efficiency, demodulated against 2 A / pi
+     - 0.997
+     - 0.996
+     - 0.994
+   * - mod_lag_deg
+     - 2.82
+     - 2.58
+     - 2.99
+   * - mod_swing_v, differential
+     - 0.947
+     - 0.972
+     - 0.743
+   * - lpf_gain, lpf_pole_hz
+     - 1.995, 302 Hz
+     - 1.994, 207 Hz
+     - 1.995, 512 Hz
+   * - lpf_offset_v, mod_offset_v
+     - -0.054, -0.012 mV
+     - -0.087, -0.075 mV
+     - 0.130, -0.002 mV
+   * - cmp_hysteresis_v, cmp_offset_v, cmp_pole_hz
+     - 5.06 mV, -0.018 mV, 1887 Hz
+     - 4.68 mV, -0.004 mV, 1297 Hz
+     - 5.54 mV, -0.006 mV, 3158 Hz
+   * - split_lead_deg
+     - 89.95
+     - 89.97
+     - 89.94
+   * - limiter_i_deg, limiter_q_deg
+     - -37.14, -37.16
+     - -25.20, -25.27
+     - -59.90, -59.77
+
+The limiter terms are the drive's low centre against each splitter
+output's positive half-wave, so they include the splitter's own phase;
+only their difference and the quadrature enter the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model, residual phase and code
+     - Transistors, extracted core (``.ci/run`` of a2113ce)
+     - Rejection error
+   * - typical
+     - 1.704 deg, code 10
+     - 1.503 deg, code 10
+     - -1.03 %
+   * - slow
+     - 3.531 deg, code 9
+     - 3.536 deg, code 9
+     - -2.28 %
+   * - fast
+     - 2.266 deg, code 12
+     - 1.782 deg, code 12
+     - +0.35 %
+
+At slow, the bench ``model_edges`` (``signoff sim``) printed the filter
+output just ahead of each clock edge from both views:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+   * - Transistors (mV)
+     - -73.20
+     - -149.58
+     - -216.92
+     - -121.34
+     - -117.55
+     - 20.92
+     - -48.17
+     - -14.88
+     - 5.45
+     - 256.57
+   * - Model (mV)
+     - -73.24
+     - -150.03
+     - -217.09
+     - -121.20
+     - -117.47
+     - 21.26
+     - -47.97
+     - -14.61
+     - 5.74
+     - 257.04
+
+The largest difference over the trials (edges 5 to 9) is 0.34 mV, about
+0.07 deg near the zero, so the trials decide alike; the search zero lies
+5.45 mV, about 1.2 deg, past the last trial. At typical and fast
+``model_edges`` runs in CI only.
+
+Start-phase sweeps of the model at 20 kHz (``make model-sweep
+CORNER=...``, every degree, 360 runs each) and at the upper edges of the
+bands below (``FREQ=19900`` on band 01 and ``FREQ=29900`` on band 10, every
+3 deg) locked in every run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 20 kHz
+     - 19.9 kHz
+     - 29.9 kHz
+   * - typical
+     - 0.52 to 5.76 deg
+     - -1.13 to 5.31 deg
+     - 0.89 to 7.02 deg
+   * - slow
+     - -1.22 to 6.09 deg
+     - -1.98 to 5.23 deg
+     - -1.07 to 6.74 deg
+   * - fast
+     - 0.58 to 5.77 deg
+     - -0.15 to 5.88 deg
+     - 1.68 to 6.89 deg
+
+Every run is within the lock-on row's 8 deg. At slow and 20 kHz the worst
+is 6.09 deg, under the 7 deg at which the budget gives the second trial two
+periods as well. The runs above 5 deg at slow end on codes
+14, 16 and 24, next to the bases of segments; which term turned their
+last decision was not analysed. At 29.9 kHz the steps are larger and the worst runs
+reach 6.7 to 7.0 deg. The model's residual repeats every 90 deg, as the
+transistors' does. At the start phases of the transistor sweeps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start (deg)
+     - Typical, model
+     - Typical, transistors (schematic, before the bank's redraw)
+     - Slow, model
+     - Slow, transistors (extracted core)
+   * - 15, 105, 195, 285
+     - code 23: 4.224, 4.198, 4.224, 4.198
+     - code 23: 4.145, 3.905, 3.911, 4.126
+     - code 19: 0.233, 0.284, 0.233, 0.284
+     - code 19: 0.292, 0.343, 0.211, 0.327
+   * - 45, 135, 225, 315
+     - code 14: 2.375, 2.348, 2.375, 2.348
+     - code 14: 2.407, 2.178, 2.186, 2.383
+     - code 12: 2.675, 2.725, 2.675, 2.725
+     - code 12: 2.747, 2.781, 2.680, 2.763
+   * - 75, 165, 255, 345
+     - code 6: 4.186, 4.159, 4.186, 4.159
+     - code 6: 4.504, 4.275, 4.290, 4.491
+     - code 5: 3.798, 3.848, 3.798, 3.848
+     - code 5: 3.849, 3.876, 3.776, 3.868
+
+The model and the transistors end on the same code at each of the 24 runs,
+and differ by -0.32 to 0.29 deg at typical and -0.07 to 0.05 deg at slow.
+The typical transistor sweep ran on the schematic before the bank's
+redraw, so part of that difference is the view.
+
+A model run at each corner with the lock output taken without the half
+step (a scratch copy of ``align.sv`` with ``half`` left at 0 at the lock,
+outside the project, every 3 deg) gave -1.45 to 3.50, -2.60 to 3.87 and
+-0.77 to 3.45 deg at typical, slow and fast, against 0.52 to 5.76, -1.22 to
+6.09 and 0.58 to 5.77 deg with it. The half step adds half a code step of
+lag to a residual that already holds the modulator's lag, so leaving it
+out is a lead of about the lag's size. It is not built: the transistor
+runs, the logic's own tests and the use of the half-step bank pieces
+would follow.
+
+The rejection case over interferers (``make model-interferers
+CORNER=...``, 0.5 to 10 mV from 1 to 100 kHz against the 100 uV tone in
+phase) read -1.0, -2.3 and +0.3 % at typical, slow and fast for every
+interferer from 1 to 40 kHz up to 5 mV, including 19.5 and 20.5 kHz,
+whose 500 Hz beat averages out over the 10 ms mean. At 10 mV the
+modulator clips (mod_gain times 10 mV exceeds mod_swing_v) and the
+reading falls by 17 to 30 % (37 to 46 % at fast). At 60 and 100 kHz, the
+drive's third and fifth harmonics, an interferer in phase demodulates as
+a tone of a third and a fifth of its size (+163 % and +96 % at 0.5 mV),
+as any square-wave demodulator does. The model has no pole of the
+modulator, whose bandwidth (414 to 515 kHz) passes both.
+
 Offsets
 -------
 

@@ -1567,3 +1567,42 @@ Fix
    ``lockon-settling`` and ``lockon-sweep``) pass when each of their runs
    printed its residual phase, that is, reached its end; the Makefile
    counts those lines against the number of runs.
+
+Model bench lost a line of the shifter table
+--------------------------------------------
+
+Symptom
+   The first run of the bench ``model`` at typical stopped with "shifter
+   table has 63 of 64 entries", although the deck had printed all 64.
+
+Cause
+   ngspice's notes on stderr ("Starting dynamic gmin stepping") went to the
+   same file as stdout and landed inside a printed line, so that line no
+   longer read as a table entry.
+
+Fix
+   ``tools/model.tcl`` writes each deck's stdout and stderr to separate
+   files and reads only stdout.
+
+Modulator lag from the demodulating deck
+----------------------------------------
+
+Symptom
+   The demodulating deck of the bench ``model`` gives a lag of 2.82, 2.58
+   and 2.99 deg at typical, slow and fast with the extracted core, against
+   2.36, 2.20 and 2.57 deg from ``held_drive`` at three tone phases on the
+   schematic before the bank's redraw, which the corners report used for
+   the residual phase.
+
+Cause
+   Not separated. The two runs differ in view (extracted core against
+   schematic), in the filter op-amp, and in the drive (the limiter fed
+   with a sine at the splitter's input against the whole reference path).
+
+Fix
+   The model takes the lag of the demodulating deck at each corner. With
+   it the model ends on the transistors' code at every corner (1.704,
+   3.531 and 2.266 deg against 1.503, 3.536 and 1.782 deg), and at slow the
+   filter output at each clock edge of the lock-on differs from the
+   transistors' by at most 0.47 mV (``signoff sim`` of the bench
+   ``model_edges``).

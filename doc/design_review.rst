@@ -88,8 +88,11 @@ First review
      - ``make lockon-settling`` runs the lock-on at slow from 120 deg
        (``tests/cases/lockon_settling.at``), where the search runs on Q+
        with its zero at code 16, the first trial: it locks at code 16 with
-       2.95 deg. The model's start-phase sweep at slow is not built yet
-       (pending). The logic holds the first trial for two periods.
+       2.95 deg. The model's start-phase sweep at slow (``make
+       model-sweep CORNER=slow``, every degree) locked from all 360
+       starts within -1.22 to 6.09 deg, under the 7 deg at which the
+       second trial would also get two periods (corners report). The
+       logic holds the first trial for two periods.
    * - R8
      - 15 lock-on runs overrun the CI time on 2 cores.
      - serious
@@ -157,8 +160,9 @@ Second review
        after the lock, with a plant whose filter output lags by 1 ms. It
        locks within 2 deg, and the planted fault
        ``tests/faults/align_no_wait.patch`` (no waiting edge) locks 43 deg
-       off there. The same case in the logic bench around the model is
-       pending.
+       off there. The logic bench around the model (bench ``logic``,
+       row ``logic_bench``) runs the same case, and the planted fault
+       is aimed at that row.
    * - S2
      - Opening one FVF half, or both differentially, misses the
        common-mode loop, which has about 11 times the loop gain.
@@ -176,8 +180,9 @@ Second review
        01 for 10 to below 20 kHz, 10 for 20 to below 30 kHz, 11 for
        30 kHz.
      - ``tps_reach`` prints the reach at 19.9 and 29.9 kHz on the band
-       below (row ``reach_band_edge``, 119.8 deg at fast). The band edges
-       in the model's start-phase sweep are pending.
+       below (row ``reach_band_edge``, 119.8 deg at fast). The model's
+       start-phase sweep at 19.9 and 29.9 kHz on the band below, at each
+       corner, is in the corners report (``make model-sweep FREQ=...``).
    * - S4
      - Aligning on a 100 uV tone can lock about 40 deg off while
        ``locked`` is asserted.
