@@ -63,6 +63,11 @@ are listed in `signoff/pending`.
 | Comparator hysteresis and offset | 5.06 mV, -0.018 mV | 3 to 7 mV, within +/-1 mV | `comparator_dc` | 4.68 mV (slow), 5.54 mV (fast) |
 | Ripple behind the comparator's prefilter, 2 mV in quadrature, extracted | 0.24 mV | at most 2 mV | `lpf_ripple` | 0.17 mV (slow), 0.61 mV (fast) |
 | Drawn area of the ampmod core (`signoff/ampmod.toml`) | 133,016 um2 | at most 160,000 um2 | | DRC clean, LVS match (156 devices, 13 ports) |
+| Model: rejection, 100 uV in phase plus 2 mV at 14 kHz, against G x 2 A v_in / pi | -1.03 % | within +/-5 % | `model` | -2.28 % (slow), +0.35 % (fast) |
+| Model: lock-on residual phase from 238 deg (model_tt, model_slow, model_fast) | 1.704 deg, code 10 | within 2 deg of lock_tt, lock_slow, lock_fast | `model` | 3.531 deg, code 9 (slow), 2.266 deg, code 12 (fast) |
+| Model less transistors, filter output at the search trials' clock edges, largest | | within +/-4.6 mV | `model_edges` | 0.34 mV (slow) |
+| Logic bench around the model, failed checks; reset test, unknown output bits | 0; 0 | 0; 0 | `logic` | no corner |
+| Stock OpenROAD flow for align: worst setup and hold slack, 5% derate; violations | 77.535 and 0.183 ns; 0 | at least 0; 0 | `flow` | its own slow and fast Liberty corners |
 
 In that run 15 of 15 lock-on runs, 1 of 1 `held_drive` run and 3 of 3
 `startup` runs reached their end, and so did 12 of 12 `tone_path` and 12 of 12 `output_offset` runs; none was retried. For
@@ -82,6 +87,9 @@ seed 1, over the 5 deg stretch row). The filter output's offset with the drive r
 netlist draws other mismatch than the schematic, and at typical 12 seeds
 spread 1.7 times wider with the extracted core than on the schematic,
 which is not analysed yet (`doc/corners.rst`); the row stays listed.
+The model, logic and flow rows were added after that run. Their figures
+above are from `signoff sim` of the benches `model` at each corner,
+`model_edges` at slow, `logic` and `flow` on the present design.
 
 ## Use
 
