@@ -4,9 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan, and a second set of cases came from a later
 reading. Each row gives the failing case, its severity, the fix taken into
-the plan, and the test or run that covers it. Where that run needs corners,
-mismatch or the model, which are not built yet, the row says so and the
-item stands in ``signoff/pending``.
+the plan, and the test or run that covers it. Where a row is not met, it
+stands in ``signoff/pending``.
 
 First review
 ------------
@@ -61,8 +60,8 @@ First review
        prints ``output_mv`` and ``cmp_high`` (rows ``sign_chain`` and
        ``sign_chain_cmp``). Tests of ``tools/phase.tcl`` with drives at 0
        and 180 deg. ``tests/align_tb.sv`` runs the logic from start phases
-       of 45, 135, 225 and 315 deg against a plant of the sign table. The
-       logic bench around the model is pending.
+       of 45, 135, 225 and 315 deg against a plant of the sign table, and
+       the logic bench (row ``logic_bench``) runs them around the model.
    * - R5
      - R_L mismatch is never chopped: 6.5 mV sigma at vout for R_L of
        77 um2.

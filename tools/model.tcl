@@ -52,13 +52,20 @@ proc run_deck {name} {
     if {$name eq "lockon"} {
         lappend deck ".include $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     }
+    # ngspice lowers the case of the deck, so d_cosim reads the logic
+    # through a link in the run folder, named in lower case
+    set logic [file join $root build align.vvp]
+    file delete [file join $dir cosim_align.vvp]
+    file link -symbolic [file join $dir cosim_align.vvp] $logic
     foreach line [lrange $lines 1 end] {
+        set line [string map [list {$ROOT/build/align.vvp} cosim_align.vvp] $line]
         if {[regexp {^\.include ((spice|benches)/\S+)$} $line -> path -]} {
             set line ".include [file join $root $path]"
         } elseif {[regexp {^\.param freq=} $line]} {
             set line ".param freq=$frequency band=$band"
         }
-        lappend deck [string map [list {$ROOT} $root] $line]
+        if {[string match {*$ROOT*} $line]} { fail "$name names a file under \$ROOT other than build/align.vvp" }
+        lappend deck $line
     }
     set path [file join $dir $name.sp]
     set handle [open $path w]
