@@ -408,8 +408,13 @@ output just ahead of each clock edge from both views:
 
 The largest difference over the trials (edges 5 to 9) is 0.34 mV, about
 0.07 deg near the zero, so the trials decide alike; the search zero lies
-5.45 mV, about 1.2 deg, past the last trial. At typical and fast
-``model_edges`` runs in CI only.
+5.45 mV, about 1.2 deg, past the last trial. In the clean-clone ``.ci/run``
+of 36f9d07 the largest difference over the trials was 1.52 mV at typical,
+0.34 mV at slow and 7.37 mV at fast, where the model read 3.9 to 7.4 mV
+above the transistors at edges 4 to 9 (about 1.1 deg of drive phase near
+the zero) and 5.8 and 6.8 mV below at edges 1 and 2. Both views still end
+on code 12 at fast. The row ``model_edge_difference`` is missed at fast
+and listed in ``signoff/pending``; the cause is not analysed.
 
 Start-phase sweeps of the model at 20 kHz (``make model-sweep
 CORNER=...``, every degree, 360 runs each) and at the upper edges of the

@@ -1606,3 +1606,25 @@ Fix
    filter output at each clock edge of the lock-on differs from the
    transistors' by at most 0.47 mV (``signoff sim`` of the bench
    ``model_edges``).
+
+Logic missing from the model bench's lock-on in a clean clone
+-------------------------------------------------------------
+
+Symptom
+   In the ``.ci/run`` of 230238d, in a clone under a folder whose name
+   held capitals, the bench ``model_edges`` failed at every corner: its
+   lock-on deck never locked ("a measurement failed"), and ngspice
+   printed "Unable to open input file" for the logic's image. The same
+   bench had passed at slow in ``/work/main``.
+
+Cause
+   ngspice lowers the case of the deck's lines, the quoted ``sim_args``
+   of d_cosim among them, and ``tools/model.tcl`` had put the clone's
+   absolute path there. signoff's own lock-on runs read the image through
+   a link in the run folder.
+
+Fix
+   ``tools/model.tcl`` links ``build/align.vvp`` into the run folder as
+   ``cosim_align.vvp`` and names the link in the deck. A run under a
+   folder with capitals then opened the image (``signoff sim`` of
+   ``model_edges`` at typical, stopped after its start).

@@ -65,7 +65,7 @@ are listed in `signoff/pending`.
 | Drawn area of the ampmod core (`signoff/ampmod.toml`) | 133,016 um2 | at most 160,000 um2 | | DRC clean, LVS match (156 devices, 13 ports) |
 | Model: rejection, 100 uV in phase plus 2 mV at 14 kHz, against G x 2 A v_in / pi | -1.03 % | within +/-5 % | `model` | -2.28 % (slow), +0.35 % (fast) |
 | Model: lock-on residual phase from 238 deg (model_tt, model_slow, model_fast) | 1.704 deg, code 10 | within 2 deg of lock_tt, lock_slow, lock_fast | `model` | 3.531 deg, code 9 (slow), 2.266 deg, code 12 (fast) |
-| Model less transistors, filter output at the search trials' clock edges, largest | | within +/-4.6 mV | `model_edges` | 0.34 mV (slow) |
+| Model less transistors, filter output at the search trials' clock edges, largest (clean-clone `.ci/run` of 36f9d07) | 1.52 mV | within +/-4.6 mV | `model_edges` | 0.34 mV (slow), 7.37 mV (fast, over the limit, in `signoff/pending`) |
 | Logic bench around the model, failed checks; reset test, unknown output bits | 0; 0 | 0; 0 | `logic` | no corner |
 | Stock OpenROAD flow for align: worst setup and hold slack, 5% derate; violations | 77.535 and 0.183 ns; 0 | at least 0; 0 | `flow` | its own slow and fast Liberty corners |
 
