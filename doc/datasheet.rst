@@ -302,7 +302,9 @@ its output pole, which the demodulated mean does not see. The bench
 ``model_edges`` runs the whole circuit's lock-on at the same corner and
 sets the filter output at each clock edge beside the model's; the largest
 difference over the five search trials is held within 4.6 mV, which is
-1 deg of drive phase near the zero with the 2 mV tone.
+1 deg of drive phase near the zero with the 2 mV tone. It was 1.52 mV at
+typical and 0.34 mV at slow, and 7.37 mV at fast, where the row is missed
+(``signoff/pending``).
 
 Offsets and the 100 uV reading
 ------------------------------

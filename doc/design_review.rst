@@ -390,7 +390,9 @@ netlists, benches, fault patches and the kit's Magic extraction rules.
        model at each corner and prints the filter output at each clock
        edge side by side; row ``model_edge_difference`` holds the
        largest difference over the five search trials within 4.6 mV
-       (1 deg near the zero). The model ends on the transistors' code at
+       (1 deg near the zero): 1.52, 0.34 and 7.37 mV at typical, slow
+       and fast, so it is missed at fast and listed in
+       ``signoff/pending``. The model ends on the transistors' code at
        each corner (goals ``model_agreement_*``).
    * - R22
      - Magic's IHP rules extract no n-well capacitance, and each input
