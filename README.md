@@ -136,7 +136,7 @@ passed that check. It ended in SIGNOFF OPEN: all that failed is listed in
 
 The `.ci/run` of 36f9d07 on a fresh clone (empty HOME, 8 cores) ran
 every bench, the model, logic and flow benches among them, and took about
-91 min of wall time (10:00 to 11:31 by the clock). It exited 1: row
+86 min of wall time (10:00 to 11:26 by the clock). It exited 1: row
 `model_edge_difference` was missed at fast (7.37 mV against 4.6 mV), and
 that row was listed in `signoff/pending` only after the run, so CI has not
 yet passed with the model's benches. Every other row was met or listed,
