@@ -1628,3 +1628,20 @@ Fix
    ``cosim_align.vvp`` and names the link in the deck. A run under a
    folder with capitals then opened the image (``signoff sim`` of
    ``model_edges`` at typical, stopped after its start).
+
+Model against transistors at fast
+---------------------------------
+
+Symptom
+   In the ``.ci/run`` of 36f9d07, ``model_edges`` at fast read the model's
+   filter output 3.9 to 7.4 mV above the transistors' at clock edges 4
+   to 9 and 5.8 and 6.8 mV below at edges 1 and 2, so row
+   ``model_edge_difference`` read 7.37 mV against 4.6 mV. At typical and
+   slow it read 1.52 and 0.34 mV. Both views ended on code 12.
+
+Cause
+   Not analysed. The pattern of the differences follows the slope of the
+   demodulated output, as a drive phase about 1.1 deg apart would give.
+
+Fix
+   None yet. The row is listed in ``signoff/pending``.

@@ -88,8 +88,9 @@ netlist draws other mismatch than the schematic, and at typical 12 seeds
 spread 1.7 times wider with the extracted core than on the schematic,
 which is not analysed yet (`doc/corners.rst`); the row stays listed.
 The model, logic and flow rows were added after that run. Their figures
-above are from `signoff sim` of the benches `model` at each corner,
-`model_edges` at slow, `logic` and `flow` on the present design.
+above are from the clean-clone `.ci/run` of 36f9d07 (model figures from
+the model, with parameters from the extracted core and the schematic
+blocks), which gave the same transistor figures as listed here.
 
 ## Use
 
@@ -136,7 +137,10 @@ passed that check. It ended in SIGNOFF OPEN: all that failed is listed in
 
 The `.ci/run` of 36f9d07 on a fresh clone (empty HOME, 8 cores) ran
 every bench, the model, logic and flow benches among them, and took about
-86 min of wall time (10:00 to 11:26 by the clock). It exited 1: row
+86 min of wall time (10:00 to 11:26 by the clock). Every whole-circuit run of it reached its end, none retried: 15 of 15
+lock-on runs, 3 of 3 lock-on runs inside `model_edges`, 12 of 12
+`tone_path`, 12 of 12 `output_offset`, 1 of 1 `held_drive` and 3 of 3
+`startup`. It exited 1: row
 `model_edge_difference` was missed at fast (7.37 mV against 4.6 mV), and
 that row was listed in `signoff/pending` only after the run, so CI has not
 yet passed with the model's benches. Every other row was met or listed,
