@@ -135,7 +135,7 @@ the amplifier-modulator's drawn layout, extracted with capacitance by
 Magic's IHP rules, in a circuit whose other blocks are schematics. The
 transistor figures are from the clean-clone ``.ci/run`` of a2113ce, whose
 circuits are those of this release, and the clean-clone ``.ci/run`` of
-36f9d07 gave the same transistor figures; the model's figures are from
+36f9d07 gave the same lock-on residuals and offsets; the model's figures are from
 the ``model`` and ``model_edges`` benches of that second run. The corners are typical (tt,
 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case passives) and fast (ff,
 1.32 V, 85 C, best-case passives).

@@ -90,7 +90,7 @@ which is not analysed yet (`doc/corners.rst`); the row stays listed.
 The model, logic and flow rows were added after that run. Their figures
 above are from the clean-clone `.ci/run` of 36f9d07 (model figures from
 the model, with parameters from the extracted core and the schematic
-blocks), which gave the same transistor figures as listed here.
+blocks), whose lock-on residuals, offsets and held-drive output equal those listed here.
 
 ## Use
 
