@@ -170,27 +170,27 @@ r metal2 [expr {[colx 0] - 6.43}] 49.3 [expr {[colx 7] + 6.43}] 51.3
 track xp 66.5 2.0
 track xn 69.5 2.0
 
-# input pair: four units of 80/3 um each, 2-D common centroid
-set pf {w 10 l 3 nf 8 guard 1 viagr 100 viagl 100}
+# input pair: four units of 130/3 um each, 2-D common centroid
+set pf {w 10 l 3 nf 13 guard 1 viagr 100 viagl 100}
 set pairrows {80 {p n n p} 95 {n p p n}}
 set unit 0
 foreach {cy order} $pairrows {
     for {set i 0} {$i < 4} {incr i} {
         set s [lindex $order $i]
-        set cx [expr {15 + 31 * $i}]
+        set cx [expr {23.5 + 48 * $i}]
         dev sg13_lv_pmos MF$s[incr unit] $pf $cx $cy
         set ys [expr {$cy + ($s eq "p" ? 3.3 : 1.1)}]
         set yd [expr {$cy - ($s eq "p" ? 1.1 : 3.3)}]
-        for {set k 0} {$k <= 8} {incr k} {
-            set x [expr {$cx + ($k - 4) * 3.38}]
+        for {set k 0} {$k <= 13} {incr k} {
+            set x [expr {$cx + ($k - 6.5) * 3.38}]
             if {$k % 2} { tap $x $ys } else { tap $x $yd }
         }
         # well on the source
-        via via2 [expr {$cx - 14.03}] $ys 0.2 0.3
-        via via2 [expr {$cx + 14.03}] $ys 0.2 0.3
+        via via2 [expr {$cx - 22.48}] $ys 0.2 0.3
+        via via2 [expr {$cx + 22.48}] $ys 0.2 0.3
         set side [expr {$s eq "p" ? 1 : -1}]
-        for {set k 0} {$k < 8} {incr k} {
-            via via2 [expr {$cx + ($k - 3.5) * 3.38}] [expr {$cy + 5.22 * $side}]
+        for {set k 0} {$k < 13} {incr k} {
+            via via2 [expr {$cx + ($k - 6) * 3.38}] [expr {$cy + 5.22 * $side}]
         }
     }
     track xp [expr {$cy + 3.3}] 1.0

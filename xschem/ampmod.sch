@@ -72,12 +72,12 @@ C {lab_pin.sym} 440 230 0 0 {name=l37 lab=sg}
 C {lab_pin.sym} 400 200 0 0 {name=l38 lab=sg}
 C {lab_pin.sym} 440 170 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 440 200 0 0 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 200 0 0 {name=MFp l=3u w=320u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 200 0 0 {name=MFp l=3u w=520u ng=52 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 230 0 0 {name=l41 lab=yp}
 C {lab_pin.sym} 620 200 0 0 {name=l42 lab=inp}
 C {lab_pin.sym} 660 170 0 0 {name=l43 lab=xp}
 C {lab_pin.sym} 660 200 0 0 {name=l44 lab=xp}
-T {input, 1/f at 20 kHz, in 10 um fingers because a wide finger has a far higher threshold in the kit} 580 245 0 0 0.2 0.2 {}
+T {input, width for its white noise at low current, 57% of the noise power at ff with passives at wcs; length for 1/f at 20 kHz; 10 um fingers because a wide finger has a far higher threshold in the kit} 580 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 200 0 0 {name=MN6 l=18u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 170 0 0 {name=l45 lab=yp}
 C {lab_pin.sym} 840 200 0 0 {name=l46 lab=ib_amp}
@@ -204,7 +204,7 @@ C {lab_pin.sym} 1960 630 0 0 {name=l132 lab=xm}
 C {sg13g2_pr/rhigh.sym} 2180 600 0 0 {name=RXp4 w=13e-6 l=12.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2180 570 0 0 {name=l133 lab=xp}
 C {lab_pin.sym} 2180 630 0 0 {name=l134 lab=xm}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MFn l=3u w=320u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MFn l=3u w=520u ng=52 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 830 0 0 {name=l135 lab=yn}
 C {lab_pin.sym} 180 800 0 0 {name=l136 lab=inn}
 C {lab_pin.sym} 220 770 0 0 {name=l137 lab=xn}
