@@ -77,7 +77,7 @@ C {lab_pin.sym} 660 230 0 0 {name=l41 lab=yp}
 C {lab_pin.sym} 620 200 0 0 {name=l42 lab=inp}
 C {lab_pin.sym} 660 170 0 0 {name=l43 lab=xp}
 C {lab_pin.sym} 660 200 0 0 {name=l44 lab=xp}
-T {input, width for its white noise at low current, 57% of the noise power at ff with passives at wcs; length for 1/f at 20 kHz; 10 um fingers because a wide finger has a far higher threshold in the kit} 580 245 0 0 0.2 0.2 {}
+T {input, width for its white noise at ff, 1.32 V, 85 C with passives at wcs, where its current is lowest; length for 1/f at 20 kHz; 10 um fingers because a wide finger has a far higher threshold in the kit} 580 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 200 0 0 {name=MN6 l=18u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 170 0 0 {name=l45 lab=yp}
 C {lab_pin.sym} 840 200 0 0 {name=l46 lab=ib_amp}
