@@ -639,8 +639,9 @@ Crossings
 
 Each block's short benches ran once, outside CI, at three crossings that
 the specification's ranges allow beyond the three corners (``make
-crossings``, the configuration ``benches/crossings.toml``, on the
-schematic; ``startup`` with a largest step of 0.5 us):
+crossings``, the configuration ``benches/crossings.toml``, ``signoff
+sim`` with the extracted ampmod core and the wider input pair, the other
+blocks from their netlists):
 
 .. list-table::
    :header-rows: 1
@@ -649,38 +650,38 @@ schematic; ``startup`` with a largest step of 0.5 us):
      - ss, 1.08 V, 0 C, passives best case
      - ff, 1.08 V, 85 C, passives best case
      - ff, 1.32 V, 85 C, passives worst case
-   * - Gain (``ampmod_ac``)
-     - 40.12 dB
-     - 39.44 dB
-     - 39.49 dB
+   * - Gain, lowest (``ampmod_ac``)
+     - 40.23 dB
+     - 39.62 dB
+     - 39.60 dB
    * - Noise at 20 kHz (``ampmod_noise``)
-     - 15.6 nV/rtHz
-     - 19.5 nV/rtHz
-     - 25.3 nV/rtHz, over the limit of 25
+     - 13.9 nV/rtHz
+     - 17.7 nV/rtHz
+     - 23.6 nV/rtHz
    * - Lowest V_SD of P1, P2, P3 at 0.28, 0.35, 0.43 V (``ampmod_op``)
-     - 361, 291, 211 mV
-     - 251, 321, 374 mV
-     - 165, 235, 315 mV
+     - 365, 312, 232 mV
+     - 227, 297, 377 mV
+     - 144, 213, 294 mV
    * - FVF phase margin, common mode (``fvf_loop``)
-     - 59.1 deg
+     - 60.3 deg
      - 55.8 deg
-     - 60.1 deg
+     - 59.9 deg
    * - Filter phase margin (``lpf_loop``)
      - 68.3 deg
      - 62.9 deg
      - 68.3 deg
    * - Shifter reach, lowest band (``tps_reach``)
-     - 97.4 deg
-     - 98.1 deg
-     - 117.0 deg
+     - 97.5 deg
+     - 98.2 deg
+     - 117.2 deg
    * - Largest step (``tps_reach``)
      - 4.35 deg
      - 4.36 deg
-     - 4.40 deg
+     - 4.44 deg
    * - Shifter phase margin (``tps_loop``)
      - 85.0 deg
-     - 83.0 deg
-     - 89.1 deg
+     - 82.9 deg
+     - 89.0 deg
    * - Comparator hysteresis, offset (``comparator_dc``)
      - 4.53, -0.001 mV
      - 4.79, -0.006 mV
@@ -690,16 +691,16 @@ schematic; ``startup`` with a largest step of 0.5 us):
      - 41.3 ns
      - 34.3 ns
    * - Ripple behind the prefilter (``lpf_ripple``)
-     - 0.43 mV
-     - 0.60 mV
-     - 0.18 mV
+     - 0.44 mV
+     - 0.62 mV
+     - 0.19 mV
    * - Bias and limiter start-up (``startup``)
      - 8.9, 100.4 us
-     - 6.2, 97.8 us
-     - 4.4, 155.2 us
+     - 6.2, 97.7 us
+     - 4.3, 155.1 us
 
-Every block works at the crossings. The noise misses its limit by 1% at
-fast and hot with the passives at their worst case; its cause was not
-analysed, and the case stands in ``signoff/pending``. The
-modulator's bandwidth falls to 342 kHz there, so its phase at 20 kHz is
-4.7 deg.
+Every block works at the crossings. Before the input pair was widened
+from 320 to 520 um a side, the noise read 25.27 nV/rtHz at the last
+crossing against the specification's 25 (design notes). The output
+common mode, a row judged at typical only, reads 327 mV at the last
+crossing.

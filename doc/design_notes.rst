@@ -1640,8 +1640,60 @@ Symptom
    slow it read 1.52 and 0.34 mV. Both views ended on code 12.
 
 Cause
-   Not analysed. The pattern of the differences follows the slope of the
-   demodulated output, as a drive phase about 1.1 deg apart would give.
+   The sampled ripple, not the drive's phase. In a ``signoff sim`` of
+   ``model_edges`` at fast that repeated the figure, the drive's phase against the
+   tone in each clock period differed from the model's by at most 0.4 deg,
+   and the filter output's mean over the last 100 us before each trial's
+   edge differed by at most 0.5 mV, with the same ripple of about 9.5 mV
+   peak to peak at 40 kHz. The model read that ripple at another point:
+   its tone started at phase 0 and its drive was placed against the tone,
+   while the lock-on deck fixes the drive by the reference sine and sets
+   the tone against it. With the start of 238 deg and the reset state's
+   drive 18.7 deg ahead of the reference at fast, the model's tone and
+   drive both stood 103 deg of the tone away in time from the
+   transistors', which moves the 40 kHz ripple by about 150 deg against
+   the clock. The filter's pole is highest at fast (512 Hz), so the
+   ripple, and the miss, were largest there.
 
 Fix
-   None yet. The row is listed in ``signoff/pending``.
+   The bench ``model`` reads the reset state's drive against the
+   reference sine from a short transient of the shifter, splitter and
+   limiter (``ref_drive_deg``, the window that the lock-on deck reads), and
+   the model sets its tone against it as the lock-on deck does. The drive
+   against the tone is unchanged, so the model's residual phase and
+   rejection do not move. ``ref_drive_deg`` read -18.68 deg at fast against
+   -18.64 deg read by the lock-on deck, and the largest difference over
+   the trials became -1.05 mV at fast and 0.40 mV at slow (``signoff sim``
+   of ``model_edges`` with the wider input pair).
+
+Noise at ff with worst-case passives
+------------------------------------
+
+Symptom
+   At the crossing ff, 1.32 V, 85 C with the passives at their worst case
+   (``make crossings``), ``ampmod_noise`` read 25.27 nV/rtHz at 20 kHz
+   against the specification's 25 nV/rtHz, and 18.64, 18.56 and 19.67
+   nV/rtHz at typical, slow and fast.
+
+Cause
+   The input pair's white noise at a low current. A noise run at that
+   crossing that summed each device's output noise gave 57% of the noise
+   power to the pair (``MFp``, ``MFn``), 20% to the level shift's current
+   sources through their resistors into P2's gate, and 16% to P1's current
+   sinks; the degeneration resistors gave 2%. There P1 carries 7.6 uA
+   against 12.2 uA at typical, because V_GS is low at ff and the bias
+   resistor is high at the worst case, so the pair's transconductance falls
+   from 278 to 164 uS. The pair had been sized for its 1/f noise, which is a
+   small part at 20 kHz.
+
+Fix
+   The pair went from 320 to 520 um a side (13 fingers of 10 um in each
+   of the four units of the common centroid), which costs no current.
+   ``signoff sim`` of ``ampmod_noise`` with the extracted core then read
+   23.65 nV/rtHz at that crossing and 16.94, 16.93 and 17.88 nV/rtHz at
+   typical, slow and fast. P1's lowest V_SD at fast fell from 163 to 138 mV
+   and the FVF loop's phase margin at fast stayed at 54.9 deg. Two other
+   size changes met the noise at that crossing in schematic runs and were
+   not taken: a mirror ratio of 10:10 (22.47 nV/rtHz, 11 uA more) and
+   longer sinks and level-shift devices (24.39 nV/rtHz, 0.6 nV/rtHz of
+   margin).

@@ -20,6 +20,7 @@ package foglid_params;
     real split_lead_deg;
     real limiter_i_deg;
     real limiter_q_deg;
+    real ref_drive_deg;
     real tps_deg [0:31][0:1];
 
     function automatic real wrap_deg(input real degrees);
@@ -48,12 +49,12 @@ package foglid_params;
     endtask
 
     task automatic read_params(input string path);
-        localparam int COUNT = 15;
+        localparam int COUNT = 16;
         string names [0:COUNT-1] = '{"freq_hz", "mod_gain", "mod_efficiency", "mod_lag_deg",
                                      "mod_swing_v", "mod_offset_v", "lpf_gain", "lpf_pole_hz",
                                      "lpf_offset_v", "cmp_pole_hz", "cmp_hysteresis_v",
                                      "cmp_offset_v", "split_lead_deg", "limiter_i_deg",
-                                     "limiter_q_deg"};
+                                     "limiter_q_deg", "ref_drive_deg"};
         real    values [0:COUNT-1];
         int     seen [0:COUNT-1];
         int     table_seen [0:31][0:1];
@@ -121,6 +122,7 @@ package foglid_params;
         split_lead_deg   = values[12];
         limiter_i_deg    = values[13];
         limiter_q_deg    = values[14];
+        ref_drive_deg    = values[15];
 
         // the drive's step mean needs a step under half a tone period
         if (freq_hz <= 0.0 || freq_hz * STEP_S > 0.25)

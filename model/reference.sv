@@ -30,7 +30,7 @@ module reference (
         return wrapped;
     endfunction
 
-    real theta, start_phase, end_phase;
+    real absolute, start_phase, end_phase;
 
     // The drive is the mean of s(t) over the step, so that an edge between two
     // steps keeps its exact time and the lock is not quantised to the step.
@@ -40,10 +40,11 @@ module reference (
             theta_deg <= 0.0;
             drive     <= 0.0;
         end else begin
-            theta = start_deg + psi(code, half, sel, pol) - psi(1, 1'b0, 1'b0, 1'b0);
-            start_phase = 2.0 * PI * freq_hz * $realtime * 1e-9 - PI / 2.0 - theta * PI / 180.0;
+            // drive behind the shifter's reference sine, whose phase the tone's is set against
+            absolute    = ref_drive_deg + psi(code, half, sel, pol) - psi(1, 1'b0, 1'b0, 1'b0);
+            start_phase = 2.0 * PI * freq_hz * $realtime * 1e-9 - PI / 2.0 - absolute * PI / 180.0;
             end_phase   = start_phase + 2.0 * PI * freq_hz * STEP_S;
-            theta_deg <= wrap_deg(theta);
+            theta_deg <= wrap_deg(absolute - ref_drive_deg + start_deg);
             drive     <= (square_integral(end_phase) - square_integral(start_phase))
                        / (end_phase - start_phase);
         end

@@ -11,7 +11,7 @@ module run;
     logic       step = 1'b1;
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
-    real        start_deg, tone_v, tone_start_s, interferer_hz, interferer_v;
+    real        start_deg, tone_deg, tone_v, tone_start_s, interferer_hz, interferer_v;
     real        vin, vf, theta_deg;
     logic       cmp, half, sel, pol, locked;
     logic [4:0] code;
@@ -22,7 +22,7 @@ module run;
     real   edge_mv [1:EDGES_KEPT];
     logic  edge_cmp [1:EDGES_KEPT];
 
-    source source (.step(step), .tone_v(tone_v), .tone_start_s(tone_start_s),
+    source source (.step(step), .tone_v(tone_v), .tone_deg(tone_deg), .tone_start_s(tone_start_s),
                    .interferer_hz(interferer_hz), .interferer_v(interferer_v), .vin(vin));
 
     foglid foglid (.step(step), .clk(clk), .rst_n(rst_n), .vin(vin), .start_deg(start_deg),
@@ -95,6 +95,9 @@ module run;
 
         // the reset state in phase with the tone
         if (case_name == "rejection") start_deg = 0.0;
+
+        // the tone set against the reset state's drive, as the lock-on deck does
+        tone_deg = start_deg - ref_drive_deg;
     end
 
     // time step and clock, rising edges at 2.0 ms + k * 2.5 ms

@@ -3,6 +3,7 @@
 module source (
     input  logic step,
     input  real  tone_v,
+    input  real  tone_deg,
     input  real  tone_start_s,
     input  real  interferer_hz,
     input  real  interferer_v,
@@ -19,7 +20,7 @@ module source (
         if (time_s < tone_start_s)
             vin <= 0.0;
         else
-            vin <= tone_v * $sin(2.0 * PI * freq_hz * time_s)
+            vin <= tone_v * $sin(2.0 * PI * freq_hz * time_s + tone_deg * PI / 180.0)
                  + interferer_v * $sin(2.0 * PI * interferer_hz * time_s);
     end
 

@@ -16,12 +16,8 @@ module logic_tb;
     logic step = 1'b1;
     logic clk = 1'b0;
     logic rst_n = 1'b1;
-    real  vin;
     int   checks = 0;
     int   failures = 0;
-
-    source source (.step(step), .tone_v(2e-3), .tone_start_s(1.5e-3), .interferer_hz(14000.0),
-                   .interferer_v(0.0), .vin(vin));
 
     always #(STEP_NS / 2.0) step = ~step;
 
@@ -47,11 +43,18 @@ module logic_tb;
 
     // loops from a full reset, the last one also from the short reset
     for (genvar number = 0; number < LOOPS; number++) begin : loops
-        real        start_deg, vf, theta_deg, lock_ns, window_from_ns, vf_sum;
+        real        start_deg, tone_deg, vin, vf, theta_deg, lock_ns, window_from_ns, vf_sum;
         int         vf_count;
         logic       cmp, half, sel, pol, locked;
         logic [4:0] code;
         logic       short_rst_n = 1'b1;
+
+        // each loop's tone set against its reset state's drive; the start
+        // phase is set after the parameters are read
+        always @(start_deg) tone_deg = start_deg - ref_drive_deg;
+
+        source source (.step(step), .tone_v(2e-3), .tone_deg(tone_deg),
+                       .tone_start_s(1.5e-3), .interferer_hz(14000.0), .interferer_v(0.0), .vin(vin));
 
         foglid loop (.step(step), .clk(clk), .rst_n(rst_n & short_rst_n), .vin(vin),
                      .start_deg(start_deg), .vf(vf), .cmp(cmp),

@@ -295,6 +295,40 @@ if {[catch {exec iverilog -g2012 -s run -o $model {*}$model_sources 2>@1} output
     check model_lockon [expr {$code == 0 && $locked eq "1" && $value ne "" && abs($value - $lag_deg) <= 1.75 &&
         $output_mv ne "" && $output_mv > 0}] "exit $code, locked '$locked', phase '$value' deg, output '$output_mv' mV"
 
+    # the tone is set against the reset state's drive: moving both by 90 deg
+    # keeps the rejection and the lock, and moves the ripple at each edge;
+    # moving both by 180 deg inverts tone and drive, so the edges stay
+    proc edges {output} {
+        lmap edge {1 2 3 4 5 6 7 8 9 10} { figure $output edge_${edge}_mv }
+    }
+    set path [model_params model_reference_quarter {{ref_drive_deg 70}}]
+    lassign [run_model +params=$path +case=rejection +interferer_v=0] code output
+    set value [figure $output rejection_error_pct]
+    check model_reference_rejection [expr {$code == 0 && $value ne "" && abs($value - $lag_pct) < 0.05}] \
+        "exit $code, got '$value' %, expected [format %.4f $lag_pct] %"
+
+    lassign [run_model +params=$typical +case=lockon] code output
+    set plain_edges [edges $output]
+    set plain_code [figure $output code]
+    lassign [run_model +params=$path +case=lockon] code output
+    set quarter_edges [edges $output]
+    set moved 0.0
+    foreach plain [lrange $plain_edges 4 8] quarter [lrange $quarter_edges 4 8] {
+        if {$plain ne "" && $quarter ne ""} { set moved [expr {max($moved, abs($quarter - $plain))}] }
+    }
+    check model_reference_ripple [expr {$code == 0 && [figure $output code] eq $plain_code && $moved > 1.0}] \
+        "exit $code, code '[figure $output code]' against '$plain_code', edges moved by at most $moved mV"
+
+    set path [model_params model_reference_half {{ref_drive_deg 160}}]
+    lassign [run_model +params=$path +case=lockon] code output
+    set half_edges [edges $output]
+    set moved 0.0
+    foreach plain $plain_edges half $half_edges {
+        if {$plain eq "" || $half eq ""} { set moved 1e9; break }
+        set moved [expr {max($moved, abs($half - $plain))}]
+    }
+    check model_reference_half_turn [expr {$code == 0 && $moved < 0.01}] "exit $code, edges moved by $moved mV"
+
     # inputs that must fail
     proc model_must_fail {name args} {
         lassign [run_model {*}$args] code output

@@ -178,6 +178,8 @@ foreach line [split [read [open [file join $dir reference.log]]] "\n"] {
     }
 }
 if {[dict size $table] != 64} { fail "shifter table has [dict size $table] of 64 entries" }
+# the lock-on deck reads the same window before its tone starts
+set reference_drive [phase reference_drive.dat 0.9e-3 1.45e-3]
 
 set comparator [run_deck comparator]
 require $comparator {cmp_hysteresis_v cmp_offset_v cmp_pole_hz} comparator
@@ -196,6 +198,7 @@ foreach name {cmp_hysteresis_v cmp_offset_v cmp_pole_hz} {
 puts $handle "split_lead_deg [dict get $reference split_lead_deg]"
 puts $handle "limiter_i_deg $limiter_i"
 puts $handle "limiter_q_deg $limiter_q"
+puts $handle "ref_drive_deg $reference_drive"
 dict for {key value} $table {
     puts $handle "tps_deg $key $value"
 }

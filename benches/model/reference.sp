@@ -1,5 +1,6 @@
 model reference: shifter phase at every code and half step, splitter quadrature
 .include spice/tps.spice
+.include benches/transient.inc
 
 .param freq=20k band=2
 .param code=0 hbit=0 select=0
@@ -10,8 +11,8 @@ xload_lpf ib_lpf ib_lpf 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
 xload_cmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
 xload_amp ib_amp ib_amp 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
 
-* reference at 0.6 VDD through the source resistance
-vref source 0 dc {0.6*vdd} ac 1
+* reference at 0.6 VDD through the source resistance, 0.12 V in the transient
+vref source 0 dc {0.6*vdd} ac 1 sin({0.6*vdd} 0.12 {freq})
 rsource source ref 1k
 
 * band, code and half-step bits
@@ -67,5 +68,23 @@ reset
 ac lin 1 $&freq $&freq
 let lead = 180/pi*cph(v(split_q)/v(tps_out)) - $phase_i
 echo "split_lead_deg = $&lead"
+
+* reset state's drive behind the reference sine, after the limiter's start-up
+alterparam code = 1
+alterparam hbit = 0
+alterparam select = 0
+reset
+let stop_time = 1.45m
+tran $&max_step $&stop_time 0 $&max_step
+if time[length(time) - 1] < stop_time * 0.9999
+  echo "reference: transient stopped early"
+  quit 1
+end
+let tone = v(source) - 0.6 * v(vdd)
+let drv = v(drv_p)
+let supply = v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata reference_drive.dat tone drv supply
 .endc
 .end

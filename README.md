@@ -159,7 +159,7 @@ here; each says which view it ran.
 | The five lock-on runs at slow (nominal and four seeds) with a largest step of 0.5 us, extracted core | four reached their end, the nominal run stopped at 21.18 ms, seed 2 ended on code 9 against code 8 at 0.2 us (design notes) |
 | `fvf_loop` and `ampmod_ac` at fast, extracted core, with and without 203 fF of n-well junction on each of xp and xn (design review R22) | common-mode margin 59.81 against 58.12 deg, differential 80.73 deg both, gain 39.506 dB both (design notes) |
 | `output_offset` at typical with 12 seeds, schematic and extracted core | sigma 1.49 mV on the schematic (-1.83 to 2.92 mV, none outside 3 mV) against 2.54 mV with the extracted core (-5.52 to 2.79 mV, two outside); the wider spread is not analysed (`doc/corners.rst`) |
-| `make crossings`: each block's short benches at ss, 1.08 V, 0 C with best-case passives, at ff, 1.08 V, 85 C, and at ff, 1.32 V, 85 C with worst-case passives, on the schematic before the bank's redraw | every block works; the noise reads 25.27 nV/rtHz at the last crossing against 25 (listed in `signoff/pending`); the table is in `doc/corners.rst`. `startup` ran with a largest step of 0.5 us |
+| `make crossings`: each block's short benches at ss, 1.08 V, 0 C with best-case passives, at ff, 1.08 V, 85 C, and at ff, 1.32 V, 85 C with worst-case passives, with the extracted ampmod core | every block works; the noise reads 23.6 nV/rtHz at the last crossing against 25 (25.27 before the input pair was widened); the table is in `doc/corners.rst` |
 | `held_drive` at three tone phases 90 deg apart at each corner, on the schematic, with the previous shifter bank and filter op-amp | the demodulated tone lags the drive's low centre by 2.36, 2.20 and 2.57 deg at typical, slow and fast (`doc/corners.rst`) |
 | `make lockon-sweep`: lock-on at typical from 15 to 345 deg behind the tone in steps of 30 deg, on the schematic before the bank's redraw | 12 of 12 reached their end; residual phase 2.18 to 4.50 deg, codes 23, 14 and 6 repeating every 90 deg (`doc/corners.rst`); 12 to 13 min each, seven side by side |
 | `make lockon-settling`: lock-on at slow from 120 deg, the search on Q+ with its zero at code 16 (design review R7), on the schematic before the bank's redraw | code 16, 2.952 deg, 265.0 mV. Of the runs from 30, 36, 42, 126 and 132 deg made to find that case, the one from 132 deg stopped at 17.0 ms with "timestep too small", which the bank's redraw mended (first row) |
