@@ -19,9 +19,9 @@ specification's case (``start_deg`` -121.97 to -122.03 deg with the
 extracted core). The tone reading is vout - vmid 5 ms after the tone
 drops to 100 uV, whose nominal value is 13.2 mV with this gain.
 
-With the extracted core, from the lock-on runs of ``signoff run
-signoff/foglid.toml`` (bench ``lockon``, largest step 0.2 us; every run
-reached its end):
+With the extracted core and the input pair of 520 um a side, from the
+lock-on runs of the clean-clone ``.ci/run`` of e09fe08 (bench ``lockon``,
+largest step 0.2 us; every run reached its end):
 
 .. list-table::
    :header-rows: 1
@@ -35,52 +35,47 @@ reached its end):
    * - typical
      - nominal
      - 10
-     - 1.503 deg
-     - 262.2 mV
-     - 13.01 mV
+     - 1.481 deg
+     - 265.5 mV
+     - 13.18 mV
    * - typical
      - seeds 1 to 4
-     - 11, 10, 10, 11
-     - 5.322, 1.360, 1.455, 4.947 deg
-     - 251.1, 261.5, 256.1, 261.0 mV
-     - 13.80, 13.22, 8.45, 12.91 mV
+     - 10
+     - 1.491, 1.642, 1.649, 1.322 deg
+     - 261.6, 263.7, 267.3, 267.6 mV
+     - 10.45, 11.48, 15.10, 14.61 mV
    * - slow
      - nominal
      - 9
      - 3.536 deg
-     - 265.0 mV
-     - 13.30 mV
+     - 267.3 mV
+     - 13.46 mV
    * - slow
      - seeds 1 to 4
-     - 9, 8, 8, 9
-     - 3.799, -1.029, -0.866, 3.437 deg
-     - 256.3, 263.5, 260.1, 264.9 mV
-     - 13.17, 13.33, 9.58, 13.57 mV
+     - 9
+     - 3.468, 3.620, 3.669, 3.357 deg
+     - 263.4, 265.3, 269.9, 269.3 mV
+     - 10.42, 11.94, 15.42, 14.99 mV
    * - fast
      - nominal
      - 12
-     - 1.782 deg
-     - 238.5 mV
-     - 12.06 mV
+     - 1.791 deg
+     - 242.0 mV
+     - 12.25 mV
    * - fast
      - seeds 1 to 4
      - 12
-     - 2.067, 1.568, 1.677, 1.710 deg
-     - 207.1, 238.0, 230.4, 231.4 mV
-     - 15.55, 12.44, 6.78, 11.66 mV
+     - 1.750, 1.919, 1.863, 1.571 deg
+     - 233.8, 235.2, 243.1, 243.9 mV
+     - 8.09, 8.78, 14.99, 13.53 mV
 
-Row ``lock_on`` (8 deg) is met at every corner with every seed; the
-stretch row ``lock_on_stretch`` (5 deg) is missed by seed 1 at typical,
-5.322 deg. With the extracted core each seed draws differently from the
-schematic's (the extracted netlist has one device for each finger and
-other devices in another order), and here seeds at typical and slow end
-one code away from the nominal run: an offset turned a decision, and the
-residual then moves by about a step. The tone reading spreads from 6.78
-to 15.55 mV over the seeds, against 10.07 to 14.95 mV on the schematic.
-Seed 1 at fast read 207.1 mV after lock-on, 31 mV under the nominal run,
-with 2.07 deg of residual and a tone reading of 15.55 mV; row
-``locked_output`` judges the nominal run (238.5 mV), and this seed's
-low reading was not analysed.
+Row ``lock_on`` (8 deg) and the stretch row ``lock_on_stretch`` (5 deg)
+are met at every corner with every seed, and every seed ends on its
+corner's nominal code. The tone reading spreads from 8.09 to 15.42 mV over
+the seeds. With the input pair of 320 um a side (``signoff run`` of the
+same benches before the pair was widened) seeds at typical and slow ended
+one code away from the nominal run, seed 1 at typical reached 5.322 deg,
+over the stretch row, and the tone reading spread from 6.78 to 15.55 mV.
 
 On the schematic, from the lock-on runs of the ``.ci/run`` of commit
 0a5de32 (before the bank's redraw):
@@ -294,9 +289,9 @@ Model
 -----
 
 The bench ``model`` measures every parameter of the real-number model at
-the corner and then runs it. The figures below are from ``signoff sim
-signoff/foglid.toml model`` at each corner (the same decks and netlists as
-in CI, extracted core).
+the corner and then runs it. The figures below are from the clean-clone
+``.ci/run`` of e09fe08 (the same decks and netlists at each corner,
+extracted core with the input pair of 520 um):
 
 .. list-table::
    :header-rows: 1
@@ -306,29 +301,29 @@ in CI, extracted core).
      - Slow
      - Fast
    * - mod_gain, switches held (V/V)
-     - 103.7
-     - 105.7
-     - 94.5
+     - 105.0
+     - 106.6
+     - 95.9
    * - mod_efficiency, demodulated against 2 A / pi
      - 0.997
      - 0.996
      - 0.994
    * - mod_lag_deg
-     - 2.82
-     - 2.58
-     - 2.99
+     - 2.77
+     - 2.51
+     - 3.01
    * - mod_swing_v, differential
-     - 0.947
+     - 0.945
      - 0.972
-     - 0.743
+     - 0.734
    * - lpf_gain, lpf_pole_hz
      - 1.995, 302 Hz
      - 1.994, 207 Hz
      - 1.995, 512 Hz
    * - lpf_offset_v, mod_offset_v
-     - -0.054, -0.012 mV
-     - -0.087, -0.075 mV
-     - 0.130, -0.002 mV
+     - -0.056, 0.005 mV
+     - -0.090, -0.055 mV
+     - 0.129, 0.005 mV
    * - cmp_hysteresis_v, cmp_offset_v, cmp_pole_hz
      - 5.06 mV, -0.018 mV, 1887 Hz
      - 4.68 mV, -0.004 mV, 1297 Hz
@@ -338,36 +333,46 @@ in CI, extracted core).
      - 89.97
      - 89.94
    * - limiter_i_deg, limiter_q_deg
-     - -37.14, -37.16
+     - -37.13, -37.16
      - -25.20, -25.27
      - -59.90, -59.77
+   * - ref_drive_deg
+     - 18.00
+     - 40.89
+     - -18.68
 
 The limiter terms are the drive's low centre against each splitter
 output's positive half-wave, so they include the splitter's own phase;
-only their difference and the quadrature enter the model.
+only their difference and the quadrature enter the model. ref_drive_deg
+is the reset state's drive against the reference sine, read from a short
+transient of the shifter, splitter and limiter in the window that the
+lock-on deck reads. The model sets its tone against it, so the ripple
+at 40 kHz meets each clock edge at the same point as on the transistors
+(design notes).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Model, residual phase and code
-     - Transistors, extracted core (``.ci/run`` of a2113ce)
+     - Transistors, extracted core
      - Rejection error
    * - typical
-     - 1.704 deg, code 10
-     - 1.503 deg, code 10
-     - -1.03 %
+     - 1.702 deg, code 10
+     - 1.481 deg, code 10
+     - -0.79 %
    * - slow
      - 3.531 deg, code 9
      - 3.536 deg, code 9
-     - -2.28 %
+     - -2.00 %
    * - fast
-     - 2.266 deg, code 12
-     - 1.782 deg, code 12
-     - +0.35 %
+     - 2.265 deg, code 12
+     - 1.791 deg, code 12
+     - +0.34 %
 
-At slow, the bench ``model_edges`` (``signoff sim``) printed the filter
-output just ahead of each clock edge from both views:
+The bench ``model_edges`` printed the filter output just ahead of each
+clock edge from both views. At fast, where the filter's pole and so its
+ripple are largest:
 
 .. list-table::
    :header-rows: 1
@@ -384,42 +389,40 @@ output just ahead of each clock edge from both views:
      - 9
      - 10
    * - Transistors (mV)
-     - -73.20
-     - -149.58
-     - -216.92
-     - -121.34
-     - -117.55
-     - 20.92
-     - -48.17
-     - -14.88
-     - 5.45
-     - 256.57
+     - -107.32
+     - -134.69
+     - -196.74
+     - -40.48
+     - -40.42
+     - 57.77
+     - 8.15
+     - -15.82
+     - -3.96
+     - 240.65
    * - Model (mV)
-     - -73.24
-     - -150.03
-     - -217.09
-     - -121.20
-     - -117.47
-     - 21.26
-     - -47.97
-     - -14.61
-     - 5.74
-     - 257.04
+     - -107.80
+     - -135.02
+     - -197.55
+     - -41.48
+     - -41.43
+     - 56.78
+     - 7.13
+     - -16.87
+     - -4.99
+     - 241.01
 
-The largest difference over the trials (edges 5 to 9) is 0.34 mV, about
-0.07 deg near the zero, so the trials decide alike; the search zero lies
-5.45 mV, about 1.2 deg, past the last trial. In the clean-clone ``.ci/run``
-of 36f9d07 the largest difference over the trials was 1.52 mV at typical,
-0.34 mV at slow and 7.37 mV at fast, where the model read 3.9 to 7.4 mV
-above the transistors at edges 4 to 9 (about 1.1 deg of drive phase near
-the zero) and 5.8 and 6.8 mV below at edges 1 and 2. Both views still end
-on code 12 at fast. The row ``model_edge_difference`` is missed at fast
-and listed in ``signoff/pending``; the cause is not analysed.
+The largest difference over the trials (edges 5 to 9) is -1.05 mV at
+fast, -0.14 mV at typical and 0.40 mV at slow, so the trials decide alike
+at each corner. Before the model set its tone against the reference, it
+read 7.37 mV at fast in the ``.ci/run`` of 36f9d07, the sampled ripple
+standing at another point of its period (design notes).
 
 Start-phase sweeps of the model at 20 kHz (``make model-sweep
 CORNER=...``, every degree, 360 runs each) and at the upper edges of the
 bands below (``FREQ=19900`` on band 01 and ``FREQ=29900`` on band 10, every
-3 deg) locked in every run:
+3 deg) locked in every run. They ran with the input pair of 320 um and
+before the model set its tone against the reference, and were not run
+again since:
 
 .. list-table::
    :header-rows: 1
@@ -478,8 +481,8 @@ and differ by -0.32 to 0.29 deg at typical and -0.07 to 0.05 deg at slow.
 The typical transistor sweep ran on the schematic before the bank's
 redraw, so part of that difference is the view.
 
-A model run at each corner with the lock output taken without the half
-step (a scratch copy of ``align.sv`` with ``half`` left at 0 at the lock,
+A model run at each corner, with the same model and core as the sweeps
+and the lock output taken without the half step (a scratch copy of ``align.sv`` with ``half`` left at 0 at the lock,
 outside the project, every 3 deg) gave -1.45 to 3.50, -2.60 to 3.87 and
 -0.77 to 3.45 deg at typical, slow and fast, against 0.52 to 5.76, -1.22 to
 6.09 and 0.58 to 5.77 deg with it. The half step adds half a code step of
@@ -489,7 +492,7 @@ runs, the logic's own tests and the use of the half-step bank pieces
 would follow.
 
 The rejection case over interferers (``make model-interferers
-CORNER=...``, 0.5 to 10 mV from 1 to 100 kHz against the 100 uV tone in
+CORNER=...``, with the same model and core as the sweeps, 0.5 to 10 mV from 1 to 100 kHz against the 100 uV tone in
 phase) read -1.0, -2.3 and +0.3 % at typical, slow and fast for every
 interferer from 1 to 40 kHz up to 5 mV, including 19.5 and 20.5 kHz,
 whose 500 Hz beat averages out over the 10 ms mean. At 10 mV the
@@ -514,26 +517,32 @@ seeds at every corner.
 
    * - Corner
      - Schematic, seeds 1 to 4 (``.ci/run`` of 0a5de32)
-     - Extracted core, seeds 1 to 4 (``.ci/run`` of a2113ce)
+     - Extracted core, pair of 320 um (``.ci/run`` of a2113ce)
+     - Extracted core, pair of 520 um (``.ci/run`` of e09fe08)
    * - typical
      - -1.71, 2.85, -1.48, 0.36 mV
      - -5.52, 0.64, 1.86, -2.34 mV
+     - -2.47, 1.56, -0.04, -2.81 mV
    * - slow
      - -1.80, 2.82, -2.13, -0.74 mV
      - -7.56, 1.09, 2.13, -2.22 mV
+     - -3.21, 2.01, -0.12, -3.01 mV
    * - fast
      - -1.53, 3.24, -0.80, 1.06 mV
      - -3.66, 0.14, 1.62, -2.12 mV
+     - -1.53, 1.40, 0.37, -2.92 mV
 
 The extracted netlist has one device for each finger and its devices in
 another order, so a seed draws other mismatch than on the schematic; the
-bank's redraw changed the schematic's draws as well. With the extracted core the row is missed by seed 1 at every corner, by
-up to 4.56 mV at slow, and stands in ``signoff/pending``; on the schematic
-it was missed by seed 2 at fast, by 0.24 mV. The ripple
-behind the comparator's prefilter was at most 0.66 mV.
+bank's redraw and the wider input pair changed the draws as well. With
+the present extracted core the row is missed at slow by seeds 1 and 4, by
+up to 0.21 mV, and stands in ``signoff/pending``; with the pair of 320 um
+it was missed by seed 1 at every corner, by up to 4.56 mV, and on the
+schematic by seed 2 at fast, by 0.24 mV. The ripple behind the
+comparator's prefilter was at most 0.49 mV.
 
 To tell the view from the draw, ``output_offset`` ran at typical with 12
-seeds on each view of the present design (``signoff sim
+seeds on each view of the design with the pair of 320 um (``signoff sim
 signoff/foglid.toml output_offset --corner tt --samples 12``, with and
 without ``--schematic``):
 

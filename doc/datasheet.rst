@@ -133,10 +133,8 @@ Results
 Each figure names its view and the run that made it. "Extracted" means
 the amplifier-modulator's drawn layout, extracted with capacitance by
 Magic's IHP rules, in a circuit whose other blocks are schematics. The
-transistor figures are from the clean-clone ``.ci/run`` of a2113ce, whose
-circuits are those of this release, and the clean-clone ``.ci/run`` of
-36f9d07 gave the same lock-on residuals and offsets; the model's figures are from
-the ``model`` and ``model_edges`` benches of that second run. The corners are typical (tt,
+transistor and model figures are from the clean-clone ``.ci/run`` of
+e09fe08, whose circuits are those of this release. The corners are typical (tt,
 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case passives) and fast (ff,
 1.32 V, 85 C, best-case passives).
 
@@ -153,14 +151,14 @@ Extracted core in the whole circuit
      - Fast
      - Limit
    * - Lock-on residual phase from 238 deg, nominal
-     - 1.503 deg
+     - 1.481 deg
      - 3.536 deg
-     - 1.782 deg
+     - 1.791 deg
      - within +/-8 deg (stretch 5 deg)
    * - Lock-on residual phase, four mismatch seeds
-     - 1.360 to 5.322 deg
-     - -1.029 to 3.799 deg
-     - 1.568 to 2.067 deg
+     - 1.322 to 1.649 deg
+     - 3.357 to 3.669 deg
+     - 1.571 to 1.919 deg
      - within +/-8 deg
    * - Code at lock, nominal
      - 10
@@ -168,44 +166,44 @@ Extracted core in the whole circuit
      - 12
      -
    * - Locked output, 2 mV tone
-     - 262.2 mV
-     - 265.0 mV
-     - 238.5 mV
+     - 265.5 mV
+     - 267.3 mV
+     - 242.0 mV
      - 212 to 303 mV
    * - Tone reading at 100 uV, nominal
-     - 13.01 mV
-     - 13.30 mV
-     - 12.06 mV
+     - 13.18 mV
+     - 13.46 mV
+     - 12.25 mV
      -
    * - Analog power
      - 204.2 uW
-     - 144.7 uW
-     - 318.0 uW
+     - 144.6 uW
+     - 317.9 uW
      - at most 450 uW at typical
    * - Modulator gain, switches held
-     - 40.32 dB
-     - 40.48 dB
-     - 39.51 dB
+     - 40.42 dB
+     - 40.55 dB
+     - 39.64 dB
      - 38.5 to 41.5 dB
    * - Input-referred noise at 20 kHz (``.noise``, an estimate for a
        clocked circuit)
-     - 18.6 nV/rtHz
-     - 18.6 nV/rtHz
-     - 19.7 nV/rtHz
+     - 16.9 nV/rtHz
+     - 16.9 nV/rtHz
+     - 17.9 nV/rtHz
      - at most 25 nV/rtHz
    * - FVF loop phase margin, lower of differential and common mode
-     - 64.5 deg
-     - 67.2 deg
-     - 59.8 deg
+     - 60.0 deg
+     - 62.8 deg
+     - 54.9 deg
      - at least 45 deg
    * - Filter output offset, drive running, four seeds
-     - -5.52 to 1.86 mV
-     - -7.56 to 2.13 mV
-     - -3.66 to 1.62 mV
-     - within +/-3 mV (missed by seed 1)
+     - -2.81 to 1.56 mV
+     - -3.21 to 2.01 mV
+     - -2.92 to 1.40 mV
+     - within +/-3 mV (missed at slow by seeds 1 and 4)
 
 The core alone, extracted with its wire resistance
-(``signoff/ampmod.toml``), has a gain of 40.06, 40.03 and 38.86 dB, and a
+(``signoff/ampmod.toml``), has a gain of 40.16, 40.10 and 38.95 dB, and a
 drawn area of 133,016 um2, DRC clean and LVS matched.
 
 Schematic blocks
@@ -260,9 +258,11 @@ decks on the same netlists as the rows above, the extracted core among
 them, and takes from them every parameter of the model: the modulator's
 gain, swing, offset, lag and demodulated gain, the filter's gain, pole and
 offset, the comparator's hysteresis, offset and prefilter pole, the
-shifter's phase at every code and half step, the splitter's quadrature and
-the limiter's delay at each output. The model then runs the lock-on from
-238 deg and the rejection case.
+shifter's phase at every code and half step, the splitter's quadrature,
+the limiter's delay at each output, and the reset state's drive against
+the reference sine, against which the model sets its tone as the lock-on
+deck does. The model then runs the lock-on from 238 deg and the rejection
+case.
 
 .. list-table::
    :header-rows: 1
@@ -275,19 +275,19 @@ the limiter's delay at each output. The model then runs the lock-on from
      - Limit
    * - Rejection: 100 uV in phase plus 2 mV at 14 kHz, mean of the last
        10 ms against G x 2 A v_in / pi
-     - -1.03 %
-     - -2.28 %
-     - +0.35 %
+     - -0.79 %
+     - -2.00 %
+     - +0.34 %
      - within +/-5 %
    * - Lock-on residual phase from 238 deg
-     - 1.704 deg (code 10)
+     - 1.702 deg (code 10)
      - 3.531 deg (code 9)
-     - 2.266 deg (code 12)
+     - 2.265 deg (code 12)
      - within 2 deg of the transistors
    * - Modulator lag behind the drive's centre (demodulating deck)
-     - 2.82 deg
-     - 2.58 deg
-     - 2.99 deg
+     - 2.77 deg
+     - 2.51 deg
+     - 3.01 deg
      -
    * - Filter pole
      - 302 Hz
@@ -302,18 +302,18 @@ its output pole, which the demodulated mean does not see. The bench
 ``model_edges`` runs the whole circuit's lock-on at the same corner and
 sets the filter output at each clock edge beside the model's; the largest
 difference over the five search trials is held within 4.6 mV, which is
-1 deg of drive phase near the zero with the 2 mV tone. It was 1.52 mV at
-typical and 0.34 mV at slow, and 7.37 mV at fast, where the row is missed
-(``signoff/pending``).
+1 deg of drive phase near the zero with the 2 mV tone. It was -0.14 mV at
+typical, 0.40 mV at slow and -1.05 mV at fast.
 
 Offsets and the 100 uV reading
 ------------------------------
 
 No trim is provided, so every offset is untrimmed. The filter output's
 offset with the drive running adds directly to the reading. With four
-mismatch seeds the 100 uV tone read 8.45 to 13.80 mV at typical, 9.58 to
-13.57 mV at slow and 6.78 to 15.55 mV at fast, against 13.2 mV nominal at
-typical, so a single unit's reading can be off by about half of its value.
+mismatch seeds the 100 uV tone read 10.45 to 15.10 mV at typical, 10.42 to
+15.42 mV at slow and 8.09 to 14.99 mV at fast, against 13.2 mV nominal at
+typical, so a single unit's reading can be off by a third of its value or
+more.
 The filter op-amp's offset, times the filter's noise gain of 3, and the
 FVF's offset chopped by drive chains of unequal duty are the largest
 shares (corners report, offsets). A system that needs the absolute
@@ -348,8 +348,9 @@ take tens of milliseconds.
 Plots
 -----
 
-The plots are made by ``make plots`` (``tools/plots.tcl``) from the runs
-it names, and committed.
+The plots are made by ``tools/plots.tcl`` from the runs of the
+clean-clone ``.ci/run`` of e09fe08 (``make plots`` makes them from runs
+of its own), and the layout by ``make picture``; all are committed.
 
 .. image:: ampmod_gain.png
 
@@ -374,6 +375,5 @@ Not met
 -------
 
 ``signoff/pending`` lists every row that is not met, with its best
-figure. The filter output's offset misses its 3 mV row with mismatch seed
-1 at every corner, and the 5 deg stretch row of the residual phase is
-missed by that seed at typical.
+figure. The filter output's offset misses its 3 mV row at slow with
+mismatch seeds 1 and 4 (-3.21 and -3.01 mV).

@@ -1691,9 +1691,17 @@ Fix
    of the four units of the common centroid), which costs no current.
    ``signoff sim`` of ``ampmod_noise`` with the extracted core then read
    23.65 nV/rtHz at that crossing and 16.94, 16.93 and 17.88 nV/rtHz at
-   typical, slow and fast. P1's lowest V_SD at fast fell from 163 to 138 mV
-   and the FVF loop's phase margin at fast stayed at 54.9 deg. Two other
+   typical, slow and fast, and the clean-clone ``.ci/run`` of e09fe08
+   gave the same figures at the three corners. P1's lowest V_SD at fast
+   fell from 163 to 138 mV, and the FVF loop's phase margin at fast fell
+   from 59.8 to 54.9 deg (from 54.7 to 49.6 deg on the schematic). In that run
+   the filter output's offset with the drive running read -3.21 to 2.01 mV
+   over the twelve seeded runs against -7.56 to 2.13 mV before, and every
+   seed's lock-on ended on its corner's nominal code. Two other
    size changes met the noise at that crossing in schematic runs and were
    not taken: a mirror ratio of 10:10 (22.47 nV/rtHz, 11 uA more) and
    longer sinks and level-shift devices (24.39 nV/rtHz, 0.6 nV/rtHz of
-   margin).
+   margin). The level shift's share (8 to 12 nV/rtHz of the total) is far
+   above the estimate of about 1 nV/rtHz in Foglid architecture, Amplifier-modulator, because its
+   current sources' noise reaches P2's gate through the shift resistors and
+   the bypass capacitor does little at 20 kHz; it was left as drawn.

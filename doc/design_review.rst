@@ -384,15 +384,16 @@ netlists, benches, fault patches and the kit's Magic extraction rules.
      - The bench ``model`` measures the lag at each corner with a deck
        that demodulates: the extracted core with its filter load and the
        limiter's drive, the tone at 0 and 90 deg, and the angle of the
-       two mean outputs (2.82, 2.58 and 2.99 deg at typical, slow and
-       fast).
+       two mean outputs (2.77, 2.51 and 3.01 deg at typical, slow and
+       fast in the clean-clone ``.ci/run`` of e09fe08).
      - Bench ``model_edges`` runs the whole circuit's lock-on beside the
        model at each corner and prints the filter output at each clock
        edge side by side; row ``model_edge_difference`` holds the
        largest difference over the five search trials within 4.6 mV
-       (1 deg near the zero): 1.52, 0.34 and 7.37 mV at typical, slow
-       and fast, so it is missed at fast and listed in
-       ``signoff/pending``. The model ends on the transistors' code at
+       (1 deg near the zero): -0.14, 0.40 and -1.05 mV at typical, slow
+       and fast in that run, once the model set its tone against the
+       reset state's drive as the lock-on deck does (7.37 mV at fast
+       before). The model ends on the transistors' code at
        each corner (goals ``model_agreement_*``).
    * - R22
      - Magic's IHP rules extract no n-well capacitance, and each input

@@ -25,72 +25,64 @@ The amplifier-modulator core is drawn, and every row that simulates it
 runs its extracted layout (capacitance only, Magic's IHP rules); the other
 blocks are simulated from their xschem netlists. Figures marked
 "extracted" come from those runs. The figures below are from the last
-`.ci/run` on a clean clone (of commit a2113ce; its figures match the
-`.ci/run` of 31c392a to the printed digit, and its lock-on and short-bench
-figures match a `signoff run signoff/foglid.toml` made before both, with
-the lock beside it), whose `signoff run` simulated every
-bench at typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff,
-1.32 V, 85 C), and the lock-on, the tone path and the output offset with
-four mismatch seeds at each. The rows that are not met, and the parts not built yet,
-are listed in `signoff/pending`.
+`.ci/run` on a clean clone (of commit e09fe08), whose `signoff run`
+simulated every bench at typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C)
+and fast (ff, 1.32 V, 85 C), and the lock-on, the tone path and the output
+offset with four mismatch seeds at each. The rows that are not met, and
+the parts not built yet, are listed in `signoff/pending`.
 
 | Row | Figure at typical | Limit | Bench | Other corners |
 |---|---|---|---|---|
-| Lock-on residual phase (lock_tt), extracted | 1.503 deg | within +/-8 deg | `lockon` | 3.536 deg (slow), 1.782 deg (fast) |
-| Lock-on residual phase, four mismatch seeds (lock_on), extracted | 1.360 to 5.322 deg, codes 11, 10, 10, 11 | within +/-8 deg (stretch 5 deg, missed by seed 1) | `lockon` | -1.029 to 3.799 deg, codes 9, 8, 8, 9 (slow); 1.568 to 2.067 deg, code 12 (fast) |
-| Start phase, reset state's drive against the tone (start_phase), extracted | -122.03 deg | -122 +/- 1 deg | `lockon` | -121.97 to -122.03 deg over every corner and seed |
-| Filter output after lock-on (locked_output), extracted | 262.2 mV | 212 to 303 mV | `lockon` | 265.0 mV (slow), 238.5 mV (fast); 207.1 to 264.9 mV with the seeds (the row judges the nominal runs) |
-| Tone after the drop to 100 uV, extracted | 13.01 mV | (13.2 mV nominal at this gain, no row) | `lockon` | 13.30 mV (slow), 12.06 mV (fast); 6.78 to 15.55 mV with the seeds |
+| Lock-on residual phase (lock_tt), extracted | 1.481 deg | within +/-8 deg | `lockon` | 3.536 deg (slow), 1.791 deg (fast) |
+| Lock-on residual phase, four mismatch seeds (lock_on), extracted | 1.322 to 1.649 deg, code 10 each | within +/-8 deg (stretch 5 deg) | `lockon` | 3.357 to 3.669 deg, code 9 each (slow); 1.571 to 1.919 deg, code 12 each (fast) |
+| Start phase, reset state's drive against the tone (start_phase), extracted | -122.00 deg | -122 +/- 1 deg | `lockon` | -121.97 to -122.02 deg over every corner and seed |
+| Filter output after lock-on (locked_output), extracted | 265.5 mV | 212 to 303 mV | `lockon` | 267.3 mV (slow), 242.0 mV (fast); 233.8 to 269.9 mV with the seeds (the row judges the nominal runs) |
+| Tone after the drop to 100 uV, extracted | 13.18 mV | (13.2 mV nominal at this gain, no row) | `lockon` | 13.46 mV (slow), 12.25 mV (fast); 8.09 to 15.42 mV with the seeds |
 | Analog power, extracted | 204.2 uW | at most 450 uW | `lockon` | |
-| Drive edges in 10 ms, both polarities, extracted | 421 to 422 | at least 400 | `tone_path` | 421 to 422 (slow), 418 to 422 (fast), four mismatch seeds each |
-| Filter output offset, drive running and no tone (output_offset), extracted | -5.52, 0.64, 1.86, -2.34 mV (seed 1 over the limit) | within +/-3 mV | `output_offset` | -7.56, 1.09, 2.13, -2.22 mV (slow); -3.66, 0.14, 1.62, -2.12 mV (fast); seed 1 over the limit at each corner |
-| Ripple behind the comparator's prefilter, drive running and no tone, extracted | 0.01 to 0.28 mV | at most 2 mV | `output_offset` | 0.00 to 0.14 mV (slow), 0.02 to 0.66 mV (fast) |
-| Filter output with the drive held in phase, extracted | 262.2 mV, `cmp` high, drive -0.04 deg from the tone | 212 to 303 mV | `held_drive` | typical only |
-| Modulator gain, switches held, extracted | 40.32 dB | 38.5 to 41.5 dB | `ampmod_ac` | 40.48 dB (slow), 39.51 dB (fast) |
-| Gain of the core alone with its wire resistance, extracted (`signoff/ampmod.toml`) | 40.06 dB | 38.5 to 41.5 dB | `ampmod_core` | 40.03 dB (slow), 38.86 dB (fast) |
-| Input-referred noise at 20 kHz, extracted | 18.6 nV/rtHz | at most 25 | `ampmod_noise` | 18.6 (slow), 19.7 (fast) |
-| P1, P2 and P3 V_SD, lowest, at 0.28, 0.35 and 0.43 V input common mode, extracted | 336, 406, 413 mV | at least 100 mV | `ampmod_op` | 386, 316, 236 mV (slow), 163, 232, 312 mV (fast) |
+| Drive edges in 10 ms, both polarities, extracted | 421 to 422 | at least 400 | `tone_path` | 421 to 422 (slow), 418 to 421 (fast), four mismatch seeds each |
+| Filter output offset, drive running and no tone (output_offset), extracted | -2.47, 1.56, -0.04, -2.81 mV | within +/-3 mV | `output_offset` | -3.21, 2.01, -0.12, -3.01 mV (slow, seeds 1 and 4 over the limit); -1.53, 1.40, 0.37, -2.92 mV (fast) |
+| Ripple behind the comparator's prefilter, drive running and no tone, extracted | 0.01 to 0.18 mV | at most 2 mV | `output_offset` | 0.01 to 0.09 mV (slow), 0.02 to 0.49 mV (fast) |
+| Filter output with the drive held in phase, extracted | 265.5 mV, `cmp` high, drive -0.02 deg from the tone | 212 to 303 mV | `held_drive` | typical only |
+| Modulator gain, switches held, extracted | 40.42 dB | 38.5 to 41.5 dB | `ampmod_ac` | 40.55 dB (slow), 39.64 dB (fast) |
+| Gain of the core alone with its wire resistance, extracted (`signoff/ampmod.toml`) | 40.16 dB | 38.5 to 41.5 dB | `ampmod_core` | 40.10 dB (slow), 38.95 dB (fast) |
+| Input-referred noise at 20 kHz, extracted | 16.9 nV/rtHz | at most 25 | `ampmod_noise` | 16.9 (slow), 17.9 (fast) |
+| P1, P2 and P3 V_SD, lowest, at 0.28, 0.35 and 0.43 V input common mode, extracted | 315, 385, 433 mV | at least 100 mV | `ampmod_op` | 404, 334, 254 mV (slow), 138, 208, 288 mV (fast) |
 | Shifter reach, code 31 against 0 | 108.1 deg | at least 95 deg | `tps_reach` | 116.7 deg (slow), 98.2 deg (fast) |
 | Shifter reach at the upper band edges | 127.5 deg | at least 95 deg | `tps_reach` | 134.1 deg (slow), 119.2 deg (fast) |
 | Largest and smallest phase step between adjacent codes | 4.44, 2.75 deg | at most 5, at least 0.5 deg | `tps_reach` | 4.42, 2.53 deg (slow), 4.36, 2.80 deg (fast) |
 | Shifter transient over codes that cross segments against its AC phase (tps_sequence) | 0.018 deg | at most 0.2 deg | `tps_sequence` | 0.052 deg (slow), 0.045 deg (fast) |
 | Filter op-amp phase margin | 69.0 deg | at least 55 deg | `lpf_loop` | 72.9 deg (slow), 63.5 deg (fast) |
 | Shifter op-amp phase margin | 87.8 deg | at least 55 deg | `tps_loop` | 90.8 deg (slow), 83.6 deg (fast) |
-| FVF loop phase margin, lower of differential and common mode, extracted | 64.5 deg | at least 45 deg | `fvf_loop` | 67.2 deg (slow), 59.8 deg (fast) |
+| FVF loop phase margin, lower of differential and common mode, extracted | 60.0 deg | at least 45 deg | `fvf_loop` | 62.8 deg (slow), 54.9 deg (fast) |
 | Bias start-up from the start of the supply ramp, extracted | 6.5 us | at most 250 us | `startup` | 8.1 us (slow), 5.1 us (fast) |
 | Limiter start-up from the start of the supply ramp, extracted | 153 us | at most 250 us | `startup` | 207 us (slow), 98 us (fast) |
 | Limiter delay skew of the drive's centre, 32 against 140 mV | 40.7 ns | within +/-69 ns | `limiter_delay` | 47.5 ns (slow), 36.4 ns (fast) |
 | Comparator hysteresis and offset | 5.06 mV, -0.018 mV | 3 to 7 mV, within +/-1 mV | `comparator_dc` | 4.68 mV (slow), 5.54 mV (fast) |
-| Ripple behind the comparator's prefilter, 2 mV in quadrature, extracted | 0.24 mV | at most 2 mV | `lpf_ripple` | 0.17 mV (slow), 0.61 mV (fast) |
-| Drawn area of the ampmod core (`signoff/ampmod.toml`) | 133,016 um2 | at most 160,000 um2 | | DRC clean, LVS match (156 devices, 13 ports) |
-| Model: rejection, 100 uV in phase plus 2 mV at 14 kHz, against G x 2 A v_in / pi | -1.03 % | within +/-5 % | `model` | -2.28 % (slow), +0.35 % (fast) |
-| Model: lock-on residual phase from 238 deg (model_tt, model_slow, model_fast) | 1.704 deg, code 10 | within 2 deg of lock_tt, lock_slow, lock_fast | `model` | 3.531 deg, code 9 (slow), 2.266 deg, code 12 (fast) |
-| Model less transistors, filter output at the search trials' clock edges, largest (clean-clone `.ci/run` of 36f9d07) | 1.52 mV | within +/-4.6 mV | `model_edges` | 0.34 mV (slow), 7.37 mV (fast, over the limit, in `signoff/pending`) |
+| Ripple behind the comparator's prefilter, 2 mV in quadrature, extracted | 0.25 mV | at most 2 mV | `lpf_ripple` | 0.17 mV (slow), 0.62 mV (fast) |
+| Drawn area of the ampmod core (`signoff/ampmod.toml`) | 133,016 um2 | at most 160,000 um2 | | DRC clean, LVS match |
+| Model: rejection, 100 uV in phase plus 2 mV at 14 kHz, against G x 2 A v_in / pi | -0.79 % | within +/-5 % | `model` | -2.00 % (slow), +0.34 % (fast) |
+| Model: lock-on residual phase from 238 deg (model_tt, model_slow, model_fast) | 1.702 deg, code 10 | within 2 deg of lock_tt, lock_slow, lock_fast | `model` | 3.531 deg, code 9 (slow), 2.265 deg, code 12 (fast) |
+| Model less transistors, filter output at the search trials' clock edges, largest | -0.14 mV | within +/-4.6 mV | `model_edges` | 0.40 mV (slow), -1.05 mV (fast) |
 | Logic bench around the model, failed checks; reset test, unknown output bits | 0; 0 | 0; 0 | `logic` | no corner |
 | Stock OpenROAD flow for align: worst setup and hold slack, 5% derate; violations | 77.535 and 0.183 ns; 0 | at least 0; 0 | `flow` | its own slow and fast Liberty corners |
 
-In that run 15 of 15 lock-on runs, 1 of 1 `held_drive` run and 3 of 3
-`startup` runs reached their end, and so did 12 of 12 `tone_path` and 12 of 12 `output_offset` runs; none was retried. For
-`lockon`, `tone_path` and `output_offset` signoff notes that an operating
-point converged only by ngspice's transient fallback, so a node may start
-unsettled; which node needed the fallback was not analysed. Each lock-on
-run starts with the reset state's drive 238 deg behind the tone, read
-within the run before the tone starts (design review R18). The residual
-phase is mostly systematic: the lock aligns the drive with the amplified
-tone, which lags the input by 2.2 to 2.6 deg, and the half step leaves
-up to 2.3 deg of quantisation (`doc/corners.rst`). With the extracted
-core the mismatch seeds draw differently from the schematic's, and at
-typical and slow two seeds each end one code away from the nominal run,
-which moves their residual by about a step (5.322 deg at typical with
-seed 1, over the 5 deg stretch row). The filter output's offset with the drive running misses its
-3 mV row with seed 1 at every corner (-7.56 mV at slow). The extracted
-netlist draws other mismatch than the schematic, and at typical 12 seeds
-spread 1.7 times wider with the extracted core than on the schematic,
-which is not analysed yet (`doc/corners.rst`); the row stays listed.
-The model, logic and flow rows were added after that run. Their figures
-above are from the clean-clone `.ci/run` of 36f9d07 (model figures from
-the model, with parameters from the extracted core and the schematic
-blocks), whose lock-on residuals, offsets and held-drive output equal those listed here.
+In that run 15 of 15 lock-on runs, 3 of 3 lock-on runs inside
+`model_edges`, 1 of 1 `held_drive` run and 3 of 3 `startup` runs reached
+their end, and so did 12 of 12 `tone_path` and 12 of 12 `output_offset`
+runs; none was retried. For `lockon`, `tone_path` and `output_offset`
+signoff notes that an operating point converged only by ngspice's
+transient fallback, so a node may start unsettled; which node needed the
+fallback was not analysed. Each lock-on run starts with the reset state's
+drive 238 deg behind the tone, read within the run before the tone starts
+(design review R18). The residual phase is mostly systematic: the lock
+aligns the drive with the amplified tone, which lags the drive's centre by
+2.5 to 3.0 deg, and the half step leaves up to 2.3 deg of quantisation
+(`doc/corners.rst`). Every seed ends on its corner's nominal code. The
+filter output's offset with the drive running misses its 3 mV row at slow
+with seeds 1 and 4 (-3.21 and -3.01 mV); the row stays listed. The
+model's agreement goals read 0.221, 0.005 and 0.474 deg at typical, slow
+and fast, and the three faults of `signoff/foglid.toml` and the two of
+`signoff/ampmod.toml` were caught.
 
 ## Use
 
@@ -120,32 +112,20 @@ The whole-circuit decks share `benches/transient.inc`: gear, reltol 1e-3 and
 a largest step of 0.2 us. With 0.5 us, tried again on the redrawn bank and
 the extracted core, the nominal lock-on at slow stopped and one seed ended
 on another code, so the step stays at 0.2 us (design notes). In the last
-`.ci/run` a lock-on run of 31.5 ms took 22 to 31 min of wall time on one
-thread, eight side by side (22 to 31 min at fast, 23 to 29 min at slow, 23
-to 28 min at typical), against 13 to 18 min on the schematic before the
-core was drawn, read from the times of each run's deck and log. A
-`tone_path` run took 7 to 9 min, an `output_offset` run 3 to 5 min and
-`held_drive` 3 min. That `.ci/run`, on a fresh clone in a temporary folder
-with an empty HOME and 8 cores, took 72 min of wall time (4340 s) and
-553 min of CPU time (550.6 min user and 2.4 min system, of the processes
-it waited for), over the 30 min that CI aims at, a miss of that aim; a
-machine of 2 cores would need over 4.5 hours, past CI's two hours. No lock
-stood beside that clone, so its lock check printed N/A; the `signoff run
-signoff/foglid.toml` before it, in a checkout with the lock beside it,
-passed that check. It ended in SIGNOFF OPEN: all that failed is listed in
-`signoff/pending`.
-
-The `.ci/run` of 36f9d07 on a fresh clone (empty HOME, 8 cores) ran
-every bench, the model, logic and flow benches among them, and took about
-86 min of wall time (10:00 to 11:26 by the clock). Every whole-circuit run of it reached its end, none retried: 15 of 15
-lock-on runs, 3 of 3 lock-on runs inside `model_edges`, 12 of 12
-`tone_path`, 12 of 12 `output_offset`, 1 of 1 `held_drive` and 3 of 3
-`startup`. It exited 1: row
-`model_edge_difference` was missed at fast (7.37 mV against 4.6 mV), and
-that row was listed in `signoff/pending` only after the run, so CI has not
-yet passed with the model's benches. Every other row was met or listed,
-the three goals of the model's agreement passed, and the three faults of
-`signoff/foglid.toml` were caught.
+`.ci/run` (of e09fe08) a lock-on run of 31.5 ms took 18 to 36 min of wall
+time on one thread, eight side by side (18 to 23 min at fast, 23 to 36 min
+at slow, 22 to 32 min at typical), read from the times of each run's deck
+and log; the lock-on inside `model_edges` took 17 to 29 min. A `tone_path`
+run took 6 to 9 min, an `output_offset` run 3 to 5 min and `held_drive` 3
+min. That `.ci/run`, on a fresh clone in a temporary folder with an empty
+HOME and 8 cores, took 105 min of wall time (6300 s) and 625 min of CPU
+time (621.8 min user and 3.0 min system, of the processes it waited for),
+over the 30 min that CI aims at, a miss of that aim, and inside CI's two
+hours; a machine of 2 cores would need over 5 hours. It ran every bench,
+the model, logic and flow benches among them, and exited 0 with SIGNOFF
+PASS for `signoff/ampmod.toml` and SIGNOFF OPEN for
+`signoff/foglid.toml`: all that failed is listed in `signoff/pending`. No
+lock stood beside that clone, so its lock check printed N/A.
 
 ## Runs outside CI
 
@@ -456,7 +436,7 @@ one thread:
 | `tools/phase.tcl` | phase of drv_p against the tone, from a transient |
 | `tools/edges.tcl` | drive edges counted in a transient |
 | `tools/wrdata.tcl` | reading of ngspice's wrdata output, shared by both and by the plots |
-| `tools/plots.tcl` | draws `doc/ampmod_gain.png`, `doc/shifter_phase.png` and `doc/lockon.png` from the runs of `make plots`, which generates them |
+| `tools/plots.tcl` | draws `doc/ampmod_gain.png`, `doc/shifter_phase.png` and `doc/lockon.png` from the run folders it is given; `make plots` makes its own runs, and the committed plots are from the clean-clone `.ci/run` of e09fe08 |
 | `flow/` | configuration, constraints, tracks and routing layers of the stock OpenROAD flow for align |
 | `tools/flow.tcl` | the flow bench: the stock flow for align, its timing at the slow and fast corners and its routing check |
 | `tests/` | tests of the measurement and the logic, planted faults |
