@@ -420,9 +420,8 @@ standing at another point of its period (design notes).
 Start-phase sweeps of the model at 20 kHz (``make model-sweep
 CORNER=...``, every degree, 360 runs each) and at the upper edges of the
 bands below (``FREQ=19900`` on band 01 and ``FREQ=29900`` on band 10, every
-3 deg) locked in every run. They ran with the input pair of 320 um and
-before the model set its tone against the reference, and were not run
-again since:
+3 deg) locked in every run. They ran with the model and extracted core
+of e09fe08 (input pair of 520 um, the tone set against the reference):
 
 .. list-table::
    :header-rows: 1
@@ -432,25 +431,26 @@ again since:
      - 19.9 kHz
      - 29.9 kHz
    * - typical
-     - 0.52 to 5.76 deg
-     - -1.13 to 5.31 deg
-     - 0.89 to 7.02 deg
+     - 0.33 to 5.76 deg
+     - -1.13 to 5.34 deg
+     - 0.93 to 7.02 deg
    * - slow
      - -1.22 to 6.09 deg
-     - -1.98 to 5.23 deg
+     - -1.99 to 5.23 deg
      - -1.07 to 6.74 deg
    * - fast
      - 0.58 to 5.77 deg
-     - -0.15 to 5.88 deg
-     - 1.68 to 6.89 deg
+     - -0.15 to 5.89 deg
+     - 1.92 to 6.86 deg
 
 Every run is within the lock-on row's 8 deg. At slow and 20 kHz the worst
 is 6.09 deg, under the 7 deg at which the budget gives the second trial two
 periods as well. The runs above 5 deg at slow end on codes
 14, 16 and 24, next to the bases of segments; which term turned their
 last decision was not analysed. At 29.9 kHz the steps are larger and the worst runs
-reach 6.7 to 7.0 deg. The model's residual repeats every 90 deg, as the
-transistors' does. At the start phases of the transistor sweeps:
+reach 6.7 to 7.0 deg. The model's residual repeats every 180 deg, and
+nearly every 90 deg, as the transistors' does. At the start phases of the
+transistor sweeps, which ran before the input pair was widened:
 
 .. list-table::
    :header-rows: 1
@@ -459,49 +459,58 @@ transistors' does. At the start phases of the transistor sweeps:
      - Typical, model
      - Typical, transistors (schematic, before the bank's redraw)
      - Slow, model
-     - Slow, transistors (extracted core)
+     - Slow, transistors (extracted core, pair of 320 um)
    * - 15, 105, 195, 285
-     - code 23: 4.224, 4.198, 4.224, 4.198
+     - code 23: 4.222, 4.198, 4.222, 4.198
      - code 23: 4.145, 3.905, 3.911, 4.126
      - code 19: 0.233, 0.284, 0.233, 0.284
      - code 19: 0.292, 0.343, 0.211, 0.327
    * - 45, 135, 225, 315
-     - code 14: 2.375, 2.348, 2.375, 2.348
+     - code 14: 2.373, 2.348, 2.373, 2.348
      - code 14: 2.407, 2.178, 2.186, 2.383
      - code 12: 2.675, 2.725, 2.675, 2.725
      - code 12: 2.747, 2.781, 2.680, 2.763
    * - 75, 165, 255, 345
-     - code 6: 4.186, 4.159, 4.186, 4.159
+     - code 6: 4.184, 4.159, 4.184, 4.159
      - code 6: 4.504, 4.275, 4.290, 4.491
-     - code 5: 3.798, 3.848, 3.798, 3.848
+     - codes 4, 5, 4, 5: -0.301, 3.848, -0.301, 3.848
      - code 5: 3.849, 3.876, 3.776, 3.868
 
-The model and the transistors end on the same code at each of the 24 runs,
-and differ by -0.32 to 0.29 deg at typical and -0.07 to 0.05 deg at slow.
-The typical transistor sweep ran on the schematic before the bank's
-redraw, so part of that difference is the view.
+The model and the transistors end on the same code at 22 of the 24 runs,
+and there differ by -0.32 to 0.29 deg at typical and -0.07 to 0.05 deg at
+slow. At slow from 75 and 255 deg the model ends one code lower (code 4,
+-0.30 deg). Before the model set its tone against the reference it ended
+on code 5 there; which trial turned was not analysed, and whether the
+transistors with the present core do the same was not run. The typical transistor sweep ran on the schematic
+before the bank's redraw, so part of that difference is the view.
 
-A model run at each corner, with the same model and core as the sweeps
-and the lock output taken without the half step (a scratch copy of ``align.sv`` with ``half`` left at 0 at the lock,
+A model run at each corner, with the model before it set its tone
+against the reference and the pair of 320 um, and the lock output taken
+without the half step (a scratch copy of ``align.sv`` with ``half`` left at 0 at the lock,
 outside the project, every 3 deg) gave -1.45 to 3.50, -2.60 to 3.87 and
 -0.77 to 3.45 deg at typical, slow and fast, against 0.52 to 5.76, -1.22 to
-6.09 and 0.58 to 5.77 deg with it. The half step adds half a code step of
+6.09 and 0.58 to 5.77 deg with the half step in the same model. The half step adds half a code step of
 lag to a residual that already holds the modulator's lag, so leaving it
 out is a lead of about the lag's size. It is not built: the transistor
 runs, the logic's own tests and the use of the half-step bank pieces
 would follow.
 
 The rejection case over interferers (``make model-interferers
-CORNER=...``, with the same model and core as the sweeps, 0.5 to 10 mV from 1 to 100 kHz against the 100 uV tone in
-phase) read -1.0, -2.3 and +0.3 % at typical, slow and fast for every
-interferer from 1 to 40 kHz up to 5 mV, including 19.5 and 20.5 kHz,
-whose 500 Hz beat averages out over the 10 ms mean. At 10 mV the
-modulator clips (mod_gain times 10 mV exceeds mod_swing_v) and the
-reading falls by 17 to 30 % (37 to 46 % at fast). At 60 and 100 kHz, the
-drive's third and fifth harmonics, an interferer in phase demodulates as
-a tone of a third and a fifth of its size (+163 % and +96 % at 0.5 mV),
-as any square-wave demodulator does. The model has no pole of the
-modulator, whose bandwidth (414 to 515 kHz) passes both.
+CORNER=...``, with the model and core of e09fe08, 0.5 to 10 mV from 1 to
+100 kHz against the 100 uV tone in phase) read -0.79, -2.00 and +0.34 % at
+typical, slow and fast for every interferer from 1 to 40 kHz up to 5 mV,
+including 19.5 and 20.5 kHz, whose 500 Hz beat averages out over the
+10 ms mean. At 10 mV the modulator clips (mod_gain times 10 mV exceeds
+mod_swing_v) and the reading falls by 21 to 31 % at typical, 25 to 29 % at
+slow and 41 to 46 % at fast. At 60 and 100 kHz, the drive's third and
+fifth harmonics, an interferer demodulates as a tone of up to a third and
+a fifth of its size, as any square-wave demodulator does, scaled by the
+cosine of its phase against that harmonic. The interferer starts at phase
+0 and the drive at the reference's phase, so that phase differs at each
+corner: at 0.5 mV the reading moved by +115 and +23 % at typical, -72 and
+-99 % at slow and +70 and -31 % at fast, and it grows with the
+interferer's amplitude (up to +1159 and -972 % at 5 mV). The model has no
+pole of the modulator, whose bandwidth (414 to 515 kHz) passes both.
 
 Offsets
 -------
@@ -540,6 +549,46 @@ up to 0.21 mV, and stands in ``signoff/pending``; with the pair of 320 um
 it was missed by seed 1 at every corner, by up to 4.56 mV, and on the
 schematic by seed 2 at fast, by 0.24 mV. The ripple behind the
 comparator's prefilter was at most 0.49 mV.
+
+The two misses were split into shares on the present extracted core.
+Copies of the ``output_offset`` runs of slow seeds 1 and 4 from that
+``.ci/run`` were run again, outside the project, with the kit's mismatch
+switch (``mm_ok=0``) set on every device of one group while every other
+device kept its draw; with every group nulled the offset is -0.20 mV, the
+systematic part:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Offset
+     - Modulator nulled
+     - Filter nulled
+     - Reference path nulled
+     - Bias, comparator and buffers nulled
+   * - 1
+     - -3.21 mV
+     - -0.28 mV
+     - -0.68 mV
+     - -1.20 mV
+     - -2.50 mV
+   * - 4
+     - -3.01 mV
+     - -0.05 mV
+     - -1.17 mV
+     - +0.82 mV
+     - -0.38 mV
+
+The shares do not add up, because the largest term is a product: the
+FVF's offset chopped by drive chains of unequal duty needs both the
+modulator's and the reference path's mismatch, and nulling either takes
+most of the offset away. With the modulator's mismatch nulled both seeds
+are well inside 3 mV. This is the same term that was largest on the
+schematic (below), and the change that removes it, drive chains of equal
+duty, is listed as ``offset_drive_duty`` in ``signoff/pending``. The
+filter's share is the op-amp's offset times the filter's noise gain of 3.
+Why nulling the bias cell, comparator and buffers moves seed 4 by 2.6 mV
+was not analysed; the bias cell sets the FVF's and the limiter's currents.
 
 To tell the view from the draw, ``output_offset`` ran at typical with 12
 seeds on each view of the design with the pair of 320 um (``signoff sim

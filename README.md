@@ -209,23 +209,28 @@ lock's phase is not rounded to the step.
 
 | Block | File | Equation |
 |---|---|---|
-| source | `source.sv` | v_in = tone_v sin(2 pi freq_hz t), from the tone's start, plus interferer_v sin(2 pi interferer_hz t) |
+| source | `source.sv` | v_in = tone_v sin(2 pi freq_hz t + tone_deg), from the tone's start, plus interferer_v sin(2 pi interferer_hz t), with tone_deg = start_deg - ref_drive_deg |
 | reference | `reference.sv` | psi = tps_deg[code][half] + (sel ? limiter_q_deg - split_lead_deg : limiter_i_deg) + (pol ? 180 : 0) |
 | ampmod | `ampmod.sv` | m = clip(mod_efficiency mod_gain v_in(t - mod_lag_deg / (360 freq_hz)), +/- mod_swing_v) s + mod_offset_v |
 | lpf | `lpf.sv` | d vf/dt = 2 pi lpf_pole_hz (lpf_gain m + lpf_offset_v - vf), vf = vout - vmid |
 | comparator | `comparator.sv` | d vc/dt = 2 pi cmp_pole_hz (vf - vc), `cmp` rises above cmp_offset_v + cmp_hysteresis_v / 2 and falls below cmp_offset_v - cmp_hysteresis_v / 2 |
 | loop | `foglid.sv` | the blocks above and `align` |
 
-The drive lags the tone by theta = start_deg + psi(state) - psi(code 1,
-half 0, I, +), and s = +1 while cos(2 pi freq_hz t - 90 deg - theta) > 0. A
-new state applies one step after its clock edge. Before the first reset the
+The drive lags the reference sine by a = ref_drive_deg + psi(state) -
+psi(code 1, half 0, I, +), and s = +1 while cos(2 pi freq_hz t - 90 deg - a)
+> 0, so it lags the tone by theta = a + tone_deg = start_deg + psi(state) -
+psi(code 1, half 0, I, +). The tone is set against the reset state's drive
+as the lock-on deck sets it, so the filter's ripple meets each clock edge
+at the same point in both views. A new state applies one step after its
+clock edge. Before the first reset the
 state is unknown and the drive is zero.
 
 The parameters are read from a file of `name value` lines (`+params=FILE`),
 in any order, with `#` starting a comment line. The names are freq_hz,
 mod_gain, mod_efficiency, mod_lag_deg, mod_swing_v, mod_offset_v, lpf_gain,
 lpf_pole_hz, lpf_offset_v, cmp_pole_hz, cmp_hysteresis_v, cmp_offset_v,
-split_lead_deg, limiter_i_deg and limiter_q_deg, each exactly once, and the
+split_lead_deg, limiter_i_deg, limiter_q_deg and ref_drive_deg, each
+exactly once, and the
 shifter's table as 64 lines `tps_deg CODE HALF value`. A missing file, a
 missing, repeated or unknown name, or a number that does not read ends the
 run with exit code 1. `tests/cases/model_typical.par` is a hand-made input
@@ -273,7 +278,7 @@ them is the extracted one. Nothing is shared with other benches or cached.
 |---|---|
 | `core.sp` | mod_gain (AC, source to outputs, switches held, filter load), mod_swing_v (DC sweep of the input), lpf_gain and lpf_pole_hz (filter output against the modulator's outputs), lpf_offset_v (operating point) |
 | `demod.sp` | mod_lag_deg, mod_efficiency and mod_offset_v: the extracted core with its filter load and the limiter's drive, the tone at 0 and then 90 deg, then none, 12 tone periods each; limiter_i_deg and limiter_q_deg, the drive's low centre against each splitter output |
-| `reference.sp` | tps_deg at every code and half step (AC, splitter and limiter as the load), split_lead_deg at code 16 |
+| `reference.sp` | tps_deg at every code and half step (AC, splitter and limiter as the load), split_lead_deg at code 16, ref_drive_deg (the reset state's drive against the reference sine, a transient of 1.45 ms read from 0.9 ms, as the lock-on deck reads it before its tone) |
 | `comparator.sp` | cmp_hysteresis_v and cmp_offset_v (slow triangle), cmp_pole_hz (prefilter, AC) |
 
 The lag is the angle of the two demodulated means, less the drive's phase
@@ -289,17 +294,16 @@ deck at that corner, and prints the filter output just ahead of each clock
 edge from both. Its row `model_edge_difference` holds the largest
 difference over the five search trials (edges 5 to 9) within 4.6 mV, which
 is 1 deg of drive phase near the zero with the 2 mV tone; the quadrant
-tests read 80 mV or more and are printed, not held. At slow, in a
-`signoff sim` of this bench outside CI, the two agreed within 0.47 mV at
-every edge and 0.34 mV over the trials, both on code 9 (3.531 deg in the
-model against 3.536 deg).
+tests read 80 mV or more and are printed, not held. In the clean-clone
+`.ci/run` of e09fe08 the two agreed within 0.48 mV at every edge at slow
+and within 1.05 mV at fast, both on the same code at each corner.
 
 `benches/model_sweeps.toml` holds the sweeps outside CI: `make model-sweep
 CORNER=slow` runs the lock-on from every degree of start phase, `FREQ=19900`
 or `FREQ=29900` does so in steps of 3 deg at a band's upper edge (the band
 follows from the frequency), and `make model-interferers CORNER=slow` runs
-the rejection case over interferer frequency and amplitude. Their results
-are under Runs outside CI.
+the rejection case over interferer frequency and amplitude. Their results,
+from the model and core of e09fe08, are in `doc/corners.rst`, model.
 
 ## Logic bench
 
