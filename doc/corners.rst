@@ -491,9 +491,11 @@ outside the project, every 3 deg) gave -1.45 to 3.50, -2.60 to 3.87 and
 -0.77 to 3.45 deg at typical, slow and fast, against 0.52 to 5.76, -1.22 to
 6.09 and 0.58 to 5.77 deg with the half step in the same model. The half step adds half a code step of
 lag to a residual that already holds the modulator's lag, so leaving it
-out is a lead of about the lag's size. It is not built: the transistor
-runs, the logic's own tests and the use of the half-step bank pieces
-would follow.
+out is a lead of about the lag's size. On the present core and model the
+same change read -0.318, 1.401 and 0.310 deg on transistors from 238 deg
+and -3.18 to 3.87 deg over every start phase in the model (design notes,
+half step at the lock). It is not built: the logic's own tests, the flow
+and the use of the half-step bank pieces would follow.
 
 The rejection case over interferers (``make model-interferers
 CORNER=...``, with the model and core of e09fe08, 0.5 to 10 mV from 1 to

@@ -1705,3 +1705,34 @@ Fix
    above the estimate of about 1 nV/rtHz in Foglid architecture, Amplifier-modulator, because its
    current sources' noise reaches P2's gate through the shift resistors and
    the bypass capacitor does little at 20 kHz; it was left as drawn.
+
+Half step at the lock
+---------------------
+
+Symptom
+   The residual phase of every lock-on is positive and mostly systematic:
+   1.481, 3.536 and 1.791 deg at typical, slow and fast from 238 deg, and
+   the model's start-phase sweeps at 20 kHz read 0.33 to 5.76, -1.22 to
+   6.09 and 0.58 to 5.77 deg (clean-clone ``.ci/run`` of e09fe08 and the
+   sweeps in the corners report).
+
+Cause
+   The search finds the zero of the demodulated tone, so the lock aligns
+   the drive with the amplified tone, which lags the drive's centre by the
+   modulator's lag (2.77, 2.51 and 3.01 deg from the bench ``model``). The
+   half step, turned on at the lock, adds a further lag of about half a
+   code step instead of centring the quantisation.
+
+Fix
+   Not built. A scratch copy of e09fe08 in which ``align`` leaves ``half``
+   at 0 at the lock, outside the project, was run as follows. The
+   whole-circuit lock-on from 238 deg (``signoff sim`` of ``lockon``,
+   extracted core) read -0.318, 1.401 and 0.310 deg at typical, slow and
+   fast on the same codes (10, 9 and 12), with the locked output and the
+   tone reading unchanged to 0.1%. The model with the same logic (``make
+   model-sweep`` at 20 kHz) read -1.55 to 3.50, -3.18 to 3.87 and -1.63 to
+   3.78 deg over every start phase, and at 238 deg -0.098, 1.402 and 0.785
+   deg, within 0.5 deg of the transistors. Landing it changes the lock
+   output of the logic, its own tests and the flow's netlist, and leaves
+   the half-step pieces of the bank unused; it waits for a ``.ci/run`` with
+   those changes, and ``lock_systematic`` stays in ``signoff/pending``.
