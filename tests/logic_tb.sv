@@ -49,9 +49,12 @@ module logic_tb;
         logic [4:0] code;
         logic       short_rst_n = 1'b1;
 
-        // each loop's tone set against its reset state's drive; the start
-        // phase is set after the parameters are read
-        always @(start_deg) tone_deg = start_deg - ref_drive_deg;
+        // each loop's tone set against its reset state's drive, in one task so
+        // that no event ordering at time 0 can leave the tone behind
+        task automatic set_start(input real degrees);
+            start_deg = degrees;
+            tone_deg  = degrees - ref_drive_deg;
+        endtask
 
         source source (.step(step), .tone_v(2e-3), .tone_deg(tone_deg),
                        .tone_start_s(1.5e-3), .interferer_hz(14000.0), .interferer_v(0.0), .vin(vin));
@@ -103,11 +106,11 @@ module logic_tb;
         if (!$value$plusargs("params=%s", path)) $fatal(1, "logic_tb: +params=FILE is required");
         read_params(path);
 
-        loops[0].start_deg = 45.0;
-        loops[1].start_deg = 135.0;
-        loops[2].start_deg = 225.0;
-        loops[3].start_deg = 315.0;
-        loops[4].start_deg = 238.0;
+        loops[0].set_start(45.0);
+        loops[1].set_start(135.0);
+        loops[2].set_start(225.0);
+        loops[3].set_start(315.0);
+        loops[4].set_start(238.0);
 
         // full reset from 10 us to 0.2 ms, as in the whole-circuit bench
         loops[0].read_after(0.2e6);
@@ -131,7 +134,7 @@ module logic_tb;
         // released 0.1 ms before an edge, while the filter still holds the lock.
         loops[RELOCK].read_after(RELEASE_NS);
         #(RELEASE_NS - 10e3 - 26.0e6);
-        loops[RELOCK].start_deg = 135.0 - STEP_DEG;
+        loops[RELOCK].set_start(135.0 - STEP_DEG);
         loops[RELOCK].short_rst_n = 1'b0;
         #(10e3);
         loops[RELOCK].short_rst_n = 1'b1;

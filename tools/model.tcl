@@ -169,7 +169,7 @@ require $modulator {mod_lag_deg mod_efficiency mod_offset_v} "the modulator's fi
 
 # shifter and splitter
 set reference [run_deck reference]
-require $reference split_lead_deg reference
+require $reference {split_lead_deg drive_from_s drive_to_s} reference
 set table {}
 foreach line [split [read [open [file join $dir reference.log]]] "\n"] {
     if {[regexp {^tps: (\d+) (\d) (\S+)$} $line -> code half value]} {
@@ -178,8 +178,7 @@ foreach line [split [read [open [file join $dir reference.log]]] "\n"] {
     }
 }
 if {[dict size $table] != 64} { fail "shifter table has [dict size $table] of 64 entries" }
-# the lock-on deck reads the same window before its tone starts
-set reference_drive [phase reference_drive.dat 0.9e-3 1.45e-3]
+set reference_drive [phase reference_drive.dat [dict get $reference drive_from_s] [dict get $reference drive_to_s]]
 
 set comparator [run_deck comparator]
 require $comparator {cmp_hysteresis_v cmp_offset_v cmp_pole_hz} comparator

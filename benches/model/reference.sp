@@ -1,4 +1,4 @@
-model reference: shifter phase at every code and half step, splitter quadrature
+model reference: shifter phase at every code and half step, splitter quadrature, reset state's drive
 .include spice/tps.spice
 .include benches/transient.inc
 
@@ -76,7 +76,12 @@ alterparam select = 0
 reset
 let stop_time = 1.45m
 tran $&max_step $&stop_time 0 $&max_step
-if time[length(time) - 1] < stop_time * 0.9999
+
+* the window that the lock-on deck reads before its tone starts, in the
+* transient's plot
+let drive_from = 0.9m
+let drive_to = 1.45m
+if time[length(time) - 1] < drive_to * 0.9999
   echo "reference: transient stopped early"
   quit 1
 end
@@ -86,5 +91,7 @@ let supply = v(vdd)
 set wr_singlescale
 set wr_vecnames
 wrdata reference_drive.dat tone drv supply
+echo "drive_from_s = $&drive_from"
+echo "drive_to_s = $&drive_to"
 .endc
 .end
