@@ -47,22 +47,22 @@ the parts not built yet, are listed in `signoff/pending`.
 | Gain of the core alone with its wire resistance, extracted (`signoff/ampmod.toml`) | 40.16 dB | 38.5 to 41.5 dB | `ampmod_core` | 40.10 dB (slow), 38.95 dB (fast) |
 | Input-referred noise at 20 kHz, extracted | 16.9 nV/rtHz | at most 25 | `ampmod_noise` | 16.9 (slow), 17.9 (fast) |
 | P1, P2 and P3 V_SD, lowest, at 0.28, 0.35 and 0.43 V input common mode, extracted | 315, 385, 433 mV | at least 100 mV | `ampmod_op` | 404, 334, 254 mV (slow), 138, 208, 288 mV (fast) |
-| Shifter reach, code 31 against 0 | 108.1 deg | at least 95 deg | `tps_reach` | 116.7 deg (slow), 98.2 deg (fast) |
-| Shifter reach at the upper band edges | 127.5 deg | at least 95 deg | `tps_reach` | 134.1 deg (slow), 119.2 deg (fast) |
-| Largest and smallest phase step between adjacent codes | 4.44, 2.75 deg | at most 5, at least 0.5 deg | `tps_reach` | 4.42, 2.53 deg (slow), 4.36, 2.80 deg (fast) |
-| Shifter transient over codes that cross segments against its AC phase (tps_sequence) | 0.018 deg | at most 0.2 deg | `tps_sequence` | 0.052 deg (slow), 0.045 deg (fast) |
-| Filter op-amp phase margin | 69.0 deg | at least 55 deg | `lpf_loop` | 72.9 deg (slow), 63.5 deg (fast) |
-| Shifter op-amp phase margin | 87.8 deg | at least 55 deg | `tps_loop` | 90.8 deg (slow), 83.6 deg (fast) |
+| Shifter reach, code 31 against 0, schematic | 108.1 deg | at least 95 deg | `tps_reach` | 116.7 deg (slow), 98.2 deg (fast) |
+| Shifter reach at the upper band edges, schematic | 127.5 deg | at least 95 deg | `tps_reach` | 134.1 deg (slow), 119.2 deg (fast) |
+| Largest and smallest phase step between adjacent codes, schematic | 4.44, 2.75 deg | at most 5, at least 0.5 deg | `tps_reach` | 4.42, 2.53 deg (slow), 4.36, 2.80 deg (fast) |
+| Shifter transient over codes that cross segments against its AC phase (tps_sequence), schematic | 0.018 deg | at most 0.2 deg | `tps_sequence` | 0.052 deg (slow), 0.045 deg (fast) |
+| Filter op-amp phase margin, schematic | 69.0 deg | at least 55 deg | `lpf_loop` | 72.9 deg (slow), 63.5 deg (fast) |
+| Shifter op-amp phase margin, schematic | 87.8 deg | at least 55 deg | `tps_loop` | 90.8 deg (slow), 83.6 deg (fast) |
 | FVF loop phase margin, lower of differential and common mode, extracted | 60.0 deg | at least 45 deg | `fvf_loop` | 62.8 deg (slow), 54.9 deg (fast) |
 | Bias start-up from the start of the supply ramp, extracted | 6.5 us | at most 250 us | `startup` | 8.1 us (slow), 5.1 us (fast) |
 | Limiter start-up from the start of the supply ramp, extracted | 153 us | at most 250 us | `startup` | 207 us (slow), 98 us (fast) |
-| Limiter delay skew of the drive's centre, 32 against 140 mV | 40.7 ns | within +/-69 ns | `limiter_delay` | 47.5 ns (slow), 36.4 ns (fast) |
-| Comparator hysteresis and offset | 5.06 mV, -0.018 mV | 3 to 7 mV, within +/-1 mV | `comparator_dc` | 4.68 mV (slow), 5.54 mV (fast) |
+| Limiter delay skew of the drive's centre, 32 against 140 mV, schematic | 40.7 ns | within +/-69 ns | `limiter_delay` | 47.5 ns (slow), 36.4 ns (fast) |
+| Comparator hysteresis and offset, schematic | 5.06 mV, -0.018 mV | 3 to 7 mV, within +/-1 mV | `comparator_dc` | 4.68 mV (slow), 5.54 mV (fast) |
 | Ripple behind the comparator's prefilter, 2 mV in quadrature, extracted | 0.25 mV | at most 2 mV | `lpf_ripple` | 0.17 mV (slow), 0.62 mV (fast) |
 | Drawn area of the ampmod core (`signoff/ampmod.toml`) | 133,016 um2 | at most 160,000 um2 | | DRC clean, LVS match |
 | Model: rejection, 100 uV in phase plus 2 mV at 14 kHz, against G x 2 A v_in / pi | -0.79 % | within +/-5 % | `model` | -2.00 % (slow), +0.34 % (fast) |
 | Model: lock-on residual phase from 238 deg (model_tt, model_slow, model_fast) | 1.702 deg, code 10 | within 2 deg of lock_tt, lock_slow, lock_fast | `model` | 3.531 deg, code 9 (slow), 2.265 deg, code 12 (fast) |
-| Model less transistors, filter output at the search trials' clock edges, largest | -0.14 mV | within +/-4.6 mV | `model_edges` | 0.40 mV (slow), -1.05 mV (fast) |
+| Model less transistors (extracted), filter output at the search trials' clock edges, largest | -0.14 mV | within +/-4.6 mV | `model_edges` | 0.40 mV (slow), -1.05 mV (fast) |
 | Logic bench around the model, failed checks; reset test, unknown output bits | 0; 0 | 0; 0 | `logic` | no corner |
 | Stock OpenROAD flow for align: worst setup and hold slack, 5% derate; violations | 77.535 and 0.183 ns; 0 | at least 0; 0 | `flow` | its own slow and fast Liberty corners |
 
