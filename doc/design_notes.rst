@@ -1736,3 +1736,44 @@ Fix
    output of the logic, its own tests and the flow's netlist, and leaves
    the half-step pieces of the bank unused; it waits for a ``.ci/run`` with
    those changes, and ``lock_systematic`` stays in ``signoff/pending``.
+
+Logic bench after the tone moved to the source
+----------------------------------------------
+
+Symptom
+   Once the model set its tone against the reference, the bench ``logic``
+   failed 6 of its 18 checks: every loop locked on code 7 with a residual
+   of 22 to 158 deg. With a tone for each loop whose phase was the port
+   expression ``start_deg - ref_drive_deg``, every loop locked but read
+   23.25 deg.
+
+Cause
+   The testbench shared one source among its loops, which had been right
+   while the start phase moved the drive; now the start phase moves the
+   tone. In the second version Icarus did not evaluate the port expression
+   again when ``read_params`` set the package variable, so each tone ran
+   20 deg off the phase that the loop reports.
+
+Fix
+   Each loop has its own source, and a task in the loop sets the start
+   phase and the tone's phase together after the parameters are read. The
+   bench then passed its 18 checks (``signoff sim`` of ``logic``).
+
+Reference deck's window printed empty
+-------------------------------------
+
+Symptom
+   After the reference deck was made to print the window it reads for the
+   drive's phase, the bench ``model`` stopped at typical with "reference
+   printed no drive_from_s", and the log held ``drive_from_s =`` with no
+   value.
+
+Cause
+   The vectors were set with ``let`` before the transient, in the AC
+   analysis's plot; after ``tran`` the current plot is the transient's,
+   where they do not exist.
+
+Fix
+   The deck sets them after the transient. ``signoff sim`` of ``model`` at
+   typical then read the window and gave the figures of the clean-clone
+   ``.ci/run`` of e09fe08 (ref_drive_deg 18.001, 1.7021 deg, -0.786 %).
