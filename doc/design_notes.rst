@@ -1777,3 +1777,44 @@ Fix
    The deck sets them after the transient. ``signoff sim`` of ``model`` at
    typical then read the window and gave the figures of the clean-clone
    ``.ci/run`` of e09fe08 (ref_drive_deg 18.001, 1.7021 deg, -0.786 %).
+
+Operating point by the transient fallback
+-----------------------------------------
+
+Symptom
+   signoff noted for ``lockon``, ``tone_path`` and ``output_offset`` that
+   an operating point converged only by ngspice's transient fallback, so
+   a node could start unsettled.
+
+Cause
+   Copies of the ``tone_path`` and ``lockon`` decks that run the
+   operating point alone were run at every corner with no mismatch and
+   with seeds 1 to 4 (30 runs, outside the project). Newton and gmin
+   stepping failed at slow with seed 4 in both decks, and so did source
+   stepping there, so ngspice fell back to its pseudo-transient (source
+   stepping saved ``tone_path`` at typical with seed 2 and at fast with
+   seed 4, and ``lockon`` at fast with seed 2). Its messages name
+   ``xsplit.lag1`` and then ``xtps.x1.xa1.zero`` as singular, with the
+   kit resistors of the splitter and the shifter past their model's
+   voltage range: the iterates run away through the shifter's op-amp
+   and its resistive load, and no node lacks a DC path. The fallback
+   runs 10 us unless told otherwise, and at slow with seed 4 it ended
+   with the limiter's bias nodes off their DC level (``gate_p`` at
+   461.7 mV against 527.0 mV on ``cm``, ``bias_a`` and ``bias_b`` at
+   526.8 and 468.6 mV against the replica's 450.6 mV, each 4.2 MOhm and
+   4 pF, 17 us), ``split_i`` 83 mV below ``tps_out``, and both drives
+   high, so that every cascode switch was off and ``cp`` and ``cn`` sat
+   at the supply.
+
+Fix
+   The configuration's ngspice init runs the fallback for 1 ms
+   (``optran 1 1 1 1u 1m 0``), 58 time constants of the slowest of those
+   nodes. The same ``tone_path`` copy at slow with seed 4 then ended with
+   ``gate_p`` within 11 uV of ``cm``, each bias node within 6 uV of the
+   replica, ``split_i`` within 11 uV of ``tps_out`` and both drives low
+   (40.5 and 3.1 mV, the overlap of make-before-break), and a fallback of
+   3 ms gave the same levels within 15 uV. The fallback took about 40 s
+   more in that run. The ``lockon`` copy at slow with seed 4 ran its
+   logic after the 1 ms fallback (code 1, I+ and ``rst_n`` released at
+   0.4 ms). Runs whose operating point converges never use the fallback,
+   and signoff still prints its note for those that do.
