@@ -18,13 +18,20 @@ build/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' $*.sch > $(CURDIR)/build/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { echo "netlist of $* is incomplete"; rm -f $@; exit 1; }
 
-layout: build/ampmod.gds
+layout: build/ampmod.gds build/ampmod_extracted.spice
 
 # Magic leaves EXTBlock and nSD out of an rhigh, so they are added to the GDS
 build/ampmod.gds: layout/ampmod.tcl layout/rhigh_layers.py
 	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ampmod.tcl > build/ampmod.magic.log 2>&1
 	$(PYTHON_EXE) layout/rhigh_layers.py $@
+
+# the core's simulation netlist: Magic's extraction with each device's fingers
+# merged, the n-wells of the input pair and the resistors' wire resistance
+build/ampmod_extracted.spice: build/ampmod.gds build/ampmod.spice layout/extract.tcl
+	@rm -f $@
+	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/extract.tcl > build/ampmod_extracted.log 2>&1
+	@test -s $@ || { grep 'extract:' build/ampmod_extracted.log; echo "extraction of ampmod failed"; exit 1; }
 
 picture: doc/ampmod.png
 

@@ -1,12 +1,16 @@
-ampmod gain alone, switches held, bias and filter load from the bench
+ampmod gain alone, switches held, bias from the bias cell, filter load from the bench
 
 vsup vdd 0 {vdd}
 vdrvp drv_p 0 0
 vdrvn drv_n 0 {vdd}
 
-* bias cell's output at typical; it gives 3.8 to 5.2 uA over the corners,
-* and the gain is a ratio of rhigh units
-iamp vdd ib_amp 4.3u
+* the bias cell's schematic, its other outputs loaded as the filter op-amp
+* and the shifter and comparator mirrors load them
+.include build/bias.spice
+xbias vdd 0 vmid ib_lpf ib_tps ib_cmp ib_amp bias
+xlpf ib_lpf ib_lpf 0 0 sg13_lv_nmos w=4u l=2u ng=1 m=1
+xtps ib_tps ib_tps 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
+xcmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
 
 xamp vdd 0 inp inn outp outn drv_p drv_n ib_amp gate_p gate_p gate_n gate_n ampmod
 
