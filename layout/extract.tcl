@@ -333,6 +333,8 @@ dict for {key merged} $devices {
         [expr {[dict get $merged pd] * 1e6}] [expr {[dict get $merged ps] * 1e6}]]
     lappend text "XM[incr count] [clean [dict get $merged d]] [clean $gate] [clean [dict get $merged s]] [clean $body] $model $sizes pre_layout=0"
 }
+set heads [dict create]
+
 # parallel rhigh units of one length become one of their summed width, as
 # fingers do. The heads' contacts are in the wires below, so the resistors
 # get postsim=1, as in signoff's own extraction with wire resistance.
@@ -370,6 +372,7 @@ dict for {key entry} $parallel {
     if {$model eq "rhigh"} {
         set sizes [regsub {w=\S+} [join [lrange $words $first end]] [format w=%.6gu [expr {$width * 1e6}]]]
         lappend text "X[string range [lindex $words 0] 1 end] [join $nodes] rhigh $sizes postsim=1"
+        dict set heads [lsort [lmap node [lrange $words 1 2] {clean $node}]] [lrange $nodes 0 1]
     } else {
         lappend text "X[string range [lindex $words 0] 1 end] [join $nodes] [join [lrange $words $first-1 end]]"
     }
@@ -394,11 +397,45 @@ dict for {region body} $wells {
     lappend text [format "Cwell%d %s vss %.4gf" [incr count] [clean $body] [expr {$farad * 1e15}]]
 }
 
-# Magic's capacitors
+# Magic's capacitors. A resistor's body is a node of its own that only
+# capacitors reach, so its share goes half to each of its heads.
+set bodies [dict create]
+set file [open $work/ampmod_flat.ext]
+while {[gets $file line] >= 0} {
+    if {[regexp {^device rsubckt rhigh .*? "[^"]+" "([^"]+)" \S+ \S+ "([^"]+)" \S+ \S+ "([^"]+)"} $line -> body a b]} {
+        set pair [lsort [list [clean $a] [clean $b]]]
+        if {![dict exists $heads $pair]} { fail "no resistor between $a and $b" }
+        dict set bodies [clean $body] [dict get $heads $pair]
+    }
+}
+close $file
+set connected [dict create]
+foreach line $text {
+    if {[string match X* $line] || [string match R* $line]} {
+        foreach node [lrange [regexp -all -inline {\S+} $line] 1 end] { dict set connected $node 1 }
+    }
+}
+foreach port $ports { dict set connected $port 1 }
 set count 0
 foreach cap $caps {
     lassign $cap a b value
-    lappend text "C[incr count] [clean $a] [clean $b] $value"
+    set ends {}
+    foreach node [list [clean $a] [clean $b]] {
+        if {[dict exists $bodies $node]} {
+            lappend ends [lmap head [dict get $bodies $node] {list $head 0.5}]
+        } elseif {[dict exists $connected $node]} {
+            lappend ends [list [list $node 1.0]]
+        } else {
+            fail "capacitor on $node, which joins no device"
+        }
+    }
+    foreach one [lindex $ends 0] {
+        foreach other [lindex $ends 1] {
+            if {[lindex $one 0] eq [lindex $other 0]} continue
+            set farad [expr {[number $value] * [lindex $one 1] * [lindex $other 1]}]
+            lappend text [format "C%d %s %s %.5gf" [incr count] [lindex $one 0] [lindex $other 0] [expr {$farad * 1e15}]]
+        }
+    }
 }
 lappend text ".ends"
 
@@ -409,5 +446,5 @@ if {$missing ne ""} { fail "ports not in the layout: $missing" }
 set file [open $out w]
 puts $file [join $text \n]
 close $file
-puts "extract: [dict size $devices] MOSFETs from [llength $mos] fingers ($dropped dummies dropped), [dict size $parallel] resistors and capacitors from [llength $others], [llength $wireout] wires, [dict size $wells] wells, [llength $caps] capacitors"
+puts "extract: [dict size $devices] MOSFETs from [llength $mos] fingers ($dropped dummies dropped), [dict size $parallel] resistors and capacitors from [llength $others], [llength $wireout] wires, [dict size $wells] wells, $count capacitors from [llength $caps]"
 quit -noprompt
