@@ -1777,3 +1777,165 @@ Fix
    The deck sets them after the transient. ``signoff sim`` of ``model`` at
    typical then read the window and gave the figures of the clean-clone
    ``.ci/run`` of e09fe08 (ref_drive_deg 18.001, 1.7021 deg, -0.786 %).
+
+Cost of the finger-by-finger core netlist
+-----------------------------------------
+
+Symptom
+   Every whole-circuit run simulated the drawn ampmod core from Magic's
+   own extraction (capacitance only), which cost 1.54 times the schematic
+   in ``held_drive`` (notes, What a whole-circuit run costs), and carried
+   neither the wells of the input pair nor the wire resistance of R_x and
+   R_L (design review R27 and R28).
+
+Cause
+   Magic writes each finger as a device of its own: the input pair's two
+   devices of 52 fingers become 104 instances, and the core holds 186
+   MOSFETs against the schematic's 76. Device evaluation is most of a run.
+   Magic's IHP rules extract no n-well, and the capacitance-only view has
+   no wire resistance.
+
+Fix
+   ``layout/extract.tcl`` (``make layout``) writes
+   ``build/ampmod_extracted.spice``, which both configurations name as the
+   core's ``extracted`` netlist. It runs Magic's extraction of the GDS
+   twice, capacitance only and with resistance, and writes:
+
+   - each MOSFET once: fingers and parallel units of one model, gate, body,
+     l and pair of diffusion nets merged with ng, w and the junction areas
+     summed on their own terminals, and dummies with every terminal on one
+     net dropped (23 instances);
+   - parallel rhigh units of one length as one of their summed width (each
+     R_x half), the mismatch of a merged device being one draw scaled by
+     its area, as for ng;
+   - every capacitor of Magic's, a resistor body's share split between its
+     heads;
+   - the resistance between each group of rhigh heads and the rest of its
+     net, reduced from Magic's resistance extraction of the straps, tracks,
+     vias and head contacts, as one resistor that splits the net (18.2 and
+     19.0 ohm for the R_x halves, 47 and 74 ohm at outp and outn, 36 and
+     57 ohm at the strings' vss ends, 4.5 to 7.3 ohm for each link of R_L);
+     the rhigh units then carry ``postsim=1``;
+   - each n-well on a net other than vdd (the input pair's eight, on xp and
+     xn) as its junction capacitance, from the well's drawn area and edge
+     with the kit's ``ddnwpsub`` data at 0.6 V of reverse bias, where xp
+     sits at fast: 75.9 fF a well, 303 fF a side, 3 and 4% above the
+     junction at xp's 0.69 V at tt and 0.75 V at slow (operating point of
+     ``ampmod_ac`` on this netlist). A voltage-dependent
+     junction would be preferable, but signoff takes neither ``ddnwpsub``
+     nor a diode in an extracted netlist.
+
+   ``signoff sim`` of ``ampmod_ac``, ``ampmod_noise`` and ``fvf_loop``,
+   without mismatch, on Magic's netlist and on this one:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Magic, tt
+        - Project, tt
+        - Magic, slow
+        - Project, slow
+        - Magic, fast
+        - Project, fast
+      * - Gain at 20 kHz (dB)
+        - 40.424
+        - 40.085
+        - 40.554
+        - 40.292
+        - 39.639
+        - 39.170
+      * - Phase at 20 kHz (deg)
+        - -3.317
+        - -3.164
+        - -3.811
+        - -3.684
+        - -3.286
+        - -3.046
+      * - Bandwidth (kHz)
+        - 499
+        - 532
+        - 430
+        - 452
+        - 522
+        - 570
+      * - Noise at 20 kHz (nV/rtHz)
+        - 16.94
+        - 17.02
+        - 16.93
+        - 17.01
+        - 17.88
+        - 17.96
+      * - FVF margin, differential (deg)
+        - 69.19
+        - 68.65
+        - 73.35
+        - 73.22
+        - 76.67
+        - 74.44
+      * - FVF margin, common mode (deg)
+        - 59.96
+        - 55.90
+        - 62.82
+        - 58.71
+        - 54.93
+        - 51.11
+
+   The project's netlist reads 0.26 to 0.47 dB less gain, mostly from the
+   wire in series with R_x (18 ohm on 325 ohm), and 3.8 to 4.1 deg less
+   common-mode margin from the wells and wires together, which leaves 6
+   deg above the 45 deg row at fast. The core netlist holds 23 MOSFETs, 54 rhigh, 20 cap_cmim, 60
+   wire resistors and 1,115 capacitors, against 186 MOSFETs, 60 rhigh, 20
+   cap_cmim and 712 capacitors from Magic (with 60 resistors of 1e15 ohm
+   that signoff adds at the resistor bodies). The deck of ``ampmod_ac`` at
+   tt, run three times on each with ngspice's ``rusage``, took 0.69 to 0.81
+   s of analysis (0.39 to 0.49 s of device evaluation) on Magic's netlist
+   and 0.11 to 0.12 s (0.075 to 0.081 s) on this one; ``fvf_loop`` took
+   2.96 to 3.42 s and 0.52 to 0.60 s.
+
+   ``signoff/ampmod.toml`` now judges the gain on the same netlist, with
+   the core's bias from the bias cell's schematic instead of an ideal
+   4.3 uA. Its gain at fast, ``signoff sim`` of ``ampmod_core``:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Netlist and bias
+        - tt
+        - slow
+        - fast
+      * - Magic's, with wire resistance, ideal 4.3 uA (before)
+        - 40.16 dB
+        - 40.10 dB
+        - 38.96 dB
+      * - Project's, ideal 4.3 uA
+        - 40.08 dB
+        - 40.05 dB
+        - 38.80 dB
+      * - Project's, bias cell (now)
+        - 40.08 dB
+        - 40.28 dB
+        - 39.17 dB
+
+Size faults of the core no longer reach the gain row
+----------------------------------------------------
+
+Symptom
+   With the project's netlist in ``signoff/ampmod.toml``, the planted fault
+   ``ampmod_rx_length`` (one R_x unit drawn 1.3 um wide) left the gain row
+   without a value, so the fault was not caught by ``spec:gain``. A copy
+   with the inp side's units 15 um long was refused in the same way.
+
+Cause
+   signoff simulates a project's extracted netlist only where it matches
+   the schematic, sizes within 1%. A unit of another size is a different
+   device, so the row errs before any simulation, where it failed on
+   Magic's own netlist. LVS refuses the fault as before.
+
+Fix
+   ``ampmod_rx_length`` is aimed at LVS. A new fault,
+   ``ampmod_rx_track``, draws the xp track under the R_x row 0.2 um wide
+   instead of 2 um. The netlist still matches, and the wire in series
+   with R_x reaches the gain row: 37.87 dB at fast against 38.5
+   (``signoff run`` of ``signoff/ampmod.toml``, which catches all three
+   faults).

@@ -385,8 +385,9 @@ foreach wire $wireout {
 }
 
 # wells: signoff takes no kit diode in an extracted netlist, so each well is
-# its junction capacitance at a reverse bias of 0.6 V, near xp and xn at fast
-# (0.63 V), where the FVF loop has the least margin
+# its junction capacitance at a reverse bias of 0.6 V, xp and xn at fast,
+# where the FVF loop has the least margin; at tt and slow the junction is 3
+# and 4% smaller
 set junction [kit_junction 0.6]
 set count 0
 dict for {region body} $wells {

@@ -382,12 +382,17 @@ the other in two rows, the feedback and copy PMOS matched with dummies at
 the row ends, the cascode switches in common centroid, and the modulator's
 MIM capacitors over the metal4 spines. `layout/rhigh_layers.py` adds the
 layers that Magic leaves out of an rhigh, and `make layout` writes
-`build/ampmod.gds` (never committed). `signoff/ampmod.toml` judges the
-core alone: DRC, LVS, extraction with wire resistance, the gain of the
-extracted core with its bias current and filter load (`ampmod_core`), its
-area, and the two layout faults. `foglid.toml` names that layout, so every
-row and whole-circuit run of the whole circuit simulates the extracted
-core (capacitance only). `doc/ampmod.png` is drawn from the GDS by
+`build/ampmod.gds` (never committed). `layout/extract.tcl` then writes
+the core's simulation netlist, `build/ampmod_extracted.spice`, from
+Magic's extraction of that GDS: each device once with its fingers merged,
+dummies dropped, Magic's capacitors, the wire resistance of the resistors'
+connections and the input pair's n-well junctions (design notes). Both
+configurations name it as the core's `extracted` netlist, which signoff
+checks against the schematic and Magic's capacitance, so every row and
+whole-circuit run simulates the drawn core from it. `signoff/ampmod.toml`
+judges the core alone: DRC, LVS, that netlist, the gain of the core with
+the bias cell and the filter load (`ampmod_core`), its area, and three
+layout faults. `doc/ampmod.png` is drawn from the GDS by
 `layout/picture.py` (`make picture`).
 
 ![ampmod core](doc/ampmod.png)
@@ -426,7 +431,7 @@ one thread:
 | Path | Content |
 |---|---|
 | `xschem/` | leaf cells: ampmod, bias, opamp, opamp_tps, tps_bank, splitter, limiter, comparator |
-| `layout/` | the Magic script of the ampmod core, the rhigh layer fix and the picture script |
+| `layout/` | the Magic script of the ampmod core, the rhigh layer fix, the core's simulation netlist from its extraction (`extract.tcl`) and the picture script |
 | `spice/` | levels above the leaves: lpf, tps and the top `foglid` |
 | `rtl/align.sv` | alignment logic |
 | `model/` | real-number model of the loop and its run harness (`run.sv`) |
