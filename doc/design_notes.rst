@@ -1891,7 +1891,12 @@ Fix
    tt, run three times on each with ngspice's ``rusage``, took 0.69 to 0.81
    s of analysis (0.39 to 0.49 s of device evaluation) on Magic's netlist
    and 0.11 to 0.12 s (0.075 to 0.081 s) on this one; ``fvf_loop`` took
-   2.96 to 3.42 s and 0.52 to 0.60 s.
+   2.96 to 3.42 s and 0.52 to 0.60 s. The whole circuit's ``held_drive``
+   at tt on this netlist (``signoff sim``, one run beside other runs on the
+   machine) read 253.24 mV with ``cmp`` high and the drive -0.023 deg from
+   the tone, in 128 s of wall time, against 265.5 mV on Magic's netlist in
+   the clean-clone ``.ci/run`` of e09fe08; the 4.6% less follows the
+   gain.
 
    ``signoff/ampmod.toml`` now judges the gain on the same netlist, with
    the core's bias from the bias cell's schematic instead of an ideal

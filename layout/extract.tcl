@@ -77,7 +77,9 @@ proc resistance {resistors groupa groupb} {
 # neighbouring well) at a reverse bias: per um2, per um of edge, and the
 # corners of one well
 proc kit_junction {bias} {
-    set file [open $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/diodes.lib]
+    if {![info exists ::env(PDK_ROOT)]} { fail "PDK_ROOT is not set" }
+    set path $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/diodes.lib
+    if {[catch {open $path} file]} { fail "no kit diodes at $path" }
     set text [read $file]
     close $file
     if {![regexp {\n\.subckt ddnwpsub .*?\n\.ends ddnwpsub} $text cell]} { fail "no ddnwpsub in the kit" }
@@ -97,6 +99,9 @@ proc kit_junction {bias} {
     dict set result corner [expr {$corner * [dict get $corners cjsw] / pow(1 + $bias / [dict get $corners php], [dict get $corners mjsw])}]
     return $result
 }
+
+# under tclsh the file stops here, so that the tests can use the procedures
+if {[info commands crashbackups] eq ""} return
 
 # schematic's port order
 set ports {}

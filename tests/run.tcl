@@ -396,6 +396,45 @@ model_must_fail model_worst_out_of_range worst 1 4 0 0 0 -- 1 1 1
 model_must_fail model_worst_garbled worst 1 2 0 zero -- 1 1
 model_must_fail model_unknown_command drift 1 2
 
+# the core's netlist generator: wire resistance, values and the kit's well junction
+if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
+set netlist [interp create]
+$netlist eval [list cd $root]
+$netlist eval {
+    source layout/extract.tcl
+    proc fail {message} { error $message }
+}
+proc near {value expected} { expr {$value ne "" && abs($value - $expected) <= 1e-6 * abs($expected)} }
+proc netlist_value {name script expected} {
+    global netlist
+    set status [catch {$netlist eval $script} value]
+    check $name [expr {!$status && [near $value $expected]}] "got '$value', expected $expected"
+}
+proc netlist_must_fail {name script} {
+    global netlist
+    set status [catch {$netlist eval $script} value]
+    check $name $status "gave '$value'"
+}
+netlist_value netlist_series_parallel {resistance {a n 10 n b 10 n b 20} a b} 16.666666666666668
+netlist_value netlist_groups_swapped {resistance {a n 10 n b 10 n b 20} b a} 16.666666666666668
+netlist_value netlist_group_shorted {resistance {a1 n 10 a2 n 10 n b 5} {a1 a2} b} 10.0
+netlist_value netlist_bridge {resistance {a c 1 a d 2 c b 2 d b 1 c d 1} a b} 1.4
+netlist_value netlist_number_pico {number 1.9p} 1.9e-12
+netlist_value netlist_number_milli {number 4.97533m} 4.97533e-3
+netlist_value netlist_junction_area {dict get [kit_junction 0.0] area} 70.13e-18
+netlist_value netlist_junction_edge {dict get [kit_junction 0.6] edge} 390.2817833355707e-18
+netlist_value netlist_junction_corner {dict get [kit_junction 0.6] corner} 4435.404924608504e-18
+netlist_must_fail netlist_open {if {[resistance {a n 10 m b 10} a b] eq ""} { error "no path" }}
+netlist_must_fail netlist_number_garbled {number 3.4q}
+netlist_must_fail netlist_junction_no_kit {
+    set kit $env(PDK_ROOT)
+    set env(PDK_ROOT) /nonexistent
+    set status [catch {kit_junction 0.6} message]
+    set env(PDK_ROOT) $kit
+    if {$status} { error $message }
+}
+interp delete $netlist
+
 puts ""
 puts "$passed passed, $failed failed"
 if {$missed} { puts "$missed listed misses" }
