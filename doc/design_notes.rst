@@ -1895,8 +1895,8 @@ Fix
    at tt on this netlist (``signoff sim``, one run beside other runs on the
    machine) read 253.24 mV with ``cmp`` high and the drive -0.023 deg from
    the tone, in 128 s of wall time, against 265.5 mV on Magic's netlist in
-   the clean-clone ``.ci/run`` of e09fe08; the 4.6% less follows the
-   gain.
+   the clean-clone ``.ci/run`` of e09fe08, 4.6% less, of which the gain's
+   0.34 dB at tt is 3.8%.
 
    ``signoff/ampmod.toml`` now judges the gain on the same netlist, with
    the core's bias from the bias cell's schematic instead of an ideal
