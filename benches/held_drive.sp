@@ -33,6 +33,8 @@ xdut vdd 0 inp inn ref vout vmid cmp band1 band0 code2 code1 code0 half sel pol
 set num_threads=1
 save v(src_p) v(src_n) v(xdut.drv_p) v(vdd) v(vout) v(vmid) v(cmp_buf)
 tran $&max_step 5m 0 $&max_step
+* cost of the run
+rusage totiter traniter tranpoints accept rejected loadtime trantime
 let last_time = time[length(time) - 1]
 if last_time < 4.99m
   echo "held_drive: transient stopped early"

@@ -143,6 +143,8 @@ let tone_rad = tone_deg * pi / 180
 alter vtone_phase dc = $&tone_rad
 delete all
 resume
+* cost of the run
+rusage totiter traniter tranpoints accept rejected loadtime trantime
 let last_time = time[length(time) - 1]
 if last_time < 0.0314
   echo "lockon: transient stopped early"

@@ -34,6 +34,8 @@ save v(vout) v(vmid) v(xdut.xcmp.fp) v(xdut.xcmp.fn)
 * the limiter starts within 0.25 ms and the filter's tau is up to 0.78 ms
 * (slow), so the last millisecond follows more than 6 tau of settling
 tran $&max_step 6m 0 $&max_step
+* cost of the run
+rusage totiter traniter tranpoints accept rejected loadtime trantime
 let last_time = time[length(time) - 1]
 if last_time < 0.00599
   echo "output_offset: transient stopped early"

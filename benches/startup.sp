@@ -52,6 +52,8 @@ xdut vdd 0 inp inn ref vout vmid cmp band1 band0 code2 code1 code0 half sel pol
 set num_threads=1
 save v(xdut.xbias.ng) v(xdut.drv_p) v(vdd)
 tran $&max_step 800u 0 $&max_step
+* cost of the run
+rusage totiter traniter tranpoints accept rejected loadtime trantime
 let last_time = time[length(time) - 1]
 if last_time < 799u
   echo "startup: transient stopped early"

@@ -34,6 +34,8 @@ set num_threads=1
 set xtrtol=7
 save v(xdut.drv_p) v(vdd) v(vout) v(vmid)
 tran $&max_step 10.5m 0 $&max_step
+* cost of the run
+rusage totiter traniter tranpoints accept rejected loadtime trantime
 
 let drv = v(xdut.drv_p)
 let supply = v(vdd)

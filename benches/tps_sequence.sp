@@ -58,6 +58,8 @@ save v(tps_out)
 * the sequence
 let stop_time = 10 * hold
 tran 0.2u $&stop_time 0 0.2u
+* cost of the run
+rusage totiter traniter tranpoints accept rejected loadtime trantime
 let last_time = time[length(time) - 1]
 if last_time < stop_time - 1n
   echo "tps_sequence: transient stopped early"
