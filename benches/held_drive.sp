@@ -1,6 +1,7 @@
 * foglid sign chain, drive held near phase with the tone
 .include spice/foglid.spice
 .include benches/transient.inc
+.include benches/logic_out.inc
 
 .param freq=20k
 .param amplitude=1m
@@ -18,10 +19,10 @@ rsrc_n src_n inn 10k
 vref ref_src 0 dc {0.6 * vdd} sin({0.6 * vdd} 0.12 {freq})
 rref ref_src ref 1k
 
-* logic state I+, code 16, band 10, through kit buffers
+* logic state I+, code 16, band 10, through the logic's output resistance
 .include benches/code16.inc
-xbuf_s sel 0 vdd_logic 0 sg13g2_buf_1
-xbuf_p pol 0 vdd_logic 0 sg13g2_buf_1
+rs sel 0 {logic_low_r}
+rp pol 0 {logic_low_r}
 xbuf_cmp cmp_buf cmp vdd_logic 0 sg13g2_buf_1
 
 xdut vdd 0 inp inn ref vout vmid cmp band1 band0 code2 code1 code0 half sel pol

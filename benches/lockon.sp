@@ -1,6 +1,7 @@
 * foglid lock-on, whole circuit with the alignment logic acting
 .include spice/foglid.spice
 .include benches/transient.inc
+.include benches/logic_out.inc
 
 .param freq=20k
 .param amplitude=1m
@@ -17,7 +18,7 @@
 .csparam tone_start={tone_start}
 .csparam clock_delay={clock_delay}
 
-* supplies: analog alone in vdd, logic and its buffers in vdd_logic
+* supplies: analog alone in vdd, the comparator's buffer in vdd_logic
 vdd vdd 0 {vdd}
 vdd_logic vdd_logic 0 {vdd}
 
@@ -34,15 +35,13 @@ rsrc_n src_n inn 10k
 vref ref_src 0 dc {0.6 * vdd} sin({0.6 * vdd} {ref_amplitude} {freq})
 rref ref_src ref 1k
 
-* clock and reset through kit buffers, static band pins through 1 kOhm
-vclk clk_src 0 pulse(0 {vdd} {clock_delay} 20n 20n 1.25m 2.5m)
-vrst rst_src 0 pwl(0 {vdd} 10u {vdd} 10.02u 0 0.2m 0 0.20002m {vdd})
+* clock and reset straight into the logic's bridge, static band pins through 1 kOhm
+vclk clk 0 pulse(0 {vdd} {clock_delay} 20n 20n 1.25m 2.5m)
+vrst rst_n 0 pwl(0 {vdd} 10u {vdd} 10.02u 0 0.2m 0 0.20002m {vdd})
 vband1 band1_src 0 {vdd}
 vband0 band0_src 0 0
 rband1 band1_src band1 1k
 rband0 band0_src band0 1k
-xbuf_clk clk clk_src vdd_logic 0 sg13g2_buf_1
-xbuf_rst rst_n rst_src vdd_logic 0 sg13g2_buf_1
 xbuf_cmp cmp_buf cmp vdd_logic 0 sg13g2_buf_1
 
 * alignment logic, RTL in Icarus
@@ -60,36 +59,37 @@ adac [c4 c3 c2 c1 c0 h s p l
 + seg3_on_d seg2_on_d seg1_on_d seg3_code2_on_d seg2_code2_on_d seg1_code2_on_d
 + seg3_code1_on_d seg2_code1_on_d seg1_code1_on_d seg3_code0_on_d seg2_code0_on_d seg1_code0_on_d
 + seg3_half_on_d seg2_half_on_d seg1_half_on_d]
-+ [code4_l code3_l code2_l code1_l code0_l half_l sel_l pol_l locked
++ [code4 code3 code2_l code1_l code0_l half_l sel_l pol_l locked
 + seg3_on_l seg2_on_l seg1_on_l seg3_code2_on_l seg2_code2_on_l seg1_code2_on_l
 + seg3_code1_on_l seg2_code1_on_l seg1_code1_on_l seg3_code0_on_l seg2_code0_on_l seg1_code0_on_l
 + seg3_half_on_l seg2_half_on_l seg1_half_on_l] from_logic
-.model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
-xbuf_c4 code4 code4_l vdd_logic 0 sg13g2_buf_1
-xbuf_c3 code3 code3_l vdd_logic 0 sg13g2_buf_1
-xbuf_c2 code2 code2_l vdd_logic 0 sg13g2_buf_1
-xbuf_c1 code1 code1_l vdd_logic 0 sg13g2_buf_1
-xbuf_c0 code0 code0_l vdd_logic 0 sg13g2_buf_1
-xbuf_h half half_l vdd_logic 0 sg13g2_buf_1
-xbuf_s sel sel_l vdd_logic 0 sg13g2_buf_1
-xbuf_p pol pol_l vdd_logic 0 sg13g2_buf_1
+.model from_logic dac_bridge out_low=0 out_high={vdd} t_rise={logic_rise} t_fall={logic_fall}
+
+* each line into the circuit through the logic's output resistance; code4
+* and code3 reach it only through the decoded segment lines, and locked not at all
+rc2 code2_l code2 {logic_r}
+rc1 code1_l code1 {logic_r}
+rc0 code0_l code0 {logic_r}
+rh half_l half {logic_r}
+rs sel_l sel {logic_r}
+rp pol_l pol {logic_r}
 
 * bank pieces of segments 1 to 3
-xbuf_seg1_on seg1_on seg1_on_l vdd_logic 0 sg13g2_buf_1
-xbuf_seg1_code2_on seg1_code2_on seg1_code2_on_l vdd_logic 0 sg13g2_buf_1
-xbuf_seg1_code1_on seg1_code1_on seg1_code1_on_l vdd_logic 0 sg13g2_buf_1
-xbuf_seg1_code0_on seg1_code0_on seg1_code0_on_l vdd_logic 0 sg13g2_buf_1
-xbuf_seg1_half_on seg1_half_on seg1_half_on_l vdd_logic 0 sg13g2_buf_1
-xbuf_seg2_on seg2_on seg2_on_l vdd_logic 0 sg13g2_buf_1
-xbuf_seg2_code2_on seg2_code2_on seg2_code2_on_l vdd_logic 0 sg13g2_buf_1
-xbuf_seg2_code1_on seg2_code1_on seg2_code1_on_l vdd_logic 0 sg13g2_buf_1
-xbuf_seg2_code0_on seg2_code0_on seg2_code0_on_l vdd_logic 0 sg13g2_buf_1
-xbuf_seg2_half_on seg2_half_on seg2_half_on_l vdd_logic 0 sg13g2_buf_1
-xbuf_seg3_on seg3_on seg3_on_l vdd_logic 0 sg13g2_buf_1
-xbuf_seg3_code2_on seg3_code2_on seg3_code2_on_l vdd_logic 0 sg13g2_buf_1
-xbuf_seg3_code1_on seg3_code1_on seg3_code1_on_l vdd_logic 0 sg13g2_buf_1
-xbuf_seg3_code0_on seg3_code0_on seg3_code0_on_l vdd_logic 0 sg13g2_buf_1
-xbuf_seg3_half_on seg3_half_on seg3_half_on_l vdd_logic 0 sg13g2_buf_1
+rseg1_on seg1_on_l seg1_on {logic_r}
+rseg1_code2_on seg1_code2_on_l seg1_code2_on {logic_r}
+rseg1_code1_on seg1_code1_on_l seg1_code1_on {logic_r}
+rseg1_code0_on seg1_code0_on_l seg1_code0_on {logic_r}
+rseg1_half_on seg1_half_on_l seg1_half_on {logic_r}
+rseg2_on seg2_on_l seg2_on {logic_r}
+rseg2_code2_on seg2_code2_on_l seg2_code2_on {logic_r}
+rseg2_code1_on seg2_code1_on_l seg2_code1_on {logic_r}
+rseg2_code0_on seg2_code0_on_l seg2_code0_on {logic_r}
+rseg2_half_on seg2_half_on_l seg2_half_on {logic_r}
+rseg3_on seg3_on_l seg3_on {logic_r}
+rseg3_code2_on seg3_code2_on_l seg3_code2_on {logic_r}
+rseg3_code1_on seg3_code1_on_l seg3_code1_on {logic_r}
+rseg3_code0_on seg3_code0_on_l seg3_code0_on {logic_r}
+rseg3_half_on seg3_half_on_l seg3_half_on {logic_r}
 
 xdut vdd 0 inp inn ref vout vmid cmp band1 band0 code2 code1 code0 half sel pol
 + seg1_on seg1_code2_on seg1_code1_on seg1_code0_on seg1_half_on

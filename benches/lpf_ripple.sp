@@ -1,5 +1,6 @@
 lpf_ripple: filter and comparator inputs with 2 mV in quadrature through the amplifier-modulator
 .include spice/lpf.spice
+.include benches/logic_out.inc
 
 vdd vdd 0 {vdd}
 
@@ -12,11 +13,11 @@ vtone_n src_n 0 dc 0.35 sin(0.35 -1m 20k)
 rsrc_p src_p inp 10k
 rsrc_n src_n inn 10k
 
-* drive 90 deg behind the tone, through kit buffers
-vdrv_p drv_p_src 0 pulse({vdd} 0 12.5u 20n 20n 24.98u 50u)
-vdrv_n drv_n_src 0 pulse(0 {vdd} 12.5u 20n 20n 24.98u 50u)
-xbuf_p drv_p drv_p_src vdd 0 sg13g2_buf_1
-xbuf_n drv_n drv_n_src vdd 0 sg13g2_buf_1
+* drive 90 deg behind the tone, through the logic's output resistance
+vdrv_p drv_p_src 0 pulse({vdd} 0 12.5u {logic_fall} {logic_rise} {25u - (logic_rise + logic_fall) / 2} 50u)
+vdrv_n drv_n_src 0 pulse(0 {vdd} 12.5u {logic_rise} {logic_fall} {25u - (logic_rise + logic_fall) / 2} 50u)
+rdrv_p drv_p_src drv_p {logic_r}
+rdrv_n drv_n_src drv_n {logic_r}
 
 xamp vdd 0 inp inn outp outn drv_p drv_n ib_amp shift_p shift_p shift_n shift_n ampmod
 xlpf vdd 0 outp outn vmid vout ib_lpf lpf

@@ -1,6 +1,7 @@
 * foglid filter output offset, drive running and no tone
 .include spice/foglid.spice
 .include benches/transient.inc
+.include benches/logic_out.inc
 
 .param freq=20k
 
@@ -18,8 +19,8 @@ rref ref_src ref 1k
 
 * code 16, band 10, I selected, polarity +
 .include benches/code16.inc
-xbuf_s sel 0 vdd_logic 0 sg13g2_buf_1
-xbuf_p pol 0 vdd_logic 0 sg13g2_buf_1
+rs sel 0 {logic_low_r}
+rp pol 0 {logic_low_r}
 xbuf_cmp cmp_buf cmp vdd_logic 0 sg13g2_buf_1
 
 xdut vdd 0 inp inn ref vout vmid cmp band1 band0 code2 code1 code0 half sel pol

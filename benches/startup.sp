@@ -1,6 +1,7 @@
 * foglid start-up after a 10 us supply ramp, bias and limiter
 .include spice/foglid.spice
 .include benches/transient.inc
+.include benches/logic_out.inc
 
 .param freq=20k
 .param ramp=10u
@@ -16,31 +17,32 @@ rsrc_n cm inn 10k
 bref ref_src 0 v = (0.6 + 0.1 * sin(6.283185307 * {freq} * time)) * v(vdd)
 rref ref_src ref 1k
 
-* logic held in its reset state (code 1, I+), band 10, through kit buffers
+* logic held in its reset state (code 1, I+), band 10, through the logic's
+* output resistance, its high lines following the supply
 vlogic_hi hi 0 pwl(0 0 {ramp} {vdd})
-xbuf_b1 band1 hi vdd 0 sg13g2_buf_1
-xbuf_b0 band0 0 vdd 0 sg13g2_buf_1
-xbuf_c2 code2 0 vdd 0 sg13g2_buf_1
-xbuf_c1 code1 0 vdd 0 sg13g2_buf_1
-xbuf_c0 code0 hi vdd 0 sg13g2_buf_1
-xbuf_h half 0 vdd 0 sg13g2_buf_1
-xbuf_seg1_on seg1_on 0 vdd 0 sg13g2_buf_1
-xbuf_seg1_code2_on seg1_code2_on 0 vdd 0 sg13g2_buf_1
-xbuf_seg1_code1_on seg1_code1_on 0 vdd 0 sg13g2_buf_1
-xbuf_seg1_code0_on seg1_code0_on 0 vdd 0 sg13g2_buf_1
-xbuf_seg1_half_on seg1_half_on 0 vdd 0 sg13g2_buf_1
-xbuf_seg2_on seg2_on 0 vdd 0 sg13g2_buf_1
-xbuf_seg2_code2_on seg2_code2_on 0 vdd 0 sg13g2_buf_1
-xbuf_seg2_code1_on seg2_code1_on 0 vdd 0 sg13g2_buf_1
-xbuf_seg2_code0_on seg2_code0_on 0 vdd 0 sg13g2_buf_1
-xbuf_seg2_half_on seg2_half_on 0 vdd 0 sg13g2_buf_1
-xbuf_seg3_on seg3_on 0 vdd 0 sg13g2_buf_1
-xbuf_seg3_code2_on seg3_code2_on 0 vdd 0 sg13g2_buf_1
-xbuf_seg3_code1_on seg3_code1_on 0 vdd 0 sg13g2_buf_1
-xbuf_seg3_code0_on seg3_code0_on 0 vdd 0 sg13g2_buf_1
-xbuf_seg3_half_on seg3_half_on 0 vdd 0 sg13g2_buf_1
-xbuf_s sel 0 vdd 0 sg13g2_buf_1
-xbuf_p pol 0 vdd 0 sg13g2_buf_1
+rb1 band1 hi {logic_high_r}
+rb0 band0 0 {logic_low_r}
+rc2 code2 0 {logic_low_r}
+rc1 code1 0 {logic_low_r}
+rc0 code0 hi {logic_high_r}
+rh half 0 {logic_low_r}
+rseg1_on seg1_on 0 {logic_low_r}
+rseg1_code2_on seg1_code2_on 0 {logic_low_r}
+rseg1_code1_on seg1_code1_on 0 {logic_low_r}
+rseg1_code0_on seg1_code0_on 0 {logic_low_r}
+rseg1_half_on seg1_half_on 0 {logic_low_r}
+rseg2_on seg2_on 0 {logic_low_r}
+rseg2_code2_on seg2_code2_on 0 {logic_low_r}
+rseg2_code1_on seg2_code1_on 0 {logic_low_r}
+rseg2_code0_on seg2_code0_on 0 {logic_low_r}
+rseg2_half_on seg2_half_on 0 {logic_low_r}
+rseg3_on seg3_on 0 {logic_low_r}
+rseg3_code2_on seg3_code2_on 0 {logic_low_r}
+rseg3_code1_on seg3_code1_on 0 {logic_low_r}
+rseg3_code0_on seg3_code0_on 0 {logic_low_r}
+rseg3_half_on seg3_half_on 0 {logic_low_r}
+rs sel 0 {logic_low_r}
+rp pol 0 {logic_low_r}
 xbuf_cmp cmp_buf cmp vdd 0 sg13g2_buf_1
 
 xdut vdd 0 inp inn ref vout vmid cmp band1 band0 code2 code1 code0 half sel pol

@@ -1,6 +1,7 @@
 * foglid tone path, drive edges with the logic state held
 .include spice/foglid.spice
 .include benches/transient.inc
+.include benches/logic_out.inc
 
 .param freq=20k
 .param amplitude=1m
@@ -18,10 +19,10 @@ vref ref_src 0 dc {0.6 * vdd} sin({0.6 * vdd} 0.12 {freq})
 rref ref_src ref 1k
 
 * code 16, band 10, I selected; 0.5 ms to settle, then 10 ms, the polarity flipping halfway
-vpol pol_src 0 pwl(0 0 {flip_time} 0 {flip_time + 20n} {vdd})
+vpol pol_src 0 pwl(0 0 {flip_time} 0 {flip_time + logic_rise} {vdd})
 .include benches/code16.inc
-xbuf_s sel 0 vdd_logic 0 sg13g2_buf_1
-xbuf_p pol pol_src vdd_logic 0 sg13g2_buf_1
+rs sel 0 {logic_low_r}
+rp pol_src pol {logic_r}
 xbuf_cmp cmp_buf cmp vdd_logic 0 sg13g2_buf_1
 
 xdut vdd 0 inp inn ref vout vmid cmp band1 band0 code2 code1 code0 half sel pol
