@@ -408,3 +408,79 @@ netlists, benches, fault patches and the kit's Magic extraction rules.
        and without 203 fF on xp and xn: common-mode margin 59.81 against
        58.12 deg, gain 39.506 dB both (design notes). Row ``gain`` of
        ``signoff/ampmod.toml`` with wire resistance: 38.86 dB at fast.
+
+Review of the drawn core and the model landing
+----------------------------------------------
+
+The landed project was read with its netlists, layout script, model and
+its decks, logic and flow benches, configurations and documents, with a
+clean-clone CI run, a profile of the whole-circuit decks, and lock-on
+runs at tone frequencies and start phases that the project does not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R25
+     - The reference deck of the bench ``model`` runs 64 AC points for
+       the shifter table and two for the splitter with no check at each.
+       A three-point deck of that shape whose second AC fails printed the
+       first point's phase again and exited 0, and ``tools/model.tcl``
+       read errors on standard output only, while ngspice writes them to
+       standard error. The model's rows could be judged on a corrupted
+       table.
+     - serious
+     - Every analysis in the model's decks sets its results to an
+       impossible value first and checks them after, and any error on
+       either of ngspice's streams ends the bench with exit 1.
+     - Project tests in ``tests/run.tcl``: a deck in ``tests/cases``
+       whose second AC point fails ends the model bench's deck path with
+       exit 1.
+   * - R26
+     - ``tests/logic_tb.sv`` held each lock within 8 deg against a
+       3.5 deg step, so a search whose last bit is never cleared ended on
+       codes 15 and 11 instead of 14 and 10 and passed all 18 checks.
+     - serious
+     - The testbench predicts the exact final code from the model's
+       shifter table and checks each trial's decision against the sign of
+       the filter output at its edge.
+     - Planted fault ``align_last_bit`` (the last search bit never
+       cleared), aimed at row ``logic_bench`` beside ``align_no_wait``.
+   * - R27
+     - The clean-clone CI of e09fe08 took 105 of its 120 min on 8 cores
+       and 625 CPU-min, which a machine of 2 cores cannot land. Device
+       evaluation is 84% of a whole-circuit run; Magic's netlist makes
+       each finger a device (186 MOSFETs against the schematic's 76), 26
+       kit buffers in the lock-on deck carry lines that switch nine times
+       in 31.5 ms, and ``model_edges`` ran three lock-ons that ``lockon``
+       already runs, last of all.
+     - serious
+     - The core simulated from the project's own extracted netlist (23
+       MOSFETs), the logic's lines driven by their bridges through the
+       logic's output resistance, a largest step of 0.5 us where every
+       run finishes, and the model's edge comparison inside ``lockon`` at
+       the nominal sample.
+     - CI's wall and CPU time in the README; each whole-circuit bench
+       prints its iterations, time points and device-load time
+       (``rusage``) in its log.
+   * - R28
+     - Every whole-circuit row simulated the core with capacitance only,
+       without the input pair's n-wells (about 294 fF a side for the
+       520 um pair) and the wire resistance of R_x and R_L, and
+       ``signoff/ampmod.toml`` biased the core from an ideal source.
+     - moderate
+     - ``layout/extract.tcl`` carries each well's junction capacitance
+       from its drawn area and edge with the kit's n-well data (303 fF a
+       side at xp's bias at fast) and the connections' resistance from
+       Magic's resistance extraction; the core's own configuration uses
+       the same netlist and the bias cell.
+     - ``fvf_loop``, ``ampmod_ac`` and ``ampmod_noise`` at every corner
+       on Magic's netlist and on the project's (design notes, the core's
+       own extracted netlist): gain at fast 39.17 against 39.64 dB,
+       common-mode margin at fast 51.11 against 54.93 deg; row ``gain``
+       of ``signoff/ampmod.toml`` at fast 39.17 dB against 38.95 dB.
