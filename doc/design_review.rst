@@ -480,7 +480,7 @@ runs at tone frequencies and start phases that the project does not run.
        Magic's resistance extraction; the core's own configuration uses
        the same netlist and the bias cell.
      - ``fvf_loop``, ``ampmod_ac`` and ``ampmod_noise`` at every corner
-       on Magic's netlist and on the project's (design notes, the core's
-       own extracted netlist): gain at fast 39.17 against 39.64 dB,
+       on Magic's netlist and on the project's (design notes, cost of
+       the finger-by-finger core netlist): gain at fast 39.17 against 39.64 dB,
        common-mode margin at fast 51.11 against 54.93 deg; row ``gain``
        of ``signoff/ampmod.toml`` at fast 39.17 dB against 38.95 dB.
