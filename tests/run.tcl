@@ -348,6 +348,56 @@ if {[catch {exec iverilog -g2012 -s run -o $model {*}$model_sources 2>@1} output
 }
 
 
+# the model bench's deck path on three ac points of an RC low-pass; a point
+# whose operating point fails must end the bench with exit 1, whether the
+# deck checks its result or only ngspice's error stream shows it
+proc deck_case {name second_load checked} {
+    global root work
+    set folder [file join $work $name]
+    file delete -force $folder
+    file mkdir $folder
+    set handle [open [file join $root tests cases model_ac_points.sp]]
+    set text [read $handle]
+    close $handle
+    set text [string map [list ".param load=1 second_load=1 checked=1" \
+                              ".param load=1 second_load=$second_load checked=$checked"] $text]
+    set deck [file join $folder points.sp]
+    set handle [open $deck w]
+    puts -nonewline $handle $text
+    close $handle
+    foreach {entry file} {HEADER header.spice NETLIST cells.spice} {
+        set path [file join $folder $file]
+        set handle [open $path w]
+        puts $handle "* empty"
+        close $handle
+        set ::env(SIGNOFF_$entry) $path
+    }
+    set ::env(SIGNOFF_DIR) $folder
+    set result [run_script model.tcl --deck $deck]
+    foreach entry {HEADER NETLIST DIR} { unset ::env(SIGNOFF_$entry) }
+    return [concat $result [list $deck]]
+}
+
+lassign [deck_case model_deck_points 1 1] code output
+set ok [expr {$code == 0}]
+foreach {hz expected} {10k 3.5953 20k 7.1625 30k 10.6747} {
+    set value [figure $output lag_$hz]
+    if {![string is double -strict $value] || abs($value - $expected) > 0.001} { set ok 0 }
+}
+check model_deck_points $ok "exit $code: $output"
+
+lassign [deck_case model_deck_failed_point 0 1] code output
+check model_deck_failed_point [expr {$code == 1 && ![regexp -line {^lag_} $output]}] "exit $code: $output"
+
+# without the deck's check ngspice exits 0 and repeats the first point's lag
+lassign [deck_case model_deck_error_stream 0 0] code output deck
+check model_deck_error_stream [expr {$code == 1 && ![regexp -line {^lag_} $output]}] "exit $code: $output"
+set status [catch {exec ngspice -b $deck 2>@1} output]
+set first [figure $output lag_10k]
+set second [figure $output lag_20k]
+check model_deck_stale_point [expr {$status == 0 && $first ne "" && $first eq $second}] \
+    "ngspice alone: status $status, lags '$first' and '$second'"
+
 # model figures: lag and demodulated gain from three means, known answers
 proc model_figures {args} {
     global root

@@ -25,25 +25,37 @@ rsn tonen inn 10k
 set num_threads=1
 save outp outn vout vmid
 
+* each analysis starts from no plot, so one that fails leaves its results
+* at their impossible values instead of reading the previous plot
+
 * filter offset, against the modulator's own output offset
+destroy all
+let out_op = 1e9
+let in_op = 1e9
 op
 let out_op = v(vout) - v(vmid)
 let in_op = v(outp) - v(outn)
+if out_op > 1e6 | in_op > 1e6
+  echo "core: the operating point failed"
+  quit 1
+end
 set out_op = "$&out_op"
 set in_op = "$&in_op"
 
+destroy all
+let lpf_gain = -1
+let mod_gain_db = -1000
+let lpf_pole_hz = -1
 ac dec 20 1 1meg
 let mod_db = db(v(outp) - v(outn))
 let ratio = (v(vout) - v(vmid)) / (v(outp) - v(outn))
 let ratio_db = db(ratio)
 let lpf_gain = mag(ratio[0])
 let pole_db = db(lpf_gain) - 3.0103
-let mod_gain_db = -1000
-let lpf_pole_hz = -1
 meas ac mod_gain_db find mod_db at=$&freq
 meas ac lpf_pole_hz when ratio_db=$&pole_db fall=1
-if mod_gain_db < -100 | lpf_pole_hz < 0
-  echo "core: a measurement failed"
+if lpf_gain < 0 | mod_gain_db < -100 | lpf_pole_hz < 0
+  echo "core: the ac analysis or a measurement failed"
   quit 1
 end
 let lpf_offset_v = $out_op - lpf_gain * $in_op
@@ -54,9 +66,15 @@ echo "lpf_pole_hz = $&lpf_pole_hz"
 echo "lpf_offset_v = $&lpf_offset_v"
 
 * output swing, switches held, differential input swept far past the linear range
+destroy all
+let mod_swing_v = -1
 dc vtonep -20m 20m 0.25m
 let swing = v(outp) - v(outn)
 let mod_swing_v = (vecmax(swing) - vecmin(swing)) / 2
+if mod_swing_v < 0 | length(swing) < 161
+  echo "core: the dc sweep failed"
+  quit 1
+end
 echo "mod_swing_v = $&mod_swing_v"
 .endc
 .end

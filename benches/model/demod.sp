@@ -48,6 +48,8 @@ xlpf vdd 0 outp outn vmid vout ib_lpf lpf
 set num_threads=1
 set xtrtol=7
 save v(src_p) v(src_n) v(drv_p) v(vdd) v(outp) v(outn) v(split_i) v(split_q)
+destroy all
+let last_time = -1
 tran $&max_step $&stop_d 0 $&max_step
 let last_time = time[length(time) - 1]
 if last_time < stop_d * 0.9999

@@ -40,15 +40,23 @@ xlim vdd 0 lim_in pol drv_p drv_n limiter
 .control
 set num_threads=1
 
-* lag of the shifter output behind the reference
+* lag of the shifter output behind the reference; each point starts from no
+* plot, so a failed analysis leaves its lag at an impossible value instead of
+* reading the previous point's plot
 set code = 0
 repeat 32
   alterparam code = $code
   foreach hbit 0 1
     alterparam hbit = $hbit
     reset
+    destroy all
+    let lag = 1e9
     ac lin 1 $&freq $&freq
     let lag = -180/pi*cph(v(tps_out)/v(source))
+    if lag > 1e6
+      echo "reference: the ac point at code $code, half $hbit failed"
+      quit 1
+    end
     echo "tps: $code $hbit $&lag"
   end
   let next = $code + 1
@@ -60,13 +68,25 @@ alterparam code = 16
 alterparam hbit = 0
 alterparam select = 0
 reset
+destroy all
+let phase_i = 1e9
 ac lin 1 $&freq $&freq
 let phase_i = 180/pi*cph(v(split_i)/v(tps_out))
+if phase_i > 1e6
+  echo "reference: the ac point of the splitter's I output failed"
+  quit 1
+end
 set phase_i = "$&phase_i"
 alterparam select = 1
 reset
+destroy all
+let lead = 1e9
 ac lin 1 $&freq $&freq
 let lead = 180/pi*cph(v(split_q)/v(tps_out)) - $phase_i
+if lead > 1e6
+  echo "reference: the ac point of the splitter's Q output failed"
+  quit 1
+end
 echo "split_lead_deg = $&lead"
 
 * reset state's drive behind the reference sine, after the limiter's start-up
@@ -74,14 +94,17 @@ alterparam code = 1
 alterparam hbit = 0
 alterparam select = 0
 reset
+destroy all
 let stop_time = 1.45m
+let last_time = -1
 tran $&max_step $&stop_time 0 $&max_step
+let last_time = time[length(time) - 1]
 
 * the window that the lock-on deck reads before its tone starts, in the
 * transient's plot
 let drive_from = 0.9m
 let drive_to = 1.45m
-if time[length(time) - 1] < drive_to * 0.9999
+if last_time < drive_to * 0.9999
   echo "reference: transient stopped early"
   quit 1
 end
