@@ -87,8 +87,80 @@ module logic_tb;
             end
         end
 
+        // The search's trials, edges 5 to 9 after a release: the bit on trial
+        // kept means cmp was high, and the filter output at that edge must
+        // have had the same sign.
+        wire        loop_rst_n = rst_n & short_rst_n;
+        int         edge_count = 0;
+        int         trials = 0;
+        real        trial_mv [0:4];
+        logic       trial_kept [0:4];
+
+        always @(negedge loop_rst_n) begin
+            edge_count = 0;
+            trials     = 0;
+        end
+
+        always @(posedge clk) begin
+            real edge_vf;
+            int  bit_number;
+            if (loop_rst_n) begin
+                edge_count++;
+                if (edge_count >= 5 && edge_count <= 9) begin
+                    edge_vf    = vf;
+                    bit_number = 9 - edge_count;
+                    #1;
+                    trial_mv[edge_count - 5]   = 1e3 * edge_vf;
+                    trial_kept[edge_count - 5] = code[bit_number];
+                    trials++;
+                end
+            end
+        end
+
+        // the lock that the model's table predicts: each decision is the sign
+        // of the settled filter output, cos(theta - lag), at that state
+        function automatic real theta(input int code_value, input bit half_value, input bit sel_value,
+                                      input bit pol_value);
+            return wrap_deg(loop.reference.psi(code_value, half_value, sel_value, pol_value)
+                            - loop.reference.psi(1, 1'b0, 1'b0, 1'b0) + start_deg);
+        endfunction
+
+        function automatic bit high(input int code_value, input bit sel_value, input bit pol_value);
+            return $cos((theta(code_value, 1'b0, sel_value, pol_value) - mod_lag_deg) * PI / 180.0) > 0.0;
+        endfunction
+
+        // the search state from the two quadrant tests (I+ then Q+, at code 1),
+        // as the logic's table gives it, then the binary search on the code
+        task automatic predict(output logic [4:0] lock_code, output logic lock_sel, output logic lock_pol,
+                               output real margin_deg);
+            logic first, second, search_sel, search_pol;
+            real  distance;
+            first  = high(1, 1'b0, 1'b0);
+            second = high(1, 1'b1, 1'b0);
+            case ({first, second})
+                2'b11: {search_sel, search_pol} = 2'b00;
+                2'b01: {search_sel, search_pol} = 2'b10;
+                2'b00: {search_sel, search_pol} = 2'b01;
+                2'b10: {search_sel, search_pol} = 2'b11;
+            endcase
+            lock_code  = 5'b10000;
+            margin_deg = 180.0;
+            for (int bit_number = 4; bit_number >= 0; bit_number--) begin
+                distance = wrap_deg(theta(lock_code, 1'b0, search_sel, search_pol) - mod_lag_deg);
+                margin_deg = $min(margin_deg, $abs($abs(distance) - 90.0));
+                if (!high(lock_code, search_sel, search_pol)) lock_code[bit_number] = 1'b0;
+                if (bit_number > 0) lock_code[bit_number - 1] = 1'b1;
+            end
+            lock_sel = ~search_sel;
+            lock_pol = search_sel ^ search_pol;
+        endtask
+
         task automatic check_lock(input string name);
-            real lock_edge_ns, mean_mv;
+            real        lock_edge_ns, mean_mv, margin_deg;
+            logic [4:0] expected_code;
+            logic       expected_sel, expected_pol;
+            bit         agree;
+            string      record;
             lock_edge_ns = window_from_ns - 3.5e6;
             mean_mv = vf_count > 0 ? 1e3 * vf_sum / vf_count : 0.0;
             check({name, ", lock edge"}, locked === 1'b1 && lock_ns == lock_edge_ns,
@@ -98,6 +170,19 @@ module logic_tb;
                   theta_deg <= LIMIT_DEG,
                   $sformatf("%0.2f deg at code %0d, sel %b, pol %b", theta_deg, code, sel, pol));
             check({name, ", output"}, vf_count > 0 && mean_mv > 0.0, $sformatf("%0.1f mV", mean_mv));
+
+            predict(expected_code, expected_sel, expected_pol, margin_deg);
+            check({name, ", code"}, code === expected_code && half === 1'b1 && sel === expected_sel &&
+                  pol === expected_pol,
+                  $sformatf("code %0d, half %b, sel %b, pol %b; the table gives code %0d, sel %b, pol %b (trials %0.2f deg or more from a zero)",
+                            code, half, sel, pol, expected_code, expected_sel, expected_pol, margin_deg));
+            agree = trials == 5;
+            record = "";
+            for (int trial = 0; trial < 5; trial++) begin
+                if (trial_kept[trial] !== (trial_mv[trial] > 0.0)) agree = 1'b0;
+                record = {record, $sformatf(" %b/%0.1f", trial_kept[trial], trial_mv[trial])};
+            end
+            check({name, ", trials"}, agree, $sformatf("%0d trials, bit kept / filter mV at its edge:%s", trials, record));
         endtask
     end
 

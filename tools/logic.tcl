@@ -46,8 +46,8 @@ foreach line [split $output "\n"] {
 if {![regexp -line {^logic_tb: (\d+) checks, (\d+) failed$} $output -> checks failures]} {
     fail "no summary from logic_tb:\n$output"
 }
-if {$checks != 18 || $lines != $checks || $failed_lines != $failures} {
-    fail "logic_tb printed $lines of 18 checks ($checks counted, $failed_lines failed against $failures):\n$output"
+if {$checks != 30 || $lines != $checks || $failed_lines != $failures} {
+    fail "logic_tb printed $lines of 30 checks ($checks counted, $failed_lines failed against $failures):\n$output"
 }
 
 # reset test of the logic alone
