@@ -61,8 +61,9 @@ lockon: all
 	signoff sim signoff/foglid.toml lockon --corner tt --samples 0
 
 # A lock-on from another start phase misses the start_phase rows, which judge
-# the specification's start of -122 deg, so signoff sim exits 1; such a target
-# passes when each of its runs reached its end and printed its residual phase.
+# the specification's start of -122 deg, and one at another clock delay has no
+# model to compare its edges with, so signoff sim exits 1; such a target passes
+# when each of its runs reached its end and printed its residual phase.
 # $(call lockon_at,corner,--at values,name,number of runs)
 comma := ,
 define lockon_at
@@ -72,7 +73,7 @@ endef
 
 # the lock at two clock-to-tone phases, a quarter of the tone period apart
 lockon-phases: all
-	signoff sim signoff/foglid.toml lockon --corner tt --samples 0 --at clock_delay=2.0m,2.0125m --out build/signoff/lockon-phases
+	$(call lockon_at,tt,clock_delay=2.0m$(comma)2.0125m,lockon-phases,2)
 
 # the locked output at slow, 2.5 ms (early_mv) and 4 ms (output_mv) after the final switch
 lockon-read: all

@@ -299,8 +299,9 @@ The lag is measured by a deck that demodulates: the extracted core with
 its filter load and the limiter's drive, the tone at 0 and 90 deg, and
 the angle of the two mean outputs. The AC phase of the modulator includes
 its output pole, which the demodulated mean does not see. The bench
-``model_edges`` runs the whole circuit's lock-on at the same corner and
-sets the filter output at each clock edge beside the model's; the largest
+``lockon`` runs the model beside the whole circuit's lock-on at each
+corner's nominal sample and sets the filter output at each clock edge
+beside the model's; the largest
 difference over the five search trials is held within 4.6 mV, which is
 1 deg of drive phase near the zero with the 2 mV tone. It was -0.14 mV at
 typical, 0.40 mV at slow and -1.05 mV at fast.

@@ -1777,3 +1777,76 @@ Fix
    The deck sets them after the transient. ``signoff sim`` of ``model`` at
    typical then read the window and gave the figures of the clean-clone
    ``.ci/run`` of e09fe08 (ref_drive_deg 18.001, 1.7021 deg, -0.786 %).
+
+Failed AC point read as the previous point
+------------------------------------------
+
+Symptom
+   ``tests/cases/model_ac_points.sp`` with its checks left out, three AC
+   points of an RC low-pass whose second point's operating point fails,
+   printed ``lag_20k = 3.59527``, the lag of the 10 kHz point, and
+   ngspice exited 0. The shifter table of ``benches/model/reference.sp``
+   (64 points) and its two splitter points had the same shape, and
+   ``tools/model.tcl`` read ``Error`` on stdout only.
+
+Cause
+   A failed ``ac`` makes no plot, so the ``let`` after it reads the
+   previous point's plot. ngspice goes on with the control block and
+   writes its errors on stderr, which the script saved and never read.
+   Whether ngspice then exits 1 depends on the last analysis of the deck
+   ("no simulations run" after a failed last point), so the exit status
+   alone is no sign.
+
+Fix
+   Every analysis in the model decks starts from no plot (``destroy
+   all``) with its results set to impossible values, and the deck exits
+   1 with a message if one is left afterwards. ``tools/model.tcl`` fails
+   on a line beginning with an error on either stream. ``tests/run.tcl``
+   runs the bench's deck path on the case deck with and without its
+   checks; both end with exit 1, and the clean deck reads 3.5953, 7.1625
+   and 10.6747 deg. ``signoff sim`` of ``model`` at typical wrote the same
+   parameter file as before the change.
+
+Logic bench blind to a one-code slip
+------------------------------------
+
+Symptom
+   With the last trial's bit never cleared in a scratch copy of
+   ``rtl/align.sv``, the bench ``logic`` passed all 18 checks: four loops
+   ended on code 15 (5.75 deg) and one on code 11 (4.75 deg) instead of
+   14 and 10, inside the 8 deg limit.
+
+Cause
+   Each lock was judged only by its residual against 8 deg, while a code
+   is a 3.5 deg step of the test table.
+
+Fix
+   The testbench predicts each lock's code, sel and pol from the model's
+   drive phase of each state, the tone's phase and the lag, and checks
+   that each trial kept its bit exactly when the filter output at its
+   edge was positive (30 checks). The slip is the planted fault
+   ``align_last_bit``: in a scratch copy with the patch the bench read 10
+   failures, with ``align_no_wait`` 14, and the clean tree 0 failures and
+   0 unknown reset bits.
+
+Lock-on comparison ran after every other bench
+----------------------------------------------
+
+Symptom
+   In the CI runs the three lock-on runs of ``model_edges`` started after
+   every other bench, and were the last half hour of the run, although
+   the bench was listed first.
+
+Cause
+   ``signoff run`` queues the runs in the order of the rows, those of an
+   included file first, and ignores the order of the benches (found with
+   a scratch configuration of short command and deck benches). The row
+   ``model_edge_difference`` is among the last rows of
+   ``signoff/foglid.toml``.
+
+Fix
+   The bench ``lockon`` is a command (``tools/model.tcl --lockon``) that
+   runs the lock-on deck at every corner and sample and, at the nominal
+   sample only, the model and the edge comparison beside it, so no
+   lock-on is run twice. Its first rows (lock_on to lock_fast) head the
+   locked limits file, so all 15 lock-on runs start first.

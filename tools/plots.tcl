@@ -22,13 +22,14 @@ proc find_runs {arguments} {
     set runs [dict create]
     foreach folder $arguments {
         if {![file isdirectory $folder]} { fail "$folder is not a folder" }
-        if {[file exists [file join $folder run.log]]} {
+        # a deck's run folder holds run.log, a command's command.log
+        if {[file exists [file join $folder run.log]] || [file exists [file join $folder command.log]]} {
             set candidates [list $folder]
         } else {
             set candidates [glob -nocomplain -type d [file join $folder spec * *]]
         }
         foreach run $candidates {
-            if {![file exists [file join $run run.log]]} continue
+            if {![file exists [file join $run run.log]] && ![file exists [file join $run command.log]]} continue
             set key [list [file tail [file dirname $run]] [file tail $run]]
             set run [file normalize $run]
             if {[dict exists $runs $key] && [dict get $runs $key] ne $run} {
@@ -473,8 +474,8 @@ proc code_steps {times codes} {
 proc lockon_plot {runs path} {
     set ::mvg {}
     set data [run_file $runs lockon tt lockon_wave.dat]
-    set log [run_file $runs lockon tt run.log]
-    set deck [run_file $runs lockon tt run.sp]
+    set log [run_file $runs lockon tt lockon.log]
+    set deck [run_file $runs lockon tt lockon.sp]
     lassign [read_columns $data {time output code_value}] times outputs codes
     finite $data [concat $times $outputs]
     if {[lindex $times end] < 31.4e-3} { fail "$data ends at [lindex $times end] s, short of 31.5 ms" }
@@ -489,7 +490,7 @@ proc lockon_plot {runs path} {
     set output_mv [log_figure $log output_mv]
     set lock_ms [log_figure $log lock_ms]
     set tone_mv [log_figure $log tone_mv]
-    set residual [log_figure [run_file $runs lockon tt post.log] phase_error_deg]
+    set residual [log_figure [run_file $runs lockon tt command.log] phase_error_deg]
     puts [format "lockon tt: code %d, residual %.3f deg, locked %.2f ms, output %.1f mV, after the drop %.2f mV" \
         [expr {round($code)}] $residual $lock_ms $output_mv $tone_mv]
 

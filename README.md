@@ -281,6 +281,16 @@ them is the extracted one. Nothing is shared with other benches or cached.
 | `reference.sp` | tps_deg at every code and half step (AC, splitter and limiter as the load), split_lead_deg at code 16, ref_drive_deg (the reset state's drive against the reference sine, a transient of 1.45 ms read from 0.9 ms, as the lock-on deck reads it before its tone) |
 | `comparator.sp` | cmp_hysteresis_v and cmp_offset_v (slow triangle), cmp_pole_hz (prefilter, AC) |
 
+Each analysis in these decks starts from no plot with its results set to
+impossible values, and the deck exits 1 with a message if one is still
+there afterwards, since ngspice goes on after a failed analysis and would
+otherwise print the previous plot's value. `tools/model.tcl` also fails
+on any line that begins with an error on either of ngspice's streams (it
+writes errors on stderr). `tests/run.tcl` runs the bench's deck path on
+`tests/cases/model_ac_points.sp`, three AC points of an RC low-pass whose
+second can be made to fail, with and without the deck's checks; both end
+the bench with exit 1.
+
 The lag is the angle of the two demodulated means, less the drive's phase
 that `tools/phase.tcl` reads in the first window; `tools/model_figures.tcl`
 does that arithmetic and the edge comparison below, and has its own tests.
@@ -289,14 +299,31 @@ model_tt, model_slow and model_fast and the agreement goals) and the
 rejection case (`rejection_error_pct`, row rejection). The bench takes about
 2 min at each corner.
 
-The bench `model_edges` runs the same, then the whole circuit's lock-on
-deck at that corner, and prints the filter output just ahead of each clock
-edge from both. Its row `model_edge_difference` holds the largest
-difference over the five search trials (edges 5 to 9) within 4.6 mV, which
-is 1 deg of drive phase near the zero with the 2 mV tone; the quadrant
-tests read 80 mV or more and are printed, not held. In the clean-clone
-`.ci/run` of e09fe08 the two agreed within 0.48 mV at every edge at slow
-and within 1.05 mV at fast, both on the same code at each corner.
+The bench `lockon` (`tools/model.tcl --lockon`) runs the whole circuit's
+lock-on deck `benches/lockon.sp` at every corner and mismatch sample,
+through the header and netlists that signoff writes, and prints the deck's
+figures with phase_error_deg and start_deg from `tools/phase.tcl` (the
+windows 26 to 31.5 ms and 3 to 4.45 ms). A parameter given with `signoff
+sim ... --at NAME=V` reaches the deck's `.param NAME` line, also one in
+`benches/transient.inc` (max_step); a name that the deck does not set
+fails the run. At the nominal sample alone (SIGNOFF_SEED empty) it also
+characterises the blocks as above, runs the model from the same start
+phase, prints the model's own lock-on figures as model_phase_error_deg,
+model_code and so on, and prints the filter output just ahead of each
+clock edge from both. Its row `model_edge_difference` holds the largest
+difference over the five search trials (edges 5 to 9), edge_difference_mv,
+within 4.6 mV, which is 1 deg of drive phase near the zero with the 2 mV
+tone; the quadrant tests read 80 mV or more and are printed, not held.
+With a parameter that the model does not take (clock_delay, max_step) the
+comparison is not run and that row reads no value. In the clean-clone
+`.ci/run` of e09fe08, where the comparison still ran a lock-on of its own,
+the two agreed within 0.48 mV at every edge at slow and within 1.05 mV at
+fast, both on the same code at each corner.
+
+`signoff run` queues the runs in the order of the rows, those of the
+included limits file first, whatever the order of the benches, and keeps
+about eight going. Rows lock_on to lock_fast come first there, so the 15
+lock-on runs start ahead of every other bench.
 
 `benches/model_sweeps.toml` holds the sweeps outside CI: `make model-sweep
 CORNER=slow` runs the lock-on from every degree of start phase, `FREQ=19900`
@@ -314,7 +341,14 @@ no corner, with two Icarus testbenches, and prints `failures` and
 `tests/logic_tb.sv` runs five loops of the model side by side with
 `tests/cases/model_typical.par` and a 2 mV tone. Each case must assert
 `locked` at the ninth edge after release, end within +/-8 deg of the tone,
-and read a positive vf 3.5 to 4 ms after that edge.
+read a positive vf 3.5 to 4 ms after that edge, and end on exactly the
+code, sel and pol that the parameter file's shifter table predicts. The
+testbench works that prediction out from the model's own drive phase of
+each state and the tone's phase, taking each decision as the sign of the
+settled filter output, and prints how far the nearest trial lay from its
+zero (0.64 deg or more with this table). Each of the five trials (edges 5
+to 9) must also keep its bit exactly when the filter output at that edge
+is positive. That makes 30 checks.
 
 | Case | Start | Reset |
 |---|---|---|
@@ -324,7 +358,10 @@ and read a positive vf 3.5 to 4 ms after that edge.
 
 The short reset tests the synchronised release. Without the wait at the
 first edge, q1 reads the filter while it still holds the old lock; the
-planted fault `align_no_wait` does this and fails `logic_bench`.
+planted fault `align_no_wait` does this and fails `logic_bench`. The
+planted fault `align_last_bit` never clears the last trial's bit, which
+ends four loops on code 15 and one on 11 instead of 14 and 10 within the
+8 deg limit; the code and trial checks fail it (10 failures).
 
 `tests/reset_tb.sv` tests `align` alone. Reset is asserted before any clock
 edge with `cmp` unknown, and every output bit is read 33 times: in reset
@@ -431,7 +468,7 @@ one thread:
 | `rtl/align.sv` | alignment logic |
 | `model/` | real-number model of the loop and its run harness (`run.sv`) |
 | `tools/logic.tcl` | the logic's bench: the testbench around the model and the reset test |
-| `tools/model.tcl`, `benches/model/` | the model bench: block decks at each corner, the model's runs and sweeps |
+| `tools/model.tcl`, `benches/model/` | the model and lock-on benches: block decks at each corner, the whole circuit's lock-on, the model's runs and sweeps |
 | `tools/model_figures.tcl` | the modulator's lag from the demodulated means, and the edge comparison |
 | `benches/model_sweeps.toml` | the model's sweeps outside CI, for `make model-sweep` and `make model-interferers` |
 | `benches/` | ngspice decks, one for each row |
