@@ -348,23 +348,15 @@ if {[catch {exec iverilog -g2012 -s run -o $model {*}$model_sources 2>@1} output
 }
 
 
-# the model bench's deck path on three ac points of an RC low-pass; a point
-# whose operating point fails must end the bench with exit 1, whether the
-# deck checks its result or only ngspice's error stream shows it
-proc deck_case {name second_load checked} {
+# the model bench's deck path on three ac points of an RC low-pass, its
+# parameters set as signoff sets them for --at; a point whose operating
+# point fails must end the bench with exit 1, whether the deck checks its
+# result or only ngspice's error stream shows it
+proc deck_case {name parameters} {
     global root work
     set folder [file join $work $name]
     file delete -force $folder
     file mkdir $folder
-    set handle [open [file join $root tests cases model_ac_points.sp]]
-    set text [read $handle]
-    close $handle
-    set text [string map [list ".param load=1 second_load=1 checked=1" \
-                              ".param load=1 second_load=$second_load checked=$checked"] $text]
-    set deck [file join $folder points.sp]
-    set handle [open $deck w]
-    puts -nonewline $handle $text
-    close $handle
     foreach {entry file} {HEADER header.spice NETLIST cells.spice} {
         set path [file join $folder $file]
         set handle [open $path w]
@@ -373,25 +365,36 @@ proc deck_case {name second_load checked} {
         set ::env(SIGNOFF_$entry) $path
     }
     set ::env(SIGNOFF_DIR) $folder
-    set result [run_script model.tcl --deck $deck]
-    foreach entry {HEADER NETLIST DIR} { unset ::env(SIGNOFF_$entry) }
-    return [concat $result [list $deck]]
+    dict for {parameter value} $parameters { set ::env(SIGNOFF_$parameter) $value }
+    set result [run_script model.tcl --deck [file join $root tests cases model_ac_points.sp]]
+    foreach entry [concat {HEADER NETLIST DIR} [dict keys $parameters]] { unset ::env(SIGNOFF_$entry) }
+    return $result
 }
 
-lassign [deck_case model_deck_points 1 1] code output
-set ok [expr {$code == 0}]
-foreach {hz expected} {10k 3.5953 20k 7.1625 30k 10.6747} {
-    set value [figure $output lag_$hz]
-    if {![string is double -strict $value] || abs($value - $expected) > 0.001} { set ok 0 }
+proc lags_case {name parameters expected} {
+    lassign [deck_case $name $parameters] code output
+    set ok [expr {$code == 0}]
+    foreach {hz value} $expected {
+        set got [figure $output lag_$hz]
+        if {![string is double -strict $got] || abs($got - $value) > 0.001} { set ok 0 }
+    }
+    check $name $ok "exit $code: $output"
 }
-check model_deck_points $ok "exit $code: $output"
+lags_case model_deck_points {} {10k 3.5953 20k 7.1625 30k 10.6747}
+lags_case model_deck_parameter {FARADS 2n} {10k 7.1625 20k 14.1078 30k 20.6560}
 
-lassign [deck_case model_deck_failed_point 0 1] code output
-check model_deck_failed_point [expr {$code == 1 && ![regexp -line {^lag_} $output]}] "exit $code: $output"
+proc deck_must_fail {name parameters} {
+    lassign [deck_case $name $parameters] code output
+    check $name [expr {$code == 1 && ![regexp -line {^lag_} $output]}] "exit $code: $output"
+}
+deck_must_fail model_deck_failed_point {SECOND_LOAD 0}
+deck_must_fail model_deck_error_stream {SECOND_LOAD 0 CHECKED 0}
+deck_must_fail model_deck_unknown_parameter {NO_SUCH_PARAMETER 1}
+deck_must_fail model_deck_garbled_parameter {FARADS {1n; .include x}}
 
-# without the deck's check ngspice exits 0 and repeats the first point's lag
-lassign [deck_case model_deck_error_stream 0 0] code output deck
-check model_deck_error_stream [expr {$code == 1 && ![regexp -line {^lag_} $output]}] "exit $code: $output"
+# without the deck's check ngspice alone exits 0 and repeats the first
+# point's lag
+set deck [file join $work model_deck_error_stream deck.sp]
 set status [catch {exec ngspice -b $deck 2>@1} output]
 set first [figure $output lag_10k]
 set second [figure $output lag_20k]

@@ -66,7 +66,9 @@ proc deck_parameters {} {
     set result {}
     foreach entry [lsort [array names ::env SIGNOFF_*]] {
         set name [string range $entry 8 end]
-        if {$name ni $::run_entries} { dict set result [string tolower $name] $::env($entry) }
+        if {$name in $::run_entries} continue
+        if {![regexp {^[-+.0-9a-zA-Z_]+$} $::env($entry)]} { fail "parameter $name = '$::env($entry)'" }
+        dict set result [string tolower $name] $::env($entry)
     }
     return $result
 }
@@ -107,9 +109,12 @@ proc run_deck {name template {parameters {}}} {
             set line ".include [file join $root $path]"
         } elseif {[regexp {^\.param freq=} $line]} {
             set line ".param freq=$frequency band=$band"
-        } elseif {[regexp {^\.param ([a-z_][a-z0-9_]*)=} $line -> parameter] && [dict exists $parameters $parameter]} {
-            set line ".param $parameter=[dict get $parameters $parameter]"
-            set unset [lsearch -all -inline -not -exact $unset $parameter]
+        } elseif {[string match {.param *} $line]} {
+            dict for {parameter value} $parameters {
+                if {[regsub "(\\s)$parameter=\\S+" $line "\\1$parameter=$value" line]} {
+                    set unset [lsearch -all -inline -not -exact $unset $parameter]
+                }
+            }
         }
         if {[string match {*$ROOT*} $line]} { fail "$name names a file under \$ROOT other than build/align.vvp" }
         lappend deck $line
@@ -313,7 +318,7 @@ if {![string is double -strict $start]} { fail "start phase '$start'" }
 cd $dir
 
 if {$mode eq "deck"} {
-    dict for {name value} [run_deck [file rootname [file tail $deck_file]] $deck_file] { puts "$name = $value" }
+    dict for {name value} [run_deck deck $deck_file [deck_parameters]] { puts "$name = $value" }
     exit 0
 }
 

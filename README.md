@@ -286,10 +286,12 @@ impossible values, and the deck exits 1 with a message if one is still
 there afterwards, since ngspice goes on after a failed analysis and would
 otherwise print the previous plot's value. `tools/model.tcl` also fails
 on any line that begins with an error on either of ngspice's streams (it
-writes errors on stderr). `tests/run.tcl` runs the bench's deck path on
-`tests/cases/model_ac_points.sp`, three AC points of an RC low-pass whose
-second can be made to fail, with and without the deck's checks; both end
-the bench with exit 1.
+writes errors on stderr). `tests/run.tcl` runs the bench's deck path
+(`tools/model.tcl --deck FILE`) on `tests/cases/model_ac_points.sp`, three
+AC points of an RC low-pass whose second can be made to fail: with and
+without the deck's checks the failed point ends the bench with exit 1, a
+capacitance set as signoff sets an `--at` parameter doubles the known
+lags, and an unknown or garbled parameter fails.
 
 The lag is the angle of the two demodulated means, less the drive's phase
 that `tools/phase.tcl` reads in the first window; `tools/model_figures.tcl`
