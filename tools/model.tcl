@@ -178,7 +178,7 @@ proc run_model {parameters case args} {
 }
 
 # the blocks at this corner into the model's parameter file; prints the
-# parameters, returns the file and the drive's phase in the demod deck
+# parameters and returns the file
 proc characterise {} {
     global root dir frequency
 
