@@ -1849,4 +1849,10 @@ Fix
    runs the lock-on deck at every corner and sample and, at the nominal
    sample only, the model and the edge comparison beside it, so no
    lock-on is run twice. Its first rows (lock_on to lock_fast) head the
-   locked limits file, so all 15 lock-on runs start first.
+   locked limits file, so all 15 lock-on runs start first. ``signoff sim``
+   of ``lockon`` at typical without mismatch (extracted core, other
+   blocks on their schematics) printed phase_error_deg 1.481, start_deg
+   -122.000, code 10, output_mv 265.457, tone_mv 13.185, power_uw 204.185
+   and edge_difference_mv -0.137, the figures of the clean-clone
+   ``.ci/run`` of e09fe08; its deck ran 46 min beside other runs on the
+   machine, and the characterisation and the model 3 min more.
