@@ -1855,4 +1855,8 @@ Fix
    -122.000, code 10, output_mv 265.457, tone_mv 13.185, power_uw 204.185
    and edge_difference_mv -0.137, the figures of the clean-clone
    ``.ci/run`` of e09fe08; its deck ran 46 min beside other runs on the
-   machine, and the characterisation and the model 3 min more.
+   machine, and the characterisation and the model 3 min more. With
+   mismatch seeds 1 and 2 at typical (a scratch configuration whose one
+   row has two samples, since ``signoff sim`` takes no ``--samples 1``)
+   it printed the deck's figures alone: 1.491 and 1.642 deg, code 10
+   each, tone_mv 10.449 and 11.480, in 30 to 33 min a run.
