@@ -127,6 +127,20 @@ PASS for `signoff/ampmod.toml` and SIGNOFF OPEN for
 `signoff/foglid.toml`: all that failed is listed in `signoff/pending`. No
 lock stood beside that clone, so its lock check printed N/A.
 
+The logic's lines reach the circuit from their XSPICE bridges, each
+through the output resistance of a kit sg13g2_buf_1 at 1.2 V (1.7 kOhm, or
+1 kOhm for a line held low) with that buffer's edge of about 0.1 ns
+(`benches/logic_out.inc`); clock and reset go straight into the logic's
+bridge, and only the comparator's output keeps its kit buffer, as its load.
+That took 104 MOSFET instances out of the lock-on deck: run side by side
+at typical on Magic's extracted core (`signoff sim`, 0.2 us), the deck read
+1.484 against 1.481 deg on code 10, 265.46 mV and 204.19 uW in both, with
+456,496 against 458,001 iterations, 1,134 against 1,502 s of matrix load
+and 27 against 46 min of wall time. Each whole-circuit
+bench prints ngspice's `rusage` after its transient (iterations, time
+points, matrix load time and analysis time) as ngspice's own lines, which
+no row judges.
+
 ## Runs outside CI
 
 These runs were made once, outside CI, and their results are recorded
