@@ -1985,3 +1985,99 @@ Fix
    logic after the 1 ms fallback (code 1, I+ and ``rst_n`` released at
    0.4 ms). Runs whose operating point converges never use the fallback,
    and signoff still prints its note for those that do.
+
+Largest step of 0.5 us with the logic's lines from their bridges
+----------------------------------------------------------------
+
+Symptom
+   Once the logic's lines came from their bridges (each through the kit
+   buffer's output resistance), the nominal lock-on at slow with a largest
+   step of 0.5 us, still on Magic's extracted core, stopped at 14.5006 ms
+   with "timestep too small" (``signoff sim signoff/foglid.toml lockon
+   --corner slow --samples 0 --at max_step=0.5u``). That is 0.6 us after
+   the clock edge at 14.5 ms, when the logic's outputs switch (the
+   d_cosim delay of 1.25 steps), at the edge that keeps bit 3 and tries
+   bit 2 (code 8 to 12).
+
+Cause
+   A rerun under the Newton trace (bounds of 1.5 and 3 V) showed the
+   first solve after that edge, a step of 56 ns, putting two nodes past
+   1.5 V while every other node stayed inside: the tees of the two bank
+   pieces that had just switched on, ``bottom2_tee`` at -6.3 V and
+   ``seg1_code2_tee`` at -5.5 V, with their gates already at 1.079 V.
+   Each tee falls from the supply to ground within the line's edge of
+   0.1 ns and takes its plates and the bank with it. In the next
+   iterates the bank's band switches, the shifter's op-amp, the splitter's select switches,
+   the limiter and both drives followed, past 50 V, then NaN. The same
+   first iterate, smaller, came at the earlier edges and recovered
+   (``seg1_tee`` and ``seg2_tee`` at -6.3 V and the limiter's ``pol_n``
+   at -4.5 V at 7.0 ms, where code 16 switches on the bases of segments 1
+   and 2, and the splitter's select inverter at -4.5 V at 4.5 ms).
+   Every one of these nodes is a CMOS inverter's output, with
+   transistor channels for its only DC paths.
+
+   A low-pass on each of the 21 switching lines at the top level (about
+   0.85 MOhm of rhigh and 1 pF of cap_cmim, 0.85 us) was tried on the
+   project's own extracted core. Typical and four of the five runs at
+   slow reached their end, but seed 1 stopped at 22.0018 ms, 1.2 us
+   after the final edge: there the first node past 1.5 V was
+   ``seg1_code0_tee`` at 1.58 V with its filtered gate at 0.46 V, so a
+   slow edge holds the tee inverters in their high-gain region for
+   several steps, which is no better. The low-pass was taken out again.
+
+   On the project's own extracted core (fingers merged) without the
+   low-pass, every run at 0.5 us reached its end:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - 0.2 us
+        - 0.5 us
+      * - typical
+        - code 10, 1.487 deg, 628 s
+        - code 10, 1.525 deg, 413 s
+      * - slow
+        - code 8, -0.788 deg, 797 s
+        - code 8, -0.754 deg, 530 s
+      * - slow, seed 1
+        - not run
+        - code 8, -0.893 deg, 672 s
+      * - slow, seed 2
+        - not run
+        - code 8, -0.689 deg, 775 s
+      * - slow, seed 3
+        - not run
+        - code 9, 3.674 deg, 520 s
+      * - slow, seed 4
+        - not run
+        - code 8, -0.825 deg, 496 s
+      * - fast
+        - code 12, 1.798 deg, 586 s
+        - code 12, 1.760 deg, 372 s
+
+   Each is one ``signoff sim`` run, up to four side by side beside other
+   work, with its wall time. The last clock edge decides the last search
+   bit at slow, and the filter output just ahead of it was 2.84 mV
+   (nominal), 0.61, 0.67, 5.95 and 2.11 mV (seeds 1 to 4) at 0.5 us and
+   2.56 mV (nominal) at 0.2 us, all within the comparator's hysteresis
+   (4.68 mV at slow) of one another, so the nominal run sits at the edge
+   of that decision.
+   The last ``.ci/run`` (Magic's core, 0.2 us, e09fe08) ended at slow on
+   code 9, 3.536 deg, with seeds 1 to 4 on codes 9, 8, 8, 9 (3.799,
+   -1.029, -0.866 and 3.437 deg). Where both steps were run on the
+   present core (nominal, every corner) they ended on the same code, so
+   the nominal run at slow left code 9 with the core's netlist, not with
+   the step; the seeds draw other mismatch on each netlist. At slow a 0.5 us run took 0.61 of the
+   iterations of 0.2 us (276,034 against 452,713) and 0.66 of its wall
+   time. At slow without mismatch ``tone_path`` counted 422 drive edges
+   at both steps (filter output 39.96 mV at 0.5 us against 40.54 mV, 106
+   against 183 s) and ``output_offset`` read -2.087 against -2.074 mV
+   (86 against 115 s).
+
+Fix
+   The decks keep 0.2 us: of the runs made at 0.5 us, the one on Magic's
+   core and the one with the low-pass stopped, both at a clock edge, and
+   the tees that ran away first are unchanged in the present design. On
+   the present core the seven runs above reached their end, but that is
+   seven draws against the 45 whole-circuit runs of a ``.ci/run``.
