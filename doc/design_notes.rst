@@ -2164,3 +2164,26 @@ Fix
    the tees that ran away first are unchanged in the present design. On
    the present core the seven runs above reached their end, but that is
    seven draws against the 45 whole-circuit runs of a ``.ci/run``.
+
+   The whole set of the lock-on row was then run through the lock-on
+   bench as CI runs it (``signoff sim signoff/foglid.toml lockon --corner
+   tt,slow,fast --samples 4``, the deck's step set in
+   ``benches/transient.inc``). At 0.5 us 14 of the 15 runs reached their
+   end (tt 1.503 deg, seeds 1.424 and 1.425 to 1.495 deg, code 10; slow
+   -0.741 deg and seeds -0.893, -0.735, 3.611 and -0.853 deg, codes 8, 8,
+   9 and 8; fast 1.764 deg and seeds 1.648 to 1.903 deg, code 12), and tt
+   with seed 2 stopped at 22.0715 ms, 72 us after the final clock edge,
+   naming ``xbuf_cmp.net1``. A trace of that run (bound 3 V) puts the
+   first iterate past the bound in the comparator as it flips: its tail at
+   9 V and its output inverter's input at -13 V, then the kit buffer on
+   ``cmp`` at -5.4 V, then every node of the comparator past 100 V. At
+   0.4 us the same 15 seeded runs (the nominal runs were stopped
+   unfinished) reached their end with the same codes, but ``tone_path``
+   at slow with seed 4 stopped at 6.30 ms, naming the same node, where the
+   filter output crosses mid-supply after the polarity flip at 5.5 ms and
+   the comparator turns. The comparator's hysteresis is a cross-coupled
+   pair, so its flip is a loop of gain, the shape that runs away first in
+   this design, and a step of 0.4 us or more lets it flip within one
+   step. The decks keep 0.2 us, at which no whole-circuit run of the
+   earlier ``.ci/run`` stopped; the comparator's flip is listed in
+   ``signoff/pending`` as the item to mend before the step can grow.

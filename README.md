@@ -494,7 +494,8 @@ one thread:
 | `benches/model_sweeps.toml` | the model's sweeps outside CI, for `make model-sweep` and `make model-interferers` |
 | `benches/` | ngspice decks, one for each row |
 | `benches/transient.inc` | method, tolerances and largest step of the whole-circuit decks |
-| `benches/code16.inc` | the logic state of code 16 through kit buffers, shared by the held-drive, offset and tone-path decks |
+| `benches/code16.inc` | the logic state of code 16 through the logic's output resistance, shared by the held-drive, offset and tone-path decks |
+| `benches/logic_out.inc` | the logic's output resistance and edges, as a kit buffer drives them |
 | `tools/phase.tcl` | phase of drv_p against the tone, from a transient |
 | `tools/edges.tcl` | drive edges counted in a transient |
 | `tools/wrdata.tcl` | reading of ngspice's wrdata output, shared by both and by the plots |
