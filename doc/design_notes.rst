@@ -2177,7 +2177,7 @@ Fix
    first iterate past the bound in the comparator as it flips: its tail at
    9 V and its output inverter's input at -13 V, then the kit buffer on
    ``cmp`` at -5.4 V, then every node of the comparator past 100 V. At
-   0.4 us the same 15 seeded runs (the nominal runs were stopped
+   0.4 us the twelve seeded runs (the nominal runs were stopped
    unfinished) reached their end with the same codes, but ``tone_path``
    at slow with seed 4 stopped at 6.30 ms, naming the same node, where the
    filter output crosses mid-supply after the polarity flip at 5.5 ms and
