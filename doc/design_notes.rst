@@ -2187,3 +2187,35 @@ Fix
    step. The decks keep 0.2 us, at which no whole-circuit run of the
    earlier ``.ci/run`` stopped; the comparator's flip is listed in
    ``signoff/pending`` as the item to mend before the step can grow.
+
+Load strings of unequal wiring
+------------------------------
+
+Symptom
+   Once the core was simulated from its own extracted netlist, the bench
+   ``model`` read a modulator offset of -1.09, -1.00 and -1.35 mV at
+   typical, slow and fast with no mismatch, and row ``rejection`` read
+   -17.8, -16.3 and -22.8 % against its 5 % (``signoff sim`` of
+   ``model``). ``output_offset`` read -2.24 mV at typical with no
+   mismatch.
+
+Cause
+   The wiring of the two R_L strings differed by 64 ohm. The p string's
+   links are metal2 bridges of 4.50 ohm each, the n string's were metal3
+   straps 0.6 um wide of 7.31 ohm each, and with the top connections and
+   the feet (47.1 and 57.1 ohm on the p side, 74.5 and 36.1 ohm on the n
+   side) the strings' wiring came to 193.2 and 256.8 ohm in the
+   netlist that ``layout/extract.tcl`` writes. R_L carries its DC all the
+   time, so the 0.24 % between the strings is never chopped and reaches
+   the filter output as about 2.2 mV (design review R5). Magic's
+   capacitance-only netlist had no wire resistance, so no earlier run saw
+   it.
+
+Fix
+   The n string's metal3 straps are 2.8 um wide, 3.97 ohm each, which
+   brings its wiring to 193.4 ohm against 193.2 ohm. ``signoff run
+   signoff/ampmod.toml`` then passed (DRC, LVS, the core's netlist, gain
+   and the three layout faults), the bench ``model`` read a modulator
+   offset of 0.002, -0.053 and 0.000 mV and ``rejection`` -0.74, -1.93
+   and +0.51 % at typical, slow and fast, and ``output_offset`` read
+   -0.045 mV at typical with no mismatch (``signoff sim``).

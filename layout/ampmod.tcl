@@ -119,8 +119,10 @@ foreach string {p n} {
             }
             r metal2 [expr {min($x1, $x2) - 1.5}] [expr {$yb - 0.5}] [expr {max($x1, $x2) + 1.5}] [expr {$yb + 0.5}]
         } else {
-            # n links: metal3 straight over the heads
-            r metal3 [expr {min($x1, $x2) - 5}] [expr {$yh - 0.3}] [expr {max($x1, $x2) + 5}] [expr {$yh + 0.3}]
+            # n links: metal3 straight over the heads, 1 um wide so that
+            # they match the p links' resistance (the strings' wiring is
+            # in series with R_L, whose mismatch is never chopped)
+            r metal3 [expr {min($x1, $x2) - 5}] [expr {$yh - 1.4}] [expr {max($x1, $x2) + 5}] [expr {$yh + 1.4}]
             via via2 $x1 $yh 10 0.22
             via via2 $x2 $yh 10 0.22
         }
