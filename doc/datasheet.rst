@@ -125,16 +125,18 @@ filter (2.6 ms at typical, 3.9 ms at slow).
 
 At lock vout - vmid is G x (2/pi) x A x v_in x cos(phi), where A is the
 modulator's gain, G the filter's gain of 2 and phi the residual phase. For
-2 mV this is about 262 mV at typical, and for 100 uV about 13.2 mV.
+2 mV this is about 257 mV at typical, and for 100 uV about 12.8 mV.
 
 Results
 -------
 
 Each figure names its view and the run that made it. "Extracted" means
-the amplifier-modulator's drawn layout, extracted with capacitance by
-Magic's IHP rules, in a circuit whose other blocks are schematics. The
-transistor and model figures are from the clean-clone ``.ci/run`` of
-e09fe08, whose circuits are those of this release. The corners are typical (tt,
+the amplifier-modulator's drawn layout, simulated from the project's own
+netlist of it (Magic's extraction with each device's fingers merged,
+Magic's capacitance, the wire resistance of R_x's and R_L's connections
+and the input pair's n-wells), in a circuit whose other blocks are
+schematics. The transistor and model figures are from the clean-clone
+``.ci/run`` of 46d4aed, whose circuits are those of this release. The corners are typical (tt,
 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case passives) and fast (ff,
 1.32 V, 85 C, best-case passives).
 
@@ -151,14 +153,14 @@ Extracted core in the whole circuit
      - Fast
      - Limit
    * - Lock-on residual phase from 238 deg, nominal
-     - 1.481 deg
-     - 3.536 deg
-     - 1.791 deg
+     - 1.493 deg
+     - 3.515 deg
+     - 1.797 deg
      - within +/-8 deg (stretch 5 deg)
    * - Lock-on residual phase, four mismatch seeds
-     - 1.322 to 1.649 deg
-     - 3.357 to 3.669 deg
-     - 1.571 to 1.919 deg
+     - 1.376 to 1.551 deg
+     - -0.960 to 3.545 deg
+     - 1.665 to 1.844 deg
      - within +/-8 deg
    * - Code at lock, nominal
      - 10
@@ -166,44 +168,45 @@ Extracted core in the whole circuit
      - 12
      -
    * - Locked output, 2 mV tone
-     - 265.5 mV
-     - 267.3 mV
-     - 242.0 mV
+     - 255.1 mV
+     - 259.2 mV
+     - 229.1 mV
      - 212 to 303 mV
    * - Tone reading at 100 uV, nominal
-     - 13.18 mV
-     - 13.46 mV
-     - 12.25 mV
+     - 12.69 mV
+     - 13.06 mV
+     - 11.60 mV
      -
    * - Analog power
-     - 204.2 uW
+     - 204.1 uW
      - 144.6 uW
-     - 317.9 uW
+     - 317.8 uW
      - at most 450 uW at typical
    * - Modulator gain, switches held
-     - 40.42 dB
-     - 40.55 dB
-     - 39.64 dB
+     - 40.08 dB
+     - 40.29 dB
+     - 39.16 dB
      - 38.5 to 41.5 dB
    * - Input-referred noise at 20 kHz (``.noise``, an estimate for a
        clocked circuit)
-     - 16.9 nV/rtHz
-     - 16.9 nV/rtHz
-     - 17.9 nV/rtHz
+     - 17.0 nV/rtHz
+     - 17.0 nV/rtHz
+     - 18.0 nV/rtHz
      - at most 25 nV/rtHz
    * - FVF loop phase margin, lower of differential and common mode
-     - 60.0 deg
-     - 62.8 deg
-     - 54.9 deg
+     - 55.9 deg
+     - 58.7 deg
+     - 51.1 deg
      - at least 45 deg
    * - Filter output offset, drive running, four seeds
-     - -2.81 to 1.56 mV
-     - -3.21 to 2.01 mV
-     - -2.92 to 1.40 mV
-     - within +/-3 mV (missed at slow by seeds 1 and 4)
+     - -1.39 to 0.24 mV
+     - -1.04 to 0.70 mV
+     - -0.87 to 0.13 mV
+     - within +/-3 mV
 
 The core alone, extracted with its wire resistance
-(``signoff/ampmod.toml``), has a gain of 40.16, 40.10 and 38.95 dB, and a
+(``signoff/ampmod.toml``), has a gain of 40.07, 40.27 and 39.16 dB with
+the bias cell and the filter load, and a
 drawn area of 133,016 um2, DRC clean and LVS matched.
 
 Schematic blocks
@@ -275,19 +278,19 @@ case.
      - Limit
    * - Rejection: 100 uV in phase plus 2 mV at 14 kHz, mean of the last
        10 ms against G x 2 A v_in / pi
-     - -0.79 %
-     - -2.00 %
-     - +0.34 %
+     - -0.76 %
+     - -1.93 %
+     - +0.51 %
      - within +/-5 %
    * - Lock-on residual phase from 238 deg
-     - 1.702 deg (code 10)
-     - 3.531 deg (code 9)
-     - 2.265 deg (code 12)
+     - 1.687 deg (code 10)
+     - 3.512 deg (code 9)
+     - 2.255 deg (code 12)
      - within 2 deg of the transistors
    * - Modulator lag behind the drive's centre (demodulating deck)
-     - 2.77 deg
-     - 2.51 deg
-     - 3.01 deg
+     - 2.63 deg
+     - 2.36 deg
+     - 2.76 deg
      -
    * - Filter pole
      - 302 Hz
@@ -303,18 +306,18 @@ its output pole, which the demodulated mean does not see. The bench
 corner's nominal sample and sets the filter output at each clock edge
 beside the model's; the largest
 difference over the five search trials is held within 4.6 mV, which is
-1 deg of drive phase near the zero with the 2 mV tone. It was -0.14 mV at
-typical, 0.40 mV at slow and -1.05 mV at fast.
+1 deg of drive phase near the zero with the 2 mV tone. It was -0.03 mV at
+typical, 0.38 mV at slow and -0.96 mV at fast.
 
 Offsets and the 100 uV reading
 ------------------------------
 
 No trim is provided, so every offset is untrimmed. The filter output's
 offset with the drive running adds directly to the reading. With four
-mismatch seeds the 100 uV tone read 10.45 to 15.10 mV at typical, 10.42 to
-15.42 mV at slow and 8.09 to 14.99 mV at fast, against 13.2 mV nominal at
-typical, so a single unit's reading can be off by a third of its value or
-more.
+mismatch seeds the 100 uV tone read 9.35 to 12.75 mV at typical, 8.99 to
+13.21 mV at slow and 8.88 to 11.47 mV at fast, against 12.69, 13.06 and
+11.60 mV nominal, so a single unit's reading can be off by a quarter of
+its value or more.
 The filter op-amp's offset, times the filter's noise gain of 3, and the
 FVF's offset chopped by drive chains of unequal duty are the largest
 shares (corners report, offsets). A system that needs the absolute
@@ -350,8 +353,10 @@ Plots
 -----
 
 The plots are made by ``tools/plots.tcl`` from the runs of the
-clean-clone ``.ci/run`` of e09fe08 (``make plots`` makes them from runs
-of its own), and the layout by ``make picture``; all are committed.
+clean-clone ``.ci/run`` of e09fe08, before the core was simulated from
+its own netlist, whose gain is 0.3 to 0.5 dB lower (``make plots`` makes
+them from runs of its own; they were not remade). The layout picture is
+made by ``make picture`` from the layout of 46d4aed. All are committed.
 
 .. image:: ampmod_gain.png
 
@@ -376,5 +381,7 @@ Not met
 -------
 
 ``signoff/pending`` lists every row that is not met, with its best
-figure. The filter output's offset misses its 3 mV row at slow with
-mismatch seeds 1 and 4 (-3.21 and -3.01 mV).
+figure, and the parts not built yet. Every row of the specification is
+met. Not built yet are the removal of the lock's systematic error (the
+modulator's lag and the half step), drive chains of equal duty, and a
+comparator whose flip survives a step larger than 0.2 us.

@@ -22,30 +22,34 @@ demodulator switches, so the tone is amplified and demodulated in one stage.
 ## Results
 
 The amplifier-modulator core is drawn, and every row that simulates it
-runs its extracted layout (capacitance only, Magic's IHP rules); the other
-blocks are simulated from their xschem netlists. Figures marked
-"extracted" come from those runs. The figures below are from the last
-`.ci/run` on a clean clone (of commit e09fe08), whose `signoff run`
-simulated every bench at typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C)
-and fast (ff, 1.32 V, 85 C), and the lock-on, the tone path and the output
-offset with four mismatch seeds at each. The rows that are not met, and
-the parts not built yet, are listed in `signoff/pending`.
+runs the project's own netlist of that layout (`layout/extract.tcl`:
+Magic's extraction with each device's fingers merged, Magic's
+capacitance, the wire resistance of R_x's and R_L's connections and the
+input pair's n-wells); the other blocks are simulated from their xschem
+netlists. Figures marked "extracted" come from those runs. The figures
+below are from the last `.ci/run` on a clean clone (of commit 46d4aed),
+whose `signoff run` simulated every bench at typical (tt, 1.2 V, 27 C),
+slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 85 C), and the lock-on, the
+tone path and the output offset with four mismatch seeds at each. The
+rows that are not met, and the parts not built yet, are listed in
+`signoff/pending`.
 
 | Row | Figure at typical | Limit | Bench | Other corners |
 |---|---|---|---|---|
-| Lock-on residual phase (lock_tt), extracted | 1.481 deg | within +/-8 deg | `lockon` | 3.536 deg (slow), 1.791 deg (fast) |
-| Lock-on residual phase, four mismatch seeds (lock_on), extracted | 1.322 to 1.649 deg, code 10 each | within +/-8 deg (stretch 5 deg) | `lockon` | 3.357 to 3.669 deg, code 9 each (slow); 1.571 to 1.919 deg, code 12 each (fast) |
-| Start phase, reset state's drive against the tone (start_phase), extracted | -122.00 deg | -122 +/- 1 deg | `lockon` | -121.97 to -122.02 deg over every corner and seed |
-| Filter output after lock-on (locked_output), extracted | 265.5 mV | 212 to 303 mV | `lockon` | 267.3 mV (slow), 242.0 mV (fast); 233.8 to 269.9 mV with the seeds (the row judges the nominal runs) |
-| Tone after the drop to 100 uV, extracted | 13.18 mV | (13.2 mV nominal at this gain, no row) | `lockon` | 13.46 mV (slow), 12.25 mV (fast); 8.09 to 15.42 mV with the seeds |
-| Analog power, extracted | 204.2 uW | at most 450 uW | `lockon` | |
-| Drive edges in 10 ms, both polarities, extracted | 421 to 422 | at least 400 | `tone_path` | 421 to 422 (slow), 418 to 421 (fast), four mismatch seeds each |
-| Filter output offset, drive running and no tone (output_offset), extracted | -2.47, 1.56, -0.04, -2.81 mV | within +/-3 mV | `output_offset` | -3.21, 2.01, -0.12, -3.01 mV (slow, seeds 1 and 4 over the limit); -1.53, 1.40, 0.37, -2.92 mV (fast) |
-| Ripple behind the comparator's prefilter, drive running and no tone, extracted | 0.01 to 0.18 mV | at most 2 mV | `output_offset` | 0.01 to 0.09 mV (slow), 0.02 to 0.49 mV (fast) |
-| Filter output with the drive held in phase, extracted | 265.5 mV, `cmp` high, drive -0.02 deg from the tone | 212 to 303 mV | `held_drive` | typical only |
-| Modulator gain, switches held, extracted | 40.42 dB | 38.5 to 41.5 dB | `ampmod_ac` | 40.55 dB (slow), 39.64 dB (fast) |
-| Gain of the core alone with its wire resistance, extracted (`signoff/ampmod.toml`) | 40.16 dB | 38.5 to 41.5 dB | `ampmod_core` | 40.10 dB (slow), 38.95 dB (fast) |
-| Input-referred noise at 20 kHz, extracted | 16.9 nV/rtHz | at most 25 | `ampmod_noise` | 16.9 (slow), 17.9 (fast) |
+| Lock-on residual phase (lock_tt), extracted | 1.493 deg, code 10 | within +/-8 deg | `lockon` | 3.515 deg, code 9 (slow), 1.797 deg, code 12 (fast) |
+| Lock-on residual phase, four mismatch seeds (lock_on), extracted | 1.376 to 1.551 deg, code 10 each | within +/-8 deg (stretch 5 deg) | `lockon` | -0.960, -0.812, 3.545, -0.839 deg, codes 8, 8, 9, 8 (slow); 1.665 to 1.844 deg, code 12 each (fast) |
+| Start phase, reset state's drive against the tone (start_phase), extracted | -121.99 deg | -122 +/- 1 deg | `lockon` | -121.99 to -122.04 deg over every corner and seed |
+| Filter output after lock-on (locked_output), extracted | 255.1 mV | 212 to 303 mV | `lockon` | 259.2 mV (slow), 229.1 mV (fast); 216.8 to 258.6 mV with the seeds (the row judges the nominal runs) |
+| Tone after the drop to 100 uV, extracted | 12.69 mV | (12.7 mV nominal at this gain, no row) | `lockon` | 13.06 mV (slow), 11.60 mV (fast); 8.88 to 13.21 mV with the seeds |
+| Analog power, extracted | 204.1 uW | at most 450 uW | `lockon` | |
+| Model less transistors (extracted), filter output at the search trials' clock edges, largest | -0.03 mV | within +/-4.6 mV | `lockon` (nominal runs) | 0.38 mV (slow), -0.96 mV (fast) |
+| Drive edges in 10 ms, both polarities, extracted | 421 to 422 | at least 400 | `tone_path` | 421 to 422 (slow), 418 to 422 (fast), four mismatch seeds each |
+| Filter output offset, drive running and no tone (output_offset), extracted | -1.39 to 0.24 mV | within +/-3 mV | `output_offset` | -1.04 to 0.70 mV (slow), -0.87 to 0.13 mV (fast), four seeds each |
+| Ripple behind the comparator's prefilter, drive running and no tone, extracted | 0.02 to 0.12 mV | at most 2 mV | `output_offset` | 0.01 to 0.07 mV (slow), 0.03 to 0.27 mV (fast) |
+| Filter output with the drive held in phase, extracted | 255.1 mV, `cmp` high, drive -0.03 deg from the tone | 212 to 303 mV | `held_drive` | typical only |
+| Modulator gain, switches held, 10 to 30 kHz, extracted | 40.07 to 40.08 dB | 38.5 to 41.5 dB | `ampmod_ac` | 40.28 to 40.29 dB (slow), 39.15 to 39.16 dB (fast) |
+| Gain of the core alone, bias cell and filter load, extracted (`signoff/ampmod.toml`) | 40.07 to 40.08 dB | 38.5 to 41.5 dB | `ampmod_core` | 40.27 to 40.28 dB (slow), 39.16 dB (fast) |
+| Input-referred noise at 20 kHz, extracted | 17.0 nV/rtHz | at most 25 | `ampmod_noise` | 17.0 (slow), 18.0 (fast) |
 | P1, P2 and P3 V_SD, lowest, at 0.28, 0.35 and 0.43 V input common mode, extracted | 315, 385, 433 mV | at least 100 mV | `ampmod_op` | 404, 334, 254 mV (slow), 138, 208, 288 mV (fast) |
 | Shifter reach, code 31 against 0, schematic | 108.1 deg | at least 95 deg | `tps_reach` | 116.7 deg (slow), 98.2 deg (fast) |
 | Shifter reach at the upper band edges, schematic | 127.5 deg | at least 95 deg | `tps_reach` | 134.1 deg (slow), 119.2 deg (fast) |
@@ -53,36 +57,38 @@ the parts not built yet, are listed in `signoff/pending`.
 | Shifter transient over codes that cross segments against its AC phase (tps_sequence), schematic | 0.018 deg | at most 0.2 deg | `tps_sequence` | 0.052 deg (slow), 0.045 deg (fast) |
 | Filter op-amp phase margin, schematic | 69.0 deg | at least 55 deg | `lpf_loop` | 72.9 deg (slow), 63.5 deg (fast) |
 | Shifter op-amp phase margin, schematic | 87.8 deg | at least 55 deg | `tps_loop` | 90.8 deg (slow), 83.6 deg (fast) |
-| FVF loop phase margin, lower of differential and common mode, extracted | 60.0 deg | at least 45 deg | `fvf_loop` | 62.8 deg (slow), 54.9 deg (fast) |
+| FVF loop phase margin, lower of differential and common mode, extracted | 55.9 deg | at least 45 deg | `fvf_loop` | 58.7 deg (slow), 51.1 deg (fast) |
 | Bias start-up from the start of the supply ramp, extracted | 6.5 us | at most 250 us | `startup` | 8.1 us (slow), 5.1 us (fast) |
 | Limiter start-up from the start of the supply ramp, extracted | 153 us | at most 250 us | `startup` | 207 us (slow), 98 us (fast) |
 | Limiter delay skew of the drive's centre, 32 against 140 mV, schematic | 40.7 ns | within +/-69 ns | `limiter_delay` | 47.5 ns (slow), 36.4 ns (fast) |
 | Comparator hysteresis and offset, schematic | 5.06 mV, -0.018 mV | 3 to 7 mV, within +/-1 mV | `comparator_dc` | 4.68 mV (slow), 5.54 mV (fast) |
-| Ripple behind the comparator's prefilter, 2 mV in quadrature, extracted | 0.25 mV | at most 2 mV | `lpf_ripple` | 0.17 mV (slow), 0.62 mV (fast) |
+| Ripple behind the comparator's prefilter, 2 mV in quadrature, extracted | 0.24 mV | at most 2 mV | `lpf_ripple` | 0.16 mV (slow), 0.59 mV (fast) |
 | Drawn area of the ampmod core (`signoff/ampmod.toml`) | 133,016 um2 | at most 160,000 um2 | | DRC clean, LVS match |
-| Model: rejection, 100 uV in phase plus 2 mV at 14 kHz, against G x 2 A v_in / pi | -0.79 % | within +/-5 % | `model` | -2.00 % (slow), +0.34 % (fast) |
-| Model: lock-on residual phase from 238 deg (model_tt, model_slow, model_fast) | 1.702 deg, code 10 | within 2 deg of lock_tt, lock_slow, lock_fast | `model` | 3.531 deg, code 9 (slow), 2.265 deg, code 12 (fast) |
-| Model less transistors (extracted), filter output at the search trials' clock edges, largest | -0.14 mV | within +/-4.6 mV | `model_edges` | 0.40 mV (slow), -1.05 mV (fast) |
+| Model: rejection, 100 uV in phase plus 2 mV at 14 kHz, against G x 2 A v_in / pi | -0.76 % | within +/-5 % | `model` | -1.93 % (slow), +0.51 % (fast) |
+| Model: lock-on residual phase from 238 deg (model_tt, model_slow, model_fast) | 1.687 deg | within 2 deg of lock_tt, lock_slow, lock_fast | `model` | 3.512 deg (slow), 2.255 deg (fast) |
 | Logic bench around the model, failed checks; reset test, unknown output bits | 0; 0 | 0; 0 | `logic` | no corner |
 | Stock OpenROAD flow for align: worst setup and hold slack, 5% derate; violations | 77.535 and 0.183 ns; 0 | at least 0; 0 | `flow` | its own slow and fast Liberty corners |
 
-In that run 15 of 15 lock-on runs, 3 of 3 lock-on runs inside
-`model_edges`, 1 of 1 `held_drive` run and 3 of 3 `startup` runs reached
-their end, and so did 12 of 12 `tone_path` and 12 of 12 `output_offset`
-runs; none was retried. For `lockon`, `tone_path` and `output_offset`
+In that run 15 of 15 lock-on runs, 1 of 1 `held_drive` run and 3 of 3
+`startup` runs reached their end, and so did 12 of 12 `tone_path` and 12
+of 12 `output_offset` runs; none was retried. The nominal lock-on runs
+also ran the model at their corner and compared the filter output at each
+clock edge (row model_edge_difference). Each lock-on run starts with the
+reset state's drive 238 deg behind the tone, read within the run before
+the tone starts (design review R18). The residual phase is mostly
+systematic: the lock aligns the drive with the amplified tone, which lags
+the drive's centre by 2.4 to 2.8 deg, and the half step leaves up to
+2.3 deg of quantisation (`doc/corners.rst`). At slow the last search
+decision sits within the comparator's hysteresis, so the nominal run and
+seed 3 end on code 9 and seeds 1, 2 and 4 on code 8. The model's
+agreement goals read 0.194, 0.003 and 0.458 deg at typical, slow and fast,
+and the four faults of `signoff/foglid.toml` and the three of
+`signoff/ampmod.toml` were caught. For `tone_path` and `output_offset`
 signoff notes that an operating point converged only by ngspice's
-transient fallback, so a node may start unsettled; which node needed the
-fallback was not analysed. Each lock-on run starts with the reset state's
-drive 238 deg behind the tone, read within the run before the tone starts
-(design review R18). The residual phase is mostly systematic: the lock
-aligns the drive with the amplified tone, which lags the drive's centre by
-2.5 to 3.0 deg, and the half step leaves up to 2.3 deg of quantisation
-(`doc/corners.rst`). Every seed ends on its corner's nominal code. The
-filter output's offset with the drive running misses its 3 mV row at slow
-with seeds 1 and 4 (-3.21 and -3.01 mV); the row stays listed. The
-model's agreement goals read 0.221, 0.005 and 0.474 deg at typical, slow
-and fast, and the three faults of `signoff/foglid.toml` and the two of
-`signoff/ampmod.toml` were caught.
+transient fallback; those runs were traced to mismatch draws whose
+iterates run away through the shifter's op-amp, and the fallback now runs
+1 ms so that every node reaches its DC level (design notes, operating
+point by the transient fallback).
 
 ## Use
 
@@ -150,6 +156,8 @@ here; each says which view it ran.
 |---|---|
 | `make lockon-bank`: lock-on at slow from 132 deg, extracted core, redrawn bank (design review R19) | reached its end: code 13, 3.55 deg, 265.0 mV |
 | `make lockon-sweep CORNER=slow`: lock-on at slow from 15 to 345 deg behind the tone in steps of 30 deg, extracted core | 12 of 12 reached their end: codes 19, 12 and 5 repeating every 90 deg, residual phase 0.21 to 3.88 deg, locked output 264.9 to 265.1 mV, tone reading 13.30 to 13.46 mV (`doc/corners.rst`); about 25 min each, two side by side beside six other runs |
+| The lock-on row's fifteen runs through the bench `lockon` with a largest step of 0.5 us, then of 0.4 us, on the project's extracted core with the logic's lines from their bridges | at 0.5 us 14 of 15 reached their end and typical with seed 2 stopped at 22.07 ms in the comparator's flip; at 0.4 us the twelve seeded runs reached their end and `tone_path` at slow with seed 4 stopped at 6.30 ms in the same flip, so the decks keep 0.2 us (design notes) |
+| Copies of `tone_path` and `lockon` that run only the operating point, at every corner and seed | Newton and gmin stepping fail at slow with seed 4 in both, and ngspice's transient fallback of 10 us left the limiter's bias nodes off their DC level; with 1 ms they reach it (design notes) |
 | The five lock-on runs at slow (nominal and four seeds) with a largest step of 0.5 us, extracted core | four reached their end, the nominal run stopped at 21.18 ms, seed 2 ended on code 9 against code 8 at 0.2 us (design notes) |
 | `fvf_loop` and `ampmod_ac` at fast, extracted core, with and without 203 fF of n-well junction on each of xp and xn (design review R22) | common-mode margin 59.81 against 58.12 deg, differential 80.73 deg both, gain 39.506 dB both (design notes) |
 | `output_offset` at typical with 12 seeds, schematic and extracted core | sigma 1.49 mV on the schematic (-1.83 to 2.92 mV, none outside 3 mV) against 2.54 mV with the extracted core (-5.52 to 2.79 mV, two outside); the wider spread is not analysed (`doc/corners.rst`) |
