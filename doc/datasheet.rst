@@ -136,7 +136,7 @@ netlist of it (Magic's extraction with each device's fingers merged,
 Magic's capacitance, the wire resistance of R_x's and R_L's connections
 and the input pair's n-wells), in a circuit whose other blocks are
 schematics. The transistor and model figures are from the clean-clone
-``.ci/run`` of 46d4aed, whose circuits are those of this release. The corners are typical (tt,
+``.ci/run`` of fb30862, whose circuits are those of this release. The corners are typical (tt,
 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case passives) and fast (ff,
 1.32 V, 85 C, best-case passives).
 
@@ -153,29 +153,29 @@ Extracted core in the whole circuit
      - Fast
      - Limit
    * - Lock-on residual phase from 238 deg, nominal
-     - 1.493 deg
-     - 3.515 deg
-     - 1.797 deg
+     - 1.454 deg
+     - 3.502 deg
+     - 1.720 deg
      - within +/-8 deg (stretch 5 deg)
    * - Lock-on residual phase, four mismatch seeds
-     - 1.376 to 1.551 deg
-     - -0.960 to 3.545 deg
-     - 1.665 to 1.844 deg
-     - within +/-8 deg
+     - 1.377 to 5.466 deg
+     - -0.758 to 3.794 deg
+     - 1.534 to 2.194 deg
+     - within +/-8 deg (stretch 5 deg, missed at typical)
    * - Code at lock, nominal
      - 10
      - 9
      - 12
      -
    * - Locked output, 2 mV tone
-     - 255.1 mV
-     - 259.2 mV
-     - 229.1 mV
+     - 254.9 mV
+     - 259.1 mV
+     - 228.9 mV
      - 212 to 303 mV
    * - Tone reading at 100 uV, nominal
-     - 12.69 mV
-     - 13.06 mV
-     - 11.60 mV
+     - 12.67 mV
+     - 13.05 mV
+     - 11.59 mV
      -
    * - Analog power
      - 204.1 uW
@@ -199,9 +199,9 @@ Extracted core in the whole circuit
      - 51.1 deg
      - at least 45 deg
    * - Filter output offset, drive running, four seeds
-     - -1.39 to 0.24 mV
-     - -1.04 to 0.70 mV
-     - -0.87 to 0.13 mV
+     - -1.16 to 0.95 mV
+     - -1.11 to 0.69 mV
+     - -0.40 to 1.44 mV
      - within +/-3 mV
 
 The core alone, extracted with its wire resistance
@@ -242,9 +242,9 @@ Schematic blocks
      - 83.6 deg
      - at least 55 deg
    * - Comparator hysteresis
-     - 5.06 mV
-     - 4.68 mV
-     - 5.54 mV
+     - 5.23 mV
+     - 4.85 mV
+     - 5.67 mV
      - 3 to 7 mV
    * - Limiter delay skew, 32 against 140 mV
      - 40.7 ns
@@ -278,19 +278,19 @@ case.
      - Limit
    * - Rejection: 100 uV in phase plus 2 mV at 14 kHz, mean of the last
        10 ms against G x 2 A v_in / pi
-     - -0.76 %
-     - -1.93 %
-     - +0.51 %
+     - -0.82 %
+     - -1.88 %
+     - +0.47 %
      - within +/-5 %
    * - Lock-on residual phase from 238 deg
-     - 1.687 deg (code 10)
-     - 3.512 deg (code 9)
-     - 2.255 deg (code 12)
+     - 1.692 deg (code 10)
+     - 3.498 deg (code 9)
+     - 2.070 deg (code 12)
      - within 2 deg of the transistors
    * - Modulator lag behind the drive's centre (demodulating deck)
-     - 2.63 deg
-     - 2.36 deg
-     - 2.76 deg
+     - 2.72 deg
+     - 2.49 deg
+     - 2.86 deg
      -
    * - Filter pole
      - 302 Hz
@@ -383,5 +383,6 @@ Not met
 ``signoff/pending`` lists every row that is not met, with its best
 figure, and the parts not built yet. Every row of the specification is
 met. Not built yet are the removal of the lock's systematic error (the
-modulator's lag and the half step), drive chains of equal duty, and a
-comparator whose flip survives a step larger than 0.2 us.
+modulator's lag and the half step), drive chains of equal duty, and
+drives that overlap in every search state: at slow with one mismatch
+seed both drives are high together for 0.77 us at each edge.

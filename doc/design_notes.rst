@@ -2185,8 +2185,9 @@ Fix
    pair, so its flip is a loop of gain, the shape that runs away first in
    this design, and a step of 0.4 us or more lets it flip within one
    step. The decks keep 0.2 us, at which no whole-circuit run of the
-   earlier ``.ci/run`` stopped; the comparator's flip is listed in
-   ``signoff/pending`` as the item to mend before the step can grow.
+   earlier ``.ci/run`` stopped; the comparator's flip was listed in
+   ``signoff/pending`` as the item to mend before the step could grow
+   (comparator's flip within one step, below).
 
 Load strings of unequal wiring
 ------------------------------
@@ -2219,3 +2220,255 @@ Fix
    offset of 0.002, -0.053 and 0.000 mV and ``rejection`` -0.74, -1.93
    and +0.51 % at typical, slow and fast, and ``output_offset`` read
    -0.045 mV at typical with no mismatch (``signoff sim``).
+
+Comparator's flip within one step
+---------------------------------
+
+Symptom
+   With a largest step of 0.5 us the lock-on at typical with seed 2
+   stopped at 18.0952 ms with "timestep too small" naming ``inp``, on the
+   commit before the n load string's redraw (``signoff sim
+   signoff/foglid.toml lockon --corner tt --samples 2 --at
+   max_step=0.5u``; seed 1 reached its end, 1.513 deg on code 10). It was
+   the third whole-circuit run of the present design to stop at 0.4 or
+   0.5 us (note above).
+
+Cause
+   A rerun under the Newton trace (bound 3 V) showed small overshoots in
+   the modulator at the drive edges at 18.0315, 18.0573 and 18.0814 ms,
+   each recovered. At 18.095725 ms, 14 us after a drive edge, the first
+   iterate past the bound was all in the comparator: the cross-coupled
+   pair's ``left`` at -6.8 V and ``right`` at 4.3 V, ``turn`` at 5.27 V,
+   ``stage`` at -228.6 V and the inverter's ``outb`` at 3757 V, then
+   ``tail`` at -49.9 V, and the next iterates grew to 10^4 V. The two
+   stops traced before ran away first in the comparator as it flipped as
+   well. The hysteresis is a regenerative pair: near its trip point the
+   cross pair's gain exceeds the diode loads', and with only gate and
+   wiring capacitance on ``left`` and ``right`` the flip is over within
+   about one step (1.2 us for the pair's swing from 0.1 V to -0.1 V in a
+   step of the input from -10 to +10 mV at typical, of which 0.24 us past
+   the balance), so the step's linearisation meets the whole flip at once.
+   ``stage`` has only the channels of M9 and M11 to set its level and 2 fF
+   on it, so an error in ``left`` lands on it amplified. The comparator on
+   its own with a kit buffer as its load, slow with seed 1, stepped up to
+   20 us through a triangle input without a stop, so the runaway needs the
+   whole circuit's edges around it.
+
+   The same run, made again later from the same commit, seed and deck,
+   reached its end twice with identical figures (code 10, filter output
+   -6.404 mV at the last search edge), so whether a run stops is not set
+   by the deck alone; the trace above is of the run that stopped.
+
+Fix
+   A cap_cmim of 4.5 pF (55 um square) joins ``left`` and ``right``, and
+   one of 1 pF (26 um square) loads ``stage`` (``xschem/comparator.sch``).
+   For the input step above the pair's swing then takes 8.8 us against
+   1.2 us, ``stage`` reaches mid-supply 2.3 us after the pair balances
+   against 0.1 us, and the output turns 18 us later, against a clock
+   period of 2.5 ms (scratch decks at typical). ``comparator_dc`` at
+   typical read a hysteresis of 5.23 mV against 5.06 mV and an offset of
+   -0.005 mV, and ``cmp_ripple`` a ripple of 1.68 mV with the output held
+   high (``signoff sim``); the slower flip near the trip point adds about
+   0.09 mV a side on that bench's ramp of 1 mV/ms.
+
+   On the stopped run's folder (typical, seed 2, before the redraw), with
+   ngspice run directly on the deck:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Largest step
+        - Without the two capacitors
+        - With them
+      * - 0.5 us
+        - code 10, filter output -6.404 mV at edge 9
+        - code 10, -2.636 mV
+      * - 0.7 us
+        - code 10, -6.442 mV
+        - code 10, -2.744 mV
+      * - 1 us
+        - code 10, -6.181 mV
+        - code 10, -2.762 mV
+      * - 2 us
+        - stopped at 8.209 ms
+        - code 10, -1.881 mV
+
+   At 2 us the run without them stopped in the modulator's cascodes at a
+   drive edge (first iterate past 3 V at 8.2111 ms, with the limiter's
+   output drivers past 3 V in the same iterate), not in the comparator, so that row says
+   nothing of the comparator. Each capacitor alone (4.5 pF across the
+   pair, or 1 pF on ``stage``) ended on code 10 at 0.5 us with -4.48 and
+   -4.50 mV at edge 9, and 1 pF on ``outb`` beside the one on ``stage``
+   with -2.43 mV. The filter output from edge 4 on, and the locked
+   output, moved by 2 to 4 mV between these variants, every one on the
+   same code, and so did the drive's duty: 49.7 % without the capacitors,
+   46.5 % with either alone and 41.2 % with both, from 25.5 ms on (50.0,
+   49.4 and 48.2 % at 5 ms), with the centre of its low interval at the
+   same instant (25.5322 ms without them and with both). The operating
+   point each run starts from differs as well: with both capacitors the
+   comparator starts high instead of low, and in every variant nodes such
+   as the shifter bank's off pieces start a few mV apart. The comparator
+   is not on the drive's path, and what carries the change to the duty
+   was not traced; it stands with the drive's duty in
+   ``signoff/pending``.
+
+   The whole-circuit decks then took 0.5 us, and later 0.4 us (next
+   note). The capacitors stay, although they cost the stretch row at
+   typical: at every step they moved the filter output at the search
+   edges by about 4 mV there, and the lock-on at typical with seeds 1 and
+   2 ended on code 11, over the stretch row of 5 deg (5.082 and 5.466 deg
+   at 0.4 us, filter output 1.09 and -0.77 mV at edge 9; the table in the
+   next note). Without them, at 0.4 us, the same two runs ended on code 10
+   at 1.394 and 1.503 deg (-4.13 and -4.35 mV at edge 9) and the nominal
+   run at 1.484 deg (``signoff sim`` of ``lockon`` at typical with two
+   seeds), but in the clean-clone ``.ci/run`` of 6713e30, without them
+   at 0.4 us, the lock-on at typical with seed 3 stopped at 17.693 ms
+   naming ``xbuf_cmp.net1``, the comparator's load, as the stop at
+   22.0715 ms above had; that ``.ci/run`` was then ended unfinished. A
+   trace of that run (bound 3 V) put the first iterate past the bound in
+   the comparator again, at 17.6934 ms: ``stage`` at -3.54 V, then
+   ``left`` and ``right`` at -13.6 and -14.4 V, ``turn`` at 7.8 V and
+   ``tail`` at -29.5 V. The miss stands in ``signoff/pending``.
+
+Both drives high at slow with seed 3
+------------------------------------
+
+Symptom
+   The clean-clone ``.ci/run`` of 7da0794, with the comparator's
+   capacitors and a largest step of 0.5 us, took 23.6 min of wall time
+   and 154 min of CPU time, but the lock-on at slow with seed 3 stopped
+   at 21.8852 ms with "timestep too small" naming ``inp``, so ``signoff
+   run`` failed. The other 14 lock-on runs and every other run reached
+   their end.
+
+Cause
+   A rerun of that run folder under the Newton trace (bound 3 V) put the
+   first iterate past the bound in the modulator, at a drive edge:
+   ``outp`` at 9.47 V and ``outn`` at 7.40 V with their R_L strings, ``cp``
+   at 2.03 V, and both drives at 1.02 and 1.13 V, above the slow supply
+   of 1.08 V; the next iterates ran through the whole modulator and the
+   bias cell past 100 V. Nothing had passed 3 V in the 0.1 ms before. The
+   same run with the drives saved showed that from the clock edge at
+   7.0 ms, where the search state is applied, both drives were above
+   0.54 V together for 0.77 us at each drive edge (30.7 us in each ms),
+   where before that edge they had been below it together for 0.5 to
+   0.9 us at each edge. The lock-on at typical without mismatch keeps
+   that overlap, about 0.6 us at each edge, over its first 12 ms. With
+   both drives high all four cascodes are off, so ``cp`` and ``cn`` have
+   only the channels of M8 and M2 from the supply; the iterate through
+   the cascodes as they turn on again overshoots onto ``outp`` and
+   ``outn``. The chains' difference in duty (``signoff/pending``, drive
+   duty) turns the overlap into a gap in one of the search states.
+
+   Two drivers that cannot be high together were tried in that run's
+   netlist, and the second also in ``xschem/limiter.sch``. Each drive as
+   the NOR of its chain and the other drive (a cross-coupled pair)
+   stopped the same run at 2.2309 ms, at a drive edge (not traced). Each
+   drive as the
+   NOR of its chain and the inverse of the other chain (feed-forward, with
+   two small inverters) let that run reach its end with no interval of
+   both drives high, an overlap of about 1.9 us at each edge after
+   8.0 ms, and improved ``limiter_skew`` (12.6 against 40.7 ns at
+   typical) and the limiter's start-up at slow (154.6 against 206.7 us),
+   but in the project's schematic the four seeded lock-on runs at slow
+   stopped, at 1.98, 10.76, 14.79 and 21.56 ms (``signoff sim``, not
+   traced), and the nominal run ended on code 9 at 4.242 deg with 384,730
+   iterations. The stacked PMOS of each NOR leaves a node with only channels
+   for its DC paths, and the inverter adds a stage to each chain, both of
+   which the limiter was drawn without (first notes above). The limiter
+   keeps its drivers.
+
+Fix
+   Not mended: the gap stands in ``signoff/pending``. The whole-circuit
+   decks take a largest step of 0.4 us (``benches/transient.inc``). The
+   stopped run's folder reached its end at 0.4 and at 0.3 us, on code 9
+   both times, with 406,912 and 451,760 iterations (ngspice on its deck).
+   The clean-clone ``.ci/run`` of fb30862 at 0.4 us ran all 15 lock-on
+   runs to their end, with every other whole-circuit run, and took
+   25.4 min of wall time and 172.9 min of CPU time. Each lock-on run's
+   code and residual phase at the three steps, all with the comparator's
+   capacitors (0.2 us from ``signoff sim`` of ``lockon`` at each corner
+   with ``--at max_step=0.2u``, the others from the two clean-clone runs;
+   the netlists that ``signoff sim`` and ``signoff run`` write list the
+   core's capacitors in another order, so runs at the same step may
+   differ in their last digits):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - 0.2 us
+        - 0.5 us (7da0794)
+        - 0.4 us (fb30862)
+      * - typical
+        - code 10, 1.493 deg
+        - code 10, 1.521 deg
+        - code 10, 1.454 deg
+      * - typical, seed 1
+        - code 11, 5.158 deg
+        - code 11, 5.280 deg
+        - code 11, 5.082 deg
+      * - typical, seed 2
+        - code 10, 1.857 deg; -1.183 mV at edge 9
+        - code 11, 5.418 deg; -0.138 mV
+        - code 11, 5.466 deg; -0.766 mV
+      * - typical, seed 3
+        - code 10, 1.350 deg
+        - code 10, 1.391 deg
+        - code 10, 1.377 deg
+      * - typical, seed 4
+        - code 10, 1.489 deg
+        - code 10, 1.531 deg
+        - code 10, 1.579 deg
+      * - slow
+        - code 9, 3.515 deg
+        - code 9, 3.524 deg
+        - code 9, 3.502 deg
+      * - slow, seed 1
+        - code 9, 3.599 deg
+        - code 9, 3.656 deg
+        - code 9, 3.583 deg
+      * - slow, seed 2
+        - code 9, 3.842 deg
+        - code 9, 3.930 deg
+        - code 9, 3.794 deg
+      * - slow, seed 3
+        - code 9, 3.319 deg
+        - stopped at 21.8852 ms
+        - code 9, 3.372 deg
+      * - slow, seed 4
+        - code 8, -0.836 deg
+        - code 8, -0.754 deg
+        - code 8, -0.758 deg
+      * - fast
+        - code 12, 1.797 deg
+        - code 12, 1.735 deg
+        - code 12, 1.720 deg
+      * - fast, seed 1
+        - code 12, 1.878 deg
+        - code 12, 1.656 deg
+        - code 12, 1.954 deg
+      * - fast, seed 2
+        - code 12, 2.175 deg
+        - code 12, 2.200 deg
+        - code 12, 2.194 deg
+      * - fast, seed 3
+        - code 12, 1.517 deg
+        - code 12, 1.559 deg
+        - code 12, 1.534 deg
+      * - fast, seed 4
+        - code 12, 1.783 deg
+        - code 12, 1.618 deg
+        - code 12, 1.819 deg
+
+   Edge 9 decides the last search bit. Typical with seed 2 changes code
+   between the steps with the filter output at that edge within 1.2 mV
+   of zero, inside the comparator's hysteresis of 5.2 mV, so the
+   decision there is the comparator's earlier state. Typical with seed 1
+   ends on code 11 at every step (filter output 0.28, 0.53 and 1.09 mV at
+   edge 9), over the stretch row of 5 deg; in the clean-clone ``.ci/run``
+   of 46d4aed, at 0.2 us without the comparator's capacitors, every seed
+   at typical ended on code 10 (``signoff/pending``, stretch row). At
+   0.5 us, ``signoff sim`` of ``lockon`` at slow ended seed 4 on code 9
+   (3.495 deg, 4.42 mV at edge 9) where both clean-clone runs ended it on
+   code 8.

@@ -297,9 +297,16 @@ that the project does not run.
        24 min and CI at 42 to 53 min.
      - moderate
      - The step was chosen again over the 15 lock-on runs. With 0.5 us
-       three of them stopped, so the decks keep 0.2 us.
-     - The table in the design notes (runs finished, figures, wall time)
-       and the CI wall time in the README.
+       runs stopped: three traced ran away first in the comparator's
+       flip and one where both drives were high together. Two
+       capacitors slow the comparator's flip (4.5 pF across its latch,
+       1 pF on its stage), and the decks take 0.4 us, at which every run
+       of the clean-clone CI reached its end. The capacitors also move
+       the filter output at the search edges by about 4 mV at typical,
+       where two seeds end over the stretch row (``signoff/pending``).
+     - The tables in the design notes (each lock-on run's code and
+       residual at each step) and the CI wall and CPU time in the
+       README.
    * - R18
      - The lock-on deck fixes the tone's phase against ``ref``, so the
        reset state's drive starts 238 deg behind the tone at typical
@@ -462,10 +469,12 @@ runs at tone frequencies and start phases that the project does not run.
      - serious
      - The core simulated from the project's own extracted netlist (23
        MOSFETs), the logic's lines driven by their bridges through the
-       logic's output resistance, a largest step of 0.5 us where every
-       run finishes, and the model's edge comparison inside ``lockon`` at
-       the nominal sample.
-     - CI's wall and CPU time in the README; each whole-circuit bench
+       logic's output resistance, a largest step of 0.4 us (at 0.5 us
+       one lock-on run stopped where both drives were high together),
+       and the model's edge comparison inside ``lockon`` at the nominal
+       sample.
+     - CI's wall and CPU time in the README (25.4 min and 172.9 CPU-min
+       for the clean-clone ``.ci/run`` of fb30862); each whole-circuit bench
        prints its iterations, time points and device-load time
        (``rusage``) in its log.
    * - R28

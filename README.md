@@ -27,7 +27,7 @@ Magic's extraction with each device's fingers merged, Magic's
 capacitance, the wire resistance of R_x's and R_L's connections and the
 input pair's n-wells); the other blocks are simulated from their xschem
 netlists. Figures marked "extracted" come from those runs. The figures
-below are from the last `.ci/run` on a clean clone (of commit 46d4aed),
+below are from the last `.ci/run` on a clean clone (of commit fb30862),
 whose `signoff run` simulated every bench at typical (tt, 1.2 V, 27 C),
 slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 85 C), and the lock-on, the
 tone path and the output offset with four mismatch seeds at each. The
@@ -36,17 +36,17 @@ rows that are not met, and the parts not built yet, are listed in
 
 | Row | Figure at typical | Limit | Bench | Other corners |
 |---|---|---|---|---|
-| Lock-on residual phase (lock_tt), extracted | 1.493 deg, code 10 | within +/-8 deg | `lockon` | 3.515 deg, code 9 (slow), 1.797 deg, code 12 (fast) |
-| Lock-on residual phase, four mismatch seeds (lock_on), extracted | 1.376 to 1.551 deg, code 10 each | within +/-8 deg (stretch 5 deg) | `lockon` | -0.960, -0.812, 3.545, -0.839 deg, codes 8, 8, 9, 8 (slow); 1.665 to 1.844 deg, code 12 each (fast) |
-| Start phase, reset state's drive against the tone (start_phase), extracted | -121.99 deg | -122 +/- 1 deg | `lockon` | -121.99 to -122.04 deg over every corner and seed |
-| Filter output after lock-on (locked_output), extracted | 255.1 mV | 212 to 303 mV | `lockon` | 259.2 mV (slow), 229.1 mV (fast); 216.8 to 258.6 mV with the seeds (the row judges the nominal runs) |
-| Tone after the drop to 100 uV, extracted | 12.69 mV | (12.7 mV nominal at this gain, no row) | `lockon` | 13.06 mV (slow), 11.60 mV (fast); 8.88 to 13.21 mV with the seeds |
+| Lock-on residual phase (lock_tt), extracted | 1.454 deg, code 10 | within +/-8 deg | `lockon` | 3.502 deg, code 9 (slow), 1.720 deg, code 12 (fast) |
+| Lock-on residual phase, four mismatch seeds (lock_on), extracted | 5.082, 5.466, 1.377, 1.579 deg, codes 11, 11, 10, 10 | within +/-8 deg (stretch 5 deg, missed by seeds 1 and 2 at typical) | `lockon` | 3.583, 3.794, 3.372, -0.758 deg, codes 9, 9, 9, 8 (slow); 1.534 to 2.194 deg, code 12 each (fast) |
+| Start phase, reset state's drive against the tone (start_phase), extracted | -122.02 deg | -122 +/- 1 deg | `lockon` | -121.94 to -122.04 deg over every corner and seed |
+| Filter output after lock-on (locked_output), extracted | 254.9 mV | 212 to 303 mV | `lockon` | 259.1 mV (slow), 228.9 mV (fast); 219.7 to 259.5 mV with the seeds (the row judges the nominal runs) |
+| Tone after the drop to 100 uV, extracted | 12.67 mV | (12.7 mV nominal at this gain, no row) | `lockon` | 13.05 mV (slow), 11.59 mV (fast); 8.43 to 14.21 mV with the seeds |
 | Analog power, extracted | 204.1 uW | at most 450 uW | `lockon` | |
-| Model less transistors (extracted), filter output at the search trials' clock edges, largest | -0.03 mV | within +/-4.6 mV | `lockon` (nominal runs) | 0.38 mV (slow), -0.96 mV (fast) |
-| Drive edges in 10 ms, both polarities, extracted | 421 to 422 | at least 400 | `tone_path` | 421 to 422 (slow), 418 to 422 (fast), four mismatch seeds each |
-| Filter output offset, drive running and no tone (output_offset), extracted | -1.39 to 0.24 mV | within +/-3 mV | `output_offset` | -1.04 to 0.70 mV (slow), -0.87 to 0.13 mV (fast), four seeds each |
-| Ripple behind the comparator's prefilter, drive running and no tone, extracted | 0.02 to 0.12 mV | at most 2 mV | `output_offset` | 0.01 to 0.07 mV (slow), 0.03 to 0.27 mV (fast) |
-| Filter output with the drive held in phase, extracted | 255.1 mV, `cmp` high, drive -0.03 deg from the tone | 212 to 303 mV | `held_drive` | typical only |
+| Model less transistors (extracted), filter output at the search trials' clock edges, largest | -0.10 mV | within +/-4.6 mV | `lockon` (nominal runs) | 0.46 mV (slow), -0.84 mV (fast) |
+| Drive edges in 10 ms, both polarities, extracted | 421 to 422 | at least 400 | `tone_path` | 419 to 422 (slow), 420 to 421 (fast), four mismatch seeds each |
+| Filter output offset, drive running and no tone (output_offset), extracted | -1.16 to 0.95 mV | within +/-3 mV | `output_offset` | -1.11 to 0.69 mV (slow), -0.40 to 1.44 mV (fast), four seeds each |
+| Ripple behind the comparator's prefilter, drive running and no tone, extracted | 0.02 to 0.11 mV | at most 2 mV | `output_offset` | 0.02 to 0.08 mV (slow), 0.03 to 0.27 mV (fast) |
+| Filter output with the drive held in phase, extracted | 254.9 mV, `cmp` high, drive 0.01 deg from the tone | 212 to 303 mV | `held_drive` | typical only |
 | Modulator gain, switches held, 10 to 30 kHz, extracted | 40.07 to 40.08 dB | 38.5 to 41.5 dB | `ampmod_ac` | 40.28 to 40.29 dB (slow), 39.15 to 39.16 dB (fast) |
 | Gain of the core alone, bias cell and filter load, extracted (`signoff/ampmod.toml`) | 40.07 to 40.08 dB | 38.5 to 41.5 dB | `ampmod_core` | 40.27 to 40.28 dB (slow), 39.16 dB (fast) |
 | Input-referred noise at 20 kHz, extracted | 17.0 nV/rtHz | at most 25 | `ampmod_noise` | 17.0 (slow), 18.0 (fast) |
@@ -61,11 +61,11 @@ rows that are not met, and the parts not built yet, are listed in
 | Bias start-up from the start of the supply ramp, extracted | 6.5 us | at most 250 us | `startup` | 8.1 us (slow), 5.1 us (fast) |
 | Limiter start-up from the start of the supply ramp, extracted | 153 us | at most 250 us | `startup` | 207 us (slow), 98 us (fast) |
 | Limiter delay skew of the drive's centre, 32 against 140 mV, schematic | 40.7 ns | within +/-69 ns | `limiter_delay` | 47.5 ns (slow), 36.4 ns (fast) |
-| Comparator hysteresis and offset, schematic | 5.06 mV, -0.018 mV | 3 to 7 mV, within +/-1 mV | `comparator_dc` | 4.68 mV (slow), 5.54 mV (fast) |
+| Comparator hysteresis and offset, schematic | 5.23 mV, -0.005 mV | 3 to 7 mV, within +/-1 mV | `comparator_dc` | 4.85 mV (slow), 5.67 mV (fast) |
 | Ripple behind the comparator's prefilter, 2 mV in quadrature, extracted | 0.24 mV | at most 2 mV | `lpf_ripple` | 0.16 mV (slow), 0.59 mV (fast) |
 | Drawn area of the ampmod core (`signoff/ampmod.toml`) | 133,016 um2 | at most 160,000 um2 | | DRC clean, LVS match |
-| Model: rejection, 100 uV in phase plus 2 mV at 14 kHz, against G x 2 A v_in / pi | -0.76 % | within +/-5 % | `model` | -1.93 % (slow), +0.51 % (fast) |
-| Model: lock-on residual phase from 238 deg (model_tt, model_slow, model_fast) | 1.687 deg | within 2 deg of lock_tt, lock_slow, lock_fast | `model` | 3.512 deg (slow), 2.255 deg (fast) |
+| Model: rejection, 100 uV in phase plus 2 mV at 14 kHz, against G x 2 A v_in / pi | -0.82 % | within +/-5 % | `model` | -1.88 % (slow), +0.47 % (fast) |
+| Model: lock-on residual phase from 238 deg (model_tt, model_slow, model_fast) | 1.692 deg | within 2 deg of lock_tt, lock_slow, lock_fast | `model` | 3.498 deg (slow), 2.070 deg (fast) |
 | Logic bench around the model, failed checks; reset test, unknown output bits | 0; 0 | 0; 0 | `logic` | no corner |
 | Stock OpenROAD flow for align: worst setup and hold slack, 5% derate; violations | 77.535 and 0.183 ns; 0 | at least 0; 0 | `flow` | its own slow and fast Liberty corners |
 
@@ -77,11 +77,15 @@ clock edge (row model_edge_difference). Each lock-on run starts with the
 reset state's drive 238 deg behind the tone, read within the run before
 the tone starts (design review R18). The residual phase is mostly
 systematic: the lock aligns the drive with the amplified tone, which lags
-the drive's centre by 2.4 to 2.8 deg, and the half step leaves up to
-2.3 deg of quantisation (`doc/corners.rst`). At slow the last search
-decision sits within the comparator's hysteresis, so the nominal run and
-seed 3 end on code 9 and seeds 1, 2 and 4 on code 8. The model's
-agreement goals read 0.194, 0.003 and 0.458 deg at typical, slow and fast,
+the drive's centre by 2.5 to 2.9 deg, and the half step leaves up to
+2.3 deg of quantisation (`doc/corners.rst`). The last search decision
+can sit within the comparator's hysteresis: at typical the filter output
+at that edge read 1.09 and -0.77 mV with seeds 1 and 2, which end on
+code 11, over the stretch row of 5 deg, while the nominal run and seeds
+3 and 4 end on code 10; at slow seed 4 (3.95 mV) ends on code 8 and
+seed 3 (3.63 mV) on code 9, like the rest (`signoff/pending`). The
+model's agreement goals read 0.238, 0.004 and 0.350 deg at typical, slow
+and fast,
 and the four faults of `signoff/foglid.toml` and the three of
 `signoff/ampmod.toml` were caught. For `tone_path` and `output_offset`
 signoff notes that an operating point converged only by ngspice's
@@ -115,23 +119,37 @@ installed on the machine: only its last line, `SIGNOFF PASS`, is a sign-off.
 ## Run times
 
 The whole-circuit decks share `benches/transient.inc`: gear, reltol 1e-3 and
-a largest step of 0.2 us. With 0.5 us, tried again on the redrawn bank and
-the extracted core, the nominal lock-on at slow stopped and one seed ended
-on another code, so the step stays at 0.2 us (design notes). In the last
-`.ci/run` (of e09fe08) a lock-on run of 31.5 ms took 18 to 36 min of wall
-time on one thread, eight side by side (18 to 23 min at fast, 23 to 36 min
-at slow, 22 to 32 min at typical), read from the times of each run's deck
-and log; the lock-on inside `model_edges` took 17 to 29 min. A `tone_path`
-run took 6 to 9 min, an `output_offset` run 3 to 5 min and `held_drive` 3
-min. That `.ci/run`, on a fresh clone in a temporary folder with an empty
-HOME and 8 cores, took 105 min of wall time (6300 s) and 625 min of CPU
-time (621.8 min user and 3.0 min system, of the processes it waited for),
-over the 30 min that CI aims at, a miss of that aim, and inside CI's two
-hours; a machine of 2 cores would need over 5 hours. It ran every bench,
-the model, logic and flow benches among them, and exited 0 with SIGNOFF
-PASS for `signoff/ampmod.toml` and SIGNOFF OPEN for
-`signoff/foglid.toml`: all that failed is listed in `signoff/pending`. No
-lock stood beside that clone, so its lock check printed N/A.
+a largest step of 0.4 us. With 0.5 us the clean-clone `.ci/run` of
+7da0794 took 23.6 min of wall time and 154.4 min of CPU time (153.3 user,
+1.1 system, from `/usr/bin/time`), but the lock-on at slow with seed 3
+stopped where both drives were high together (`signoff/pending`), so
+that run failed; at 0.4 us that run reaches its end (design notes, both
+drives high at slow with seed 3).
+
+The last `.ci/run`, of fb30862 on a fresh clone beside the specification's
+lock, with an empty HOME and 8 cores, took 25.4 min of wall time
+(1523 s) and 172.9 min of CPU time (171.6 min user and 1.3 min system of
+the processes it waited for, from the script's `times`). That is inside
+the 50 min of wall time and the 250 min of CPU time that the project
+holds itself to, a machine of 2 cores would need about 90 min, and it is
+over the 30 min that CI aims at on 8 cores. It ran every bench, the
+model, logic and flow benches among them, and exited 0 with SIGNOFF PASS
+for `signoff/ampmod.toml` and for `signoff/foglid.toml`, the lock check
+passing in both; what is not met is listed in `signoff/pending`. Side by
+side, eight at a time, a lock-on deck of 31.5 ms took 5.7 to 7.9 min of
+wall time (5.7 to 6.0 min at fast, 6.1 to 7.9 min at slow, 6.0 to
+7.0 min at typical), read from the times of each run's deck and log, with
+290,961 to 406,125 Newton iterations; a `tone_path` run took 1.8 to
+2.4 min, an `output_offset` run 1.1 to 1.4 min, `held_drive` 52 s and a
+`startup` run 11 s. The lock-on alone (`make lockon`, typical without
+mismatch, nothing else running on the machine) took 5.6 min for its deck
+(337 s, 302,207 iterations, 268 s of them loading the matrix) and
+7.0 min with its characterisation decks and the model (417 s of CPU
+time). The `.ci/run` of 7ed0103, at 0.2 us, took 51.5 min of wall time;
+its CPU time was not recorded. A `.ci/run` of 6713e30, the comparator
+without its two capacitors at 0.4 us, stopped the lock-on at typical with
+seed 3 in the comparator's flip and was ended unfinished, so the
+capacitors stay (design notes, comparator's flip within one step).
 
 The logic's lines reach the circuit from their XSPICE bridges, each
 through the output resistance of a kit sg13g2_buf_1 at 1.2 V (1.7 kOhm, or
@@ -156,7 +174,12 @@ here; each says which view it ran.
 |---|---|
 | `make lockon-bank`: lock-on at slow from 132 deg, extracted core, redrawn bank (design review R19) | reached its end: code 13, 3.55 deg, 265.0 mV |
 | `make lockon-sweep CORNER=slow`: lock-on at slow from 15 to 345 deg behind the tone in steps of 30 deg, extracted core | 12 of 12 reached their end: codes 19, 12 and 5 repeating every 90 deg, residual phase 0.21 to 3.88 deg, locked output 264.9 to 265.1 mV, tone reading 13.30 to 13.46 mV (`doc/corners.rst`); about 25 min each, two side by side beside six other runs |
-| The lock-on row's fifteen runs through the bench `lockon` with a largest step of 0.5 us, then of 0.4 us, on the project's extracted core with the logic's lines from their bridges | at 0.5 us 14 of 15 reached their end and typical with seed 2 stopped at 22.07 ms in the comparator's flip; at 0.4 us the twelve seeded runs reached their end and `tone_path` at slow with seed 4 stopped at 6.30 ms in the same flip, so the decks keep 0.2 us (design notes) |
+| The lock-on row's fifteen runs through the bench `lockon` with a largest step of 0.5 us, then of 0.4 us, on the project's extracted core with the logic's lines from their bridges | at 0.5 us 14 of 15 reached their end and typical with seed 2 stopped at 22.07 ms in the comparator's flip; at 0.4 us the twelve seeded runs reached their end and `tone_path` at slow with seed 4 stopped at 6.30 ms in the same flip, so the decks kept 0.2 us then, before the comparator's two capacitors (design notes) |
+| The lock-on row's fifteen runs at a largest step of 0.2 us with the comparator's two capacitors, extracted core (`signoff sim signoff/foglid.toml lockon --corner tt`, then `slow` and `fast`, `--samples 4 --at max_step=0.2u`) | 15 of 15 reached their end; typical with seed 1 ended on code 11 at 5.158 deg, over the stretch row, and slow with seed 4 on code 8 at -0.836 deg; each run's code and residual in the design notes |
+| The lock-on at typical with seed 2, on the design before the n load string's redraw, at largest steps of 0.5, 0.7, 1 and 2 us, with and without the comparator's two capacitors (ngspice on the run folder's deck) | every run ended on code 10 but the one without the capacitors at 2 us, which stopped at 8.209 ms in the modulator (design notes) |
+| The lock-on at typical without mismatch and with seeds 1 and 2, at 0.4 us, the comparator without its two capacitors (`signoff sim`) | code 10 each, at 1.484, 1.394 and 1.503 deg, where with the capacitors seeds 1 and 2 end on code 11 (design notes) |
+| The lock-on at slow with seed 3 that stopped at 0.5 us in the clean-clone `.ci/run` of 7da0794, again at 0.3 and 0.4 us on the same run folder | both reached their end on code 9, with 451,760 and 406,912 iterations (design notes) |
+| The lock-on at slow without mismatch and with four seeds, each drive the NOR of its chain and the inverse of the other chain (`xschem/limiter.sch`) | the four seeded runs stopped, at 1.98 to 21.56 ms, and the nominal run ended on code 9 at 4.242 deg, so the limiter keeps its drivers (design notes) |
 | Copies of `tone_path` and `lockon` that run only the operating point, at every corner and seed | Newton and gmin stepping fail at slow with seed 4 in both, and ngspice's transient fallback of 10 us left the limiter's bias nodes off their DC level; with 1 ms they reach it (design notes) |
 | The five lock-on runs at slow (nominal and four seeds) with a largest step of 0.5 us, extracted core | four reached their end, the nominal run stopped at 21.18 ms, seed 2 ended on code 9 against code 8 at 0.2 us (design notes) |
 | `fvf_loop` and `ampmod_ac` at fast, extracted core, with and without 203 fF of n-well junction on each of xp and xn (design review R22) | common-mode margin 59.81 against 58.12 deg, differential 80.73 deg both, gain 39.506 dB both (design notes) |
