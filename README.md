@@ -27,7 +27,7 @@ Magic's extraction with each device's fingers merged, Magic's
 capacitance, the wire resistance of R_x's and R_L's connections and the
 input pair's n-wells); the other blocks are simulated from their xschem
 netlists. Figures marked "extracted" come from those runs. The figures
-below are from the last `.ci/run` on a clean clone (of commit fb30862),
+below are from the `.ci/run` on a clean clone of commit fb30862,
 whose `signoff run` simulated every bench at typical (tt, 1.2 V, 27 C),
 slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 85 C), and the lock-on, the
 tone path and the output offset with four mismatch seeds at each. The
@@ -126,7 +126,7 @@ stopped where both drives were high together (`signoff/pending`), so
 that run failed; at 0.4 us that run reaches its end (design notes, both
 drives high at slow with seed 3).
 
-The last `.ci/run`, of fb30862 on a fresh clone beside the specification's
+The `.ci/run` of fb30862, on a fresh clone beside the specification's
 lock, with an empty HOME and 8 cores, took 25.4 min of wall time
 (1523 s) and 172.9 min of CPU time (171.6 min user and 1.3 min system of
 the processes it waited for, from the script's `times`). That is inside
@@ -145,7 +145,13 @@ wall time (5.7 to 6.0 min at fast, 6.1 to 7.9 min at slow, 6.0 to
 mismatch, nothing else running on the machine) took 5.6 min for its deck
 (337 s, 302,207 iterations, 268 s of them loading the matrix) and
 7.0 min with its characterisation decks and the model (417 s of CPU
-time). The `.ci/run` of 7ed0103, at 0.2 us, took 51.5 min of wall time;
+time). A second clean-clone `.ci/run`, of a301e51 (the same circuits,
+with more of this documentation), took 24.6 min of wall time (1473 s)
+and 167.0 min of CPU time (165.8 user, 1.2 system) and exited 0 with
+SIGNOFF PASS for both configurations; its lock-on figures differ from
+those of fb30862 in the second or third digit (typical with seed 1:
+5.179 against 5.082 deg, still on code 11), a spread between two builds
+that was not traced. The `.ci/run` of 7ed0103, at 0.2 us, took 51.5 min of wall time;
 its CPU time was not recorded. A `.ci/run` of 6713e30, the comparator
 without its two capacitors at 0.4 us, stopped the lock-on at typical with
 seed 3 in the comparator's flip and was ended unfinished, so the
