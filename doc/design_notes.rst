@@ -2240,10 +2240,11 @@ Cause
    iterate past the bound was all in the comparator: the cross-coupled
    pair's ``left`` at -6.8 V and ``right`` at 4.3 V, ``turn`` at 5.27 V,
    ``stage`` at -228.6 V and the inverter's ``outb`` at 3757 V, then
-   ``tail`` at -49.9 V, and the next iterates grew to 10^4 V. The two
-   stops traced before ran away first in the comparator as it flipped as
-   well. The hysteresis is a regenerative pair: near its trip point the
-   cross pair's gain exceeds the diode loads', and with only gate and
+   ``tail`` at -49.9 V, and the next iterates grew to 10^4 V. The stop at
+   22.0715 ms traced before ran away first in the comparator as it
+   flipped as well, and the one at 6.30 ms at 0.4 us named its load.
+   The hysteresis is a regenerative pair: near its trip point the cross
+   pair's gain exceeds the diode loads', and with only gate and
    wiring capacitance on ``left`` and ``right`` the flip is over within
    about one step (1.2 us for the pair's swing from 0.1 V to -0.1 V in a
    step of the input from -10 to +10 mV at typical, of which 0.24 us past

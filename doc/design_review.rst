@@ -297,8 +297,9 @@ that the project does not run.
        24 min and CI at 42 to 53 min.
      - moderate
      - The step was chosen again over the 15 lock-on runs. With 0.5 us
-       runs stopped: three traced ran away first in the comparator's
-       flip and one where both drives were high together. Two
+       runs stopped: two traced ran away first in the comparator's
+       flip, a third named its load, and one stopped where both drives
+       were high together. Two
        capacitors slow the comparator's flip (4.5 pF across its latch,
        1 pF on its stage), and the decks take 0.4 us, at which every run
        of the clean-clone CI reached its end. The capacitors also move
