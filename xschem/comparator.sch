@@ -162,13 +162,15 @@ C {lab_pin.sym} 500 -280 0 0 {name=l101 lab=left}
 C {lab_pin.sym} 500 -220 0 0 {name=l102 lab=right}
 T {4.5 pF across the latch: for a 20 mV input step at
 typical its flip, 0.1 V to -0.1 V across the pair, takes
-8.8 us against 1.2 us without, so a transient step of
-0.5 us meets the flip in many steps; 18 us more delay
-against the 2.5 ms clock} 540 -330 0 0 0.2 0.2 {}
+8.8 us against 1.2 us without, so the whole-circuit step
+of 0.4 us meets the flip in many steps; 18 us more delay
+against the 2.5 ms clock. The comparator is not drawn;
+its layout should split this into two halves with their
+plates swapped, so each side carries half the bottom plate} 540 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 400 0 0 {name=C16 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 370 0 0 {name=l103 lab=stage}
 C {lab_pin.sym} 900 430 0 0 {name=l104 lab=vss}
 T {1 pF on the high-impedance stage, whose channels
 alone set its level: in the same step it reaches
 mid-supply 2.3 us after the pair balances, against
-0.1 us without, so its swing spans several 0.5 us steps} 940 330 0 0 0.2 0.2 {}
+0.1 us without, so its swing spans several 0.4 us steps} 940 330 0 0 0.2 0.2 {}
