@@ -299,10 +299,9 @@ that the project does not run.
      - The step was chosen again over the 15 lock-on runs. With 0.5 us
        runs stopped: two traced ran away first in the comparator's
        flip, a third named its load, and one stopped where both drives
-       were high together. Two
-       capacitors slow the comparator's flip (4.5 pF across its latch,
-       1 pF on its stage), and the decks take 0.4 us, at which every run
-       of the clean-clone CI reached its end. The capacitors also move
+       were high together. Two capacitors slow the comparator's flip
+       (4.5 pF across its latch, 1 pF on its stage), and the decks take
+       0.4 us, at which every run of the clean-clone CI reached its end. The capacitors also move
        the filter output at the search edges by about 4 mV at typical,
        where two seeds end over the stretch row (``signoff/pending``).
      - The tables in the design notes (each lock-on run's code and

@@ -182,10 +182,10 @@ here; each says which view it ran.
 | `make lockon-sweep CORNER=slow`: lock-on at slow from 15 to 345 deg behind the tone in steps of 30 deg, extracted core | 12 of 12 reached their end: codes 19, 12 and 5 repeating every 90 deg, residual phase 0.21 to 3.88 deg, locked output 264.9 to 265.1 mV, tone reading 13.30 to 13.46 mV (`doc/corners.rst`); about 25 min each, two side by side beside six other runs |
 | The lock-on row's fifteen runs through the bench `lockon` with a largest step of 0.5 us, then of 0.4 us, on the project's extracted core with the logic's lines from their bridges | at 0.5 us 14 of 15 reached their end and typical with seed 2 stopped at 22.07 ms in the comparator's flip; at 0.4 us the twelve seeded runs reached their end and `tone_path` at slow with seed 4 stopped at 6.30 ms in the same flip, so the decks kept 0.2 us then, before the comparator's two capacitors (design notes) |
 | The lock-on row's fifteen runs at a largest step of 0.2 us with the comparator's two capacitors, extracted core (`signoff sim signoff/foglid.toml lockon --corner tt`, then `slow` and `fast`, `--samples 4 --at max_step=0.2u`) | 15 of 15 reached their end; typical with seed 1 ended on code 11 at 5.158 deg, over the stretch row, and slow with seed 4 on code 8 at -0.836 deg; each run's code and residual in the design notes |
-| The lock-on at typical with seed 2, on the design before the n load string's redraw, at largest steps of 0.5, 0.7, 1 and 2 us, with and without the comparator's two capacitors (ngspice on the run folder's deck) | every run ended on code 10 but the one without the capacitors at 2 us, which stopped at 8.209 ms in the modulator (design notes) |
-| The lock-on at typical without mismatch and with seeds 1 and 2, at 0.4 us, the comparator without its two capacitors (`signoff sim`) | code 10 each, at 1.484, 1.394 and 1.503 deg, where with the capacitors seeds 1 and 2 end on code 11 (design notes) |
-| The lock-on at slow with seed 3 that stopped at 0.5 us in the clean-clone `.ci/run` of 7da0794, again at 0.3 and 0.4 us on the same run folder | both reached their end on code 9, with 451,760 and 406,912 iterations (design notes) |
-| The lock-on at slow without mismatch and with four seeds, each drive the NOR of its chain and the inverse of the other chain (`xschem/limiter.sch`) | the four seeded runs stopped, at 1.98 to 21.56 ms, and the nominal run ended on code 9 at 4.242 deg, so the limiter keeps its drivers (design notes) |
+| The lock-on at typical with seed 2, extracted core, on the design before the n load string's redraw, at largest steps of 0.5, 0.7, 1 and 2 us, with and without the comparator's two capacitors (ngspice on the run folder's deck) | every run ended on code 10 but the one without the capacitors at 2 us, which stopped at 8.209 ms in the modulator (design notes) |
+| The lock-on at typical without mismatch and with seeds 1 and 2, at 0.4 us, extracted core, the comparator without its two capacitors (`signoff sim`) | code 10 each, at 1.484, 1.394 and 1.503 deg, where with the capacitors seeds 1 and 2 end on code 11 (design notes) |
+| The lock-on at slow with seed 3 that stopped at 0.5 us in the clean-clone `.ci/run` of 7da0794, again at 0.3 and 0.4 us on the same run folder (extracted core) | both reached their end on code 9, with 451,760 and 406,912 iterations (design notes) |
+| The lock-on at slow without mismatch and with four seeds, each drive the NOR of its chain and the inverse of the other chain (`xschem/limiter.sch`), extracted core | the four seeded runs stopped, at 1.98 to 21.56 ms, and the nominal run ended on code 9 at 4.242 deg, so the limiter keeps its drivers (design notes) |
 | Copies of `tone_path` and `lockon` that run only the operating point, at every corner and seed | Newton and gmin stepping fail at slow with seed 4 in both, and ngspice's transient fallback of 10 us left the limiter's bias nodes off their DC level; with 1 ms they reach it (design notes) |
 | The five lock-on runs at slow (nominal and four seeds) with a largest step of 0.5 us, extracted core | four reached their end, the nominal run stopped at 21.18 ms, seed 2 ended on code 9 against code 8 at 0.2 us (design notes) |
 | `fvf_loop` and `ampmod_ac` at fast, extracted core, with and without 203 fF of n-well junction on each of xp and xn (design review R22) | common-mode margin 59.81 against 58.12 deg, differential 80.73 deg both, gain 39.506 dB both (design notes) |
