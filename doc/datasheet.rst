@@ -76,7 +76,9 @@ Ports and conditions
    * - ref
      - input
      - 0.6 VDD with a sine of 0.1 to 0.15 V
-     - reference at the tone frequency
+     - reference at the tone frequency; the lock-on figures were taken
+       with ``ref`` driven through 1 kOhm, and a larger source resistance
+       adds lag in the shifter and moves the residual phase
    * - clk
      - input
      - CMOS, 400 Hz
@@ -92,7 +94,9 @@ Ports and conditions
    * - vout, vmid
      - output
      - vmid + 2 x demodulated mean
-     - read vout - vmid
+     - read vout - vmid; ``vout`` carries only the on-chip comparator and
+       is read through a buffer, because a capacitive load on it lowers
+       the filter op-amp's phase margin below the specification's 55 deg
    * - cmp
      - output
      - CMOS

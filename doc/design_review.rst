@@ -493,3 +493,10 @@ runs at tone frequencies and start phases that the project does not run.
        the finger-by-finger core netlist): gain at fast 39.17 against 39.64 dB,
        common-mode margin at fast 51.11 against 54.93 deg; row ``gain``
        of ``signoff/ampmod.toml`` at fast 39.17 dB against 38.95 dB.
+   * - R29
+     - The port tables named neither ``ref``'s source resistance, which
+       adds lag in the shifter, nor the load ``vout`` may carry, which
+       lowers the filter op-amp's phase margin.
+     - moderate
+     - Both stated in the port tables.
+     - No run; documents only.

@@ -220,11 +220,11 @@ before the modulator's and the shifter's redraw and has not been run again.
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | single supply, analog and logic |
 | inp, inn | input | common mode 0.35 V | tone input, PMOS gates, DC coupled, driven through 10 kOhm each |
-| ref | input | 0.6 VDD, sine of 0.1 to 0.15 V | reference at the tone frequency, DC coupled into the all-pass |
+| ref | input | 0.6 VDD, sine of 0.1 to 0.15 V | reference at the tone frequency, DC coupled into the all-pass; the lock-on figures were taken with `ref` driven through 1 kOhm, and a larger source resistance adds lag in the shifter and moves the residual phase |
 | clk | input | CMOS, 400 Hz | alignment clock |
 | rst_n | input | CMOS, active low | starts the alignment sequence on release |
 | band[1:0] | input | CMOS, static | 01 for tones from 10 to below 20 kHz, 10 from 20 to below 30 kHz, 11 for 30 kHz |
-| vout | output | vmid + G x demodulated mean | filter output, G = 2 |
+| vout | output | vmid + G x demodulated mean | filter output, G = 2; carries only the on-chip comparator and is read through a buffer, because a capacitive load on it lowers the filter op-amp's phase margin below the specification's 55 deg |
 | vmid | output | VDD/2 | reference for vout, read vout - vmid |
 | locked | output | CMOS | asserted at the end of the alignment |
 
