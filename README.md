@@ -126,20 +126,20 @@ stopped where both drives were high together (`signoff/pending`), so
 that run failed; at 0.4 us that run reaches its end (design notes, both
 drives high at slow with seed 3).
 
-The last `.ci/run`, of 5f7fe01 (the circuits of fb30862, with comments
+The last `.ci/run`, of 302126d (the circuits of fb30862, with comments
 and documentation after it), ran on a fresh clone in a temporary folder
-with an empty HOME and 8 cores, where no lock stood beside it, so its
-lock check printed N/A. It took 26.6 min of wall time (1597 s) and
-180.8 min of CPU time (179.5 min user and 1.4 min system of the processes
+with an empty HOME, CI=true and 8 cores, where no lock stood beside it,
+so its lock check printed N/A. It took 25.1 min of wall time (1506 s) and
+171.5 min of CPU time (170.0 min user and 1.5 min system of the processes
 it waited for, from the script's `times`), inside the 50 min and the
 250 CPU-min that the project holds itself to and over the 30 min that CI
-aims at; a machine of 2 cores would need about 95 min. Of its 43
+aims at; a machine of 2 cores would need at least 86 min. Of its 43
 whole-circuit runs all 43 reached their end (15 lock-on, 12 `tone_path`,
 12 `output_offset`, 1 `held_drive` and 3 `startup` runs); none was
 retried. It exited 0 with SIGNOFF PASS for both configurations, and its
 lock-on figures differ from those of fb30862 below in the second or
-third digit (typical with seed 2: 5.441 against 5.466 deg, code 11 in
-both).
+third digit (typical without mismatch: 1.502 against 1.454 deg, code 10
+in both; the worst seeded run 5.447 against 5.466 deg).
 
 The `.ci/run` of fb30862, on a fresh clone beside the specification's
 lock, with an empty HOME and 8 cores, took 25.4 min of wall time
